@@ -1,0 +1,80 @@
+* Filsa clock generator and switch drivers
+
+.subckt clock_gen vdd vss clk cal gain0 gain1 clkd phi1 phi1b phi2 phi2b samp nsamp top
++ bshort nbshort orst norst frst cmpclk sela nsela selb nselb selc nselc seld nseld
+
+* Input buffer
+xinbuf ck clk vdd vss sg13g2_buf_2
+xininv ckb ck vdd vss sg13g2_inv_2
+xlogic clkd ck vdd vss sg13g2_buf_2
+xcalinv ncal cal vdd vss sg13g2_inv_1
+
+* Non-overlap core
+* Eight delay cells in each feedback path keep the gap above 2 ns at ff_hot
+xnor1 p1e ckb p2d vdd vss sg13g2_nor2_2
+xdl1a p1m1 p1e vdd vss sg13g2_dlygate4sd3_1
+xdl1b p1m2 p1m1 vdd vss sg13g2_dlygate4sd3_1
+xdl1c p1m3 p1m2 vdd vss sg13g2_dlygate4sd3_1
+xdl1r p1r p1m3 vdd vss sg13g2_buf_2
+xdl1f0 p1f1 p1r vdd vss sg13g2_dlygate4sd3_1
+xdl1f1 p1f2 p1f1 vdd vss sg13g2_dlygate4sd3_1
+xdl1f2 p1f3 p1f2 vdd vss sg13g2_dlygate4sd3_1
+xdl1f3 p1f4 p1f3 vdd vss sg13g2_dlygate4sd3_1
+xdl1f4 p1f5 p1f4 vdd vss sg13g2_dlygate4sd3_1
+xdl1f5 p1f6 p1f5 vdd vss sg13g2_dlygate4sd3_1
+xdl1f6 p1f7 p1f6 vdd vss sg13g2_dlygate4sd3_1
+xdl1f7 p1d p1f7 vdd vss sg13g2_dlygate4sd3_1
+xnor2 p2r ck p1d vdd vss sg13g2_nor2_2
+xdl2f0 p2f1 p2r vdd vss sg13g2_dlygate4sd3_1
+xdl2f1 p2f2 p2f1 vdd vss sg13g2_dlygate4sd3_1
+xdl2f2 p2f3 p2f2 vdd vss sg13g2_dlygate4sd3_1
+xdl2f3 p2f4 p2f3 vdd vss sg13g2_dlygate4sd3_1
+xdl2f4 p2f5 p2f4 vdd vss sg13g2_dlygate4sd3_1
+xdl2f5 p2f6 p2f5 vdd vss sg13g2_dlygate4sd3_1
+xdl2f6 p2f7 p2f6 vdd vss sg13g2_dlygate4sd3_1
+xdl2f7 p2d p2f7 vdd vss sg13g2_dlygate4sd3_1
+
+* Track and amplify phases for the CMFB
+xphi1 phi1 p1r vdd vss sg13g2_buf_4
+xphi1b phi1b p1r vdd vss sg13g2_inv_4
+xphi2 phi2 p2r vdd vss sg13g2_buf_4
+xphi2b phi2b p2r vdd vss sg13g2_inv_4
+
+* Input switches, phi1 outside calibration
+xsampg samg p1r ncal vdd vss sg13g2_nand2_2
+xsamp samp samg vdd vss sg13g2_inv_8
+xsampi sami samg vdd vss sg13g2_inv_2
+xnsamp nsamp sami vdd vss sg13g2_inv_8
+
+* Top-plate switches, early phase or calibration
+xtopg topg p1e cal vdd vss sg13g2_nor2_2
+xtop top topg vdd vss sg13g2_inv_4
+
+* Bottom-plate short, phi2
+xbsh bshort p2r vdd vss sg13g2_buf_4
+xnbsh nbshort p2r vdd vss sg13g2_inv_4
+
+* Output reset, phi1 in operation and phi2 in calibration
+xorsm orsm p1r p2r cal vdd vss sg13g2_mux2_2
+xorst orst orsm vdd vss sg13g2_buf_4
+xnorst norst orsm vdd vss sg13g2_inv_4
+
+* First-stage reset, opens with the early phase
+xfrsm frsm p1e p2r cal vdd vss sg13g2_mux2_1
+xfrst frst frsm vdd vss sg13g2_buf_2
+
+* Comparator clock, evaluates from the clock's falling edge
+xcmpg cmpg ckb cal vdd vss sg13g2_and2_1
+xcmpclk cmpclk cmpg vdd vss sg13g2_buf_2
+
+* Gain decode, 00 gain 1, 01 gain 2, 10 gain 4, 11 gain 8
+xsela sela gain0 gain1 vdd vss sg13g2_xnor2_1
+xnsela nsela gain0 gain1 vdd vss sg13g2_xor2_1
+xselb selb gain0 gain1 vdd vss sg13g2_nor2_1
+xnselb nselb gain0 gain1 vdd vss sg13g2_or2_1
+xselc selc gain0 vdd vss sg13g2_inv_1
+xnselc nselc gain0 vdd vss sg13g2_buf_1
+xseld seld gain1 vdd vss sg13g2_inv_1
+xnseld nseld gain1 vdd vss sg13g2_buf_1
+
+.ends clock_gen
