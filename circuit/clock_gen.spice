@@ -10,29 +10,23 @@ xlogic clkd ck vdd vss sg13g2_buf_2
 xcalinv ncal cal vdd vss sg13g2_inv_1
 
 * Non-overlap core
-* Eight delay cells in each feedback path keep the gap above 2 ns at ff_hot
+* RC delays in place of gate chains: one slow edge costs the simulator far
+* fewer steps than thirty fast ones. The gap stays above 2 ns at ff_hot.
 xnor1 p1e ckb p2d vdd vss sg13g2_nor2_2
-xdl1a p1m1 p1e vdd vss sg13g2_dlygate4sd3_1
-xdl1b p1m2 p1m1 vdd vss sg13g2_dlygate4sd3_1
-xdl1c p1m3 p1m2 vdd vss sg13g2_dlygate4sd3_1
-xdl1r p1r p1m3 vdd vss sg13g2_buf_2
-xdl1f0 p1f1 p1r vdd vss sg13g2_dlygate4sd3_1
-xdl1f1 p1f2 p1f1 vdd vss sg13g2_dlygate4sd3_1
-xdl1f2 p1f3 p1f2 vdd vss sg13g2_dlygate4sd3_1
-xdl1f3 p1f4 p1f3 vdd vss sg13g2_dlygate4sd3_1
-xdl1f4 p1f5 p1f4 vdd vss sg13g2_dlygate4sd3_1
-xdl1f5 p1f6 p1f5 vdd vss sg13g2_dlygate4sd3_1
-xdl1f6 p1f7 p1f6 vdd vss sg13g2_dlygate4sd3_1
-xdl1f7 p1d p1f7 vdd vss sg13g2_dlygate4sd3_1
+xlead1 p1ea p1e vdd vss sg13g2_inv_1
+xrlead p1ea p1eb vss rppd w=0.5u l=34u b=0                       ; 18 kohm, 1.2 ns phi1e lead
+xclead p1eb vss cap_cmim w=8.2u l=8.2u                           ; 100 fF
+xlead2 p1ec p1eb vdd vss sg13g2_inv_1
+xlead3 p1r p1ec vdd vss sg13g2_buf_2
+xgap1a p1fa p1r vdd vss sg13g2_inv_1
+xrgap1 p1fa p1fb vss rppd w=0.5u l=75u b=0                       ; 39 kohm, 2.7 ns non-overlap
+xcgap1 p1fb vss cap_cmim w=8.2u l=8.2u
+xgap1b p1d p1fb vdd vss sg13g2_inv_2
 xnor2 p2r ck p1d vdd vss sg13g2_nor2_2
-xdl2f0 p2f1 p2r vdd vss sg13g2_dlygate4sd3_1
-xdl2f1 p2f2 p2f1 vdd vss sg13g2_dlygate4sd3_1
-xdl2f2 p2f3 p2f2 vdd vss sg13g2_dlygate4sd3_1
-xdl2f3 p2f4 p2f3 vdd vss sg13g2_dlygate4sd3_1
-xdl2f4 p2f5 p2f4 vdd vss sg13g2_dlygate4sd3_1
-xdl2f5 p2f6 p2f5 vdd vss sg13g2_dlygate4sd3_1
-xdl2f6 p2f7 p2f6 vdd vss sg13g2_dlygate4sd3_1
-xdl2f7 p2d p2f7 vdd vss sg13g2_dlygate4sd3_1
+xgap2a p2fa p2r vdd vss sg13g2_inv_1
+xrgap2 p2fa p2fb vss rppd w=0.5u l=75u b=0
+xcgap2 p2fb vss cap_cmim w=8.2u l=8.2u
+xgap2b p2d p2fb vdd vss sg13g2_inv_2
 
 * Track and amplify phases for the CMFB
 xphi1 phi1 p1r vdd vss sg13g2_buf_4

@@ -1,0 +1,50 @@
+* Filsa start-up calibration from zero supply
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../circuit/filsa.spice
+.include board.spice
+
+.param vdd=1.2
+.temp 27
+.option method=gear
+
+* Sample clock, falling edge at every 500 ns mark
+vclock clock_source 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)
+rclock clock_source clk 100
+
+* Reset released as the supply ramp ends
+vreset reset_source 0 pwl(0 0 {t_ramp} 0 {t_ramp+1n} {vdd})
+rreset reset_source rstn 1k
+
+* Inputs shorted at the common mode, gain 1
+vinput input_source 0 0.6
+rinp input_source inp 50
+rinn input_source inn 50
+rgain0 gain0 0 1k
+rgain1 gain1 0 1k
+
+xfilsa vdd 0 inp inn outp outn clk rstn gain0 gain1 ibias done filsa
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(inp) v(inn) v(outp) v(outn) v(gain0) v(gain1) v(done) v(rstn)
+
+* Run start-up, the trim search and three samples after it
+echo "calibration: supply ramp, reset release, search"
+tran 1n 17.3u 0 2n
+let vod = v(outp) - v(outn)
+let vid = v(inp) - v(inn)
+let vclk = v(clk)
+let g0 = v(gain0)
+let g1 = v(gain1)
+let vdone = v(done)
+let vrstn = v(rstn)
+wrdata calibration.txt vclk vid vod g0 g1 vdone vrstn
+.endc
+
+.end

@@ -1,0 +1,39 @@
+* Filsa held ramp at gains 1, 2 and 4
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../circuit/filsa.spice
+.include board.spice
+.include ramp_stimulus.spice
+
+.param vdd=1.2
+.temp 27
+.option method=gear
+
+* Sample clock, falling edge at every 500 ns mark
+vclock clock_source 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)
+rclock clock_source clk 100
+
+xfilsa vdd 0 inp inn outp outn clk rstn gain0 gain1 ibias done filsa
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(inp) v(inn) v(outp) v(outn) v(gain0) v(gain1) v(done) v(rstn)
+
+* Run calibration, then 48 samples
+echo "ramp: calibration and 48 held samples"
+tran 1n 40.8u 0 2n
+let vod = v(outp) - v(outn)
+let vid = v(inp) - v(inn)
+let vclk = v(clk)
+let g0 = v(gain0)
+let g1 = v(gain1)
+let vdone = v(done)
+wrdata ramp.txt vclk vid vod g0 g1 vdone
+.endc
+
+.end

@@ -1,0 +1,55 @@
+* Filsa settling at gain 4, full-scale step
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../circuit/filsa.spice
+.include board.spice
+
+.param vdd=1.2
+.temp 27
+.option method=gear
+
+* Sample clock, held low for 1.3 us after the gain-4 sample at 4.0 us
+vclock clock_pulse 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)
+vhold hold 0 pwl(0 1 4.1u 1 4.101u 0)
+bclock clock_source 0 v=v(clock_pulse)*v(hold)
+rclock clock_source clk 100
+
+* Reset held, trim at mid-scale
+rreset rstn 0 1k
+
+* Inputs: 0.4 V at gain 1, 0.2 V at gain 2, full scale 0.125 V at gain 4
+vinp inp_source 0 pwl(0 0.6 2625n 0.6 2626n 0.8 3125n 0.8 3126n 0.7 3625n 0.7 3626n 0.6625)
+vinn inn_source 0 pwl(0 0.6 2625n 0.6 2626n 0.4 3125n 0.4 3126n 0.5 3625n 0.5 3626n 0.5375)
+rinp inp_source inp 50
+rinn inn_source inn 50
+
+* Gain pins, changed in the track phase
+bgain0 gain0_source 0 v=v(vdd)*(u(time-3260n)-u(time-3760n))
+bgain1 gain1_source 0 v=v(vdd)*u(time-3760n)
+rgain0 gain0_source gain0 1k
+rgain1 gain1_source gain1 1k
+cgain0 gain0 0 1p
+cgain1 gain1 0 1p
+
+xfilsa vdd 0 inp inn outp outn clk rstn gain0 gain1 ibias done filsa
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(outp) v(outn) v(xfilsa.xp) v(xfilsa.xn) v(xfilsa.vcmi)
+
+* Run start-up, two samples and the long gain-4 phase
+echo "settling: gain 4 full-scale step, X common mode at each gain"
+tran 1n 5.25u 0 1n
+let vod = v(outp) - v(outn)
+let vclk = v(clk)
+let xcm = (v(xfilsa.xp) + v(xfilsa.xn))/2
+let vcmi = v(xfilsa.vcmi)
+wrdata settling.txt vclk vod xcm vcmi
+.endc
+
+.end

@@ -1,0 +1,43 @@
+* Filsa start-up from zero supply
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../circuit/filsa.spice
+.include board.spice
+
+.param vdd=1.2
+.temp 27
+.option method=gear
+
+* Sample clock, running from the start
+vclock clock_source 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)
+rclock clock_source clk 100
+
+* Reset held, inputs at the common mode, gain 1
+rreset rstn 0 1k
+vinput input_source 0 0.6
+rinp input_source inp 50
+rinn input_source inn 50
+rgain0 gain0 0 1k
+rgain1 gain1 0 1k
+
+xfilsa vdd 0 inp inn outp outn clk rstn gain0 gain1 ibias done filsa
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(outp) v(outn) v(vdd)
+
+* Run the supply ramp and 22 cycles
+echo "startup: supply ramp from zero, output common mode"
+tran 1n 12u 0 2n
+let vcm = (v(outp) + v(outn))/2
+let vclk = v(clk)
+let supply = v(vdd)
+wrdata startup.txt vclk vcm supply
+.endc
+
+.end

@@ -1,0 +1,87 @@
+* Filsa sample-and-hold, top level
+
+.include bias.spice
+.include clock_gen.spice
+.include sc_array.spice
+.include ota.spice
+.include cmfb.spice
+.include trim_dac.spice
+.include comparator.spice
+
+.subckt filsa vdd vss inp inn outp outn clk rstn gain0 gain1 ibias done
+
+* Bias and references
+xbias vdd vss ibias vbp vbn vcmi vcmo bias
+
+* Clock phases and switch drivers
+xclock vdd vss clk cal gain0 gain1 clkd phi1 phi1b phi2 phi2b samp nsamp top
++ bshort nbshort orst norst frst cmpclk sela nsela selb nselb selc nselc seld nseld clock_gen
+
+* Capacitor array
+xarray vdd vss inp inn xp xn outp outn vcmi samp nsamp top
++ bshort nbshort orst norst sela nsela selb nselb selc nselc seld nseld sc_array
+
+* OTA, inverting input on xp
+xota vdd vss xn xp outp outn o1p o1n vbp vcmfb frst ota
+xcmfb vdd vss outp outn vcmo vbp vcmfb phi1 phi1b phi2 phi2b cmfb
+xtrim vdd vss vbp trim0 trim1 trim2 trim3 trim4 trim5
++ ntrim0 ntrim1 ntrim2 ntrim3 ntrim4 ntrim5 o1p o1n trim_dac
+
+* Offset comparator on the OTA output
+xcomparator vdd vss outp outn vbn cal cmpclk cmp comparator
+
+* Reset input buffer
+xrstbuf rstn_in rstn vdd vss sg13g2_buf_1
+
+* Calibration logic through d_cosim
+* The vector order follows rtl/calibration_cosim.sv, first node on the top bit.
+alogic_in [clkd rstn_in cmp] [clk_d rstn_d cmp_d] logic_in
+.model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
+alogic [clk_d rstn_d cmp_d] [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_d done_d] logic_core
+.model logic_core d_cosim simulation="$ROOT/build/calibration_cosim.so"
+alogic_out [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_d done_d]
++ [trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a cal_a done_a] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=0.2n t_fall=0.2n
+
+* Logic output drivers
+xdrive5 trim5 trim5_a vdd vss sg13g2_buf_2
+xdrive4 trim4 trim4_a vdd vss sg13g2_buf_2
+xdrive3 trim3 trim3_a vdd vss sg13g2_buf_2
+xdrive2 trim2 trim2_a vdd vss sg13g2_buf_2
+xdrive1 trim1 trim1_a vdd vss sg13g2_buf_2
+xdrive0 trim0 trim0_a vdd vss sg13g2_buf_2
+xndrive5 ntrim5 trim5_a vdd vss sg13g2_inv_2
+xndrive4 ntrim4 trim4_a vdd vss sg13g2_inv_2
+xndrive3 ntrim3 trim3_a vdd vss sg13g2_inv_2
+xndrive2 ntrim2 trim2_a vdd vss sg13g2_inv_2
+xndrive1 ntrim1 trim1_a vdd vss sg13g2_inv_2
+xndrive0 ntrim0 trim0_a vdd vss sg13g2_inv_2
+xdrivecal cal cal_a vdd vss sg13g2_buf_2
+xdrivedone done done_a vdd vss sg13g2_buf_4
+
+* Estimated wire loads
+* 0.2 fF/um over the estimated length of each route
+cwxp xp vss 40f
+cwxn xn vss 40f
+cwo1p o1p vss 15f
+cwo1n o1n vss 15f
+cwoutp outp vss 60f
+cwoutn outn vss 60f
+cwvcmi vcmi vss 30f
+cwvcmo vcmo vss 30f
+cwsamp samp vss 40f
+cwnsamp nsamp vss 40f
+cwtop top vss 30f
+cwbsh bshort vss 20f
+cwnbsh nbshort vss 20f
+cworst orst vss 20f
+cwnorst norst vss 20f
+cwfrst frst vss 10f
+cwphi1 phi1 vss 20f
+cwphi1b phi1b vss 20f
+cwphi2 phi2 vss 20f
+cwphi2b phi2b vss 20f
+cwcmp cmp vss 5f
+cwcal cal vss 20f
+
+.ends filsa

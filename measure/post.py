@@ -1,0 +1,227 @@
+# Figures of each bench from its waveform files
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import clocked, loop, noise, samples, wrdata
+
+
+def supply():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise SystemExit("post: SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def ramp(folder):
+    data = wrdata.read(folder / "ramp.txt")
+    time, clock, vid, vod, gain0, gain1, done = wrdata.need(data, "time", "vclk", "vid", "vod", "g0", "g1", "vdone")
+    vdd = supply()
+
+    # take every sample after calibration
+    done_at = samples.first_rise(time, done, vdd / 2, "done")
+    found = samples.held_samples(time, clock, vid, vod, gain0, gain1, vdd, after=done_at)
+    print(f"ramp: {len(found)} samples after done at {done_at * 1e6:.3f} us")
+    print(f"{'instant_us':>10} {'gain':>4} {'input_mv':>9} {'held_mv':>9} {'error_mv':>9}")
+    for instant, gain, vin, held in found:
+        print(f"{instant * 1e6:10.3f} {gain:4d} {vin * 1e3:9.3f} {held * 1e3:9.3f} {(held - gain * vin) * 1e3:9.3f}")
+    print(f"error_pct = {abs(samples.ramp_error_pct(found)):.6g}")
+    print(f"samples = {len(found)}")
+
+
+def gain(folder):
+    data = wrdata.read(folder / "gain.txt")
+    time, clock, vid, vod, gain0, gain1 = wrdata.need(data, "time", "vclk", "vid", "vod", "g0", "g1")
+    vdd = supply()
+
+    # keep the six samples after start-up
+    found = samples.held_samples(time, clock, vid, vod, gain0, gain1, vdd, after=SETTLED)
+    for instant, setting, vin, held in found:
+        print(f"gain: {instant * 1e6:.3f} us, gain {setting}, input {vin * 1e3:.3f} mV, held {held * 1e3:.3f} mV")
+    errors = samples.gain_errors_pct(found)
+    for setting in (1, 2, 4):
+        if setting not in errors:
+            raise SystemExit(f"gain: no samples at gain {setting}")
+        print(f"error{setting}_pct = {abs(errors[setting]):.6g}")
+
+
+def calibration(folder):
+    data = wrdata.read(folder / "calibration.txt")
+    time, clock, vid, vod, gain0, gain1, done, reset = wrdata.need(
+        data, "time", "vclk", "vid", "vod", "g0", "g1", "vdone", "vrstn")
+    vdd = supply()
+
+    # release and done flag
+    released = samples.first_rise(time, reset, vdd / 2, "rstn")
+    done_at = samples.first_rise(time, done, vdd / 2, "done")
+    print(f"calibration: reset released at {released * 1e6:.3f} us, done at {done_at * 1e6:.3f} us")
+    print(f"done_cycles = {(done_at - released) / PERIOD:.6g}")
+
+    # offset at mid-scale trim, late in the wait cycles
+    before = [sample for sample in samples.held_samples(time, clock, vid, vod, gain0, gain1, vdd, after=released)
+              if released + 7.4e-6 < sample[0] < released + 9.1e-6]
+    if len(before) < 3:
+        raise SystemExit(f"calibration: {len(before)} samples before the search, 3 needed")
+    print(f"offset_before_uv = {1e6 * offset(before):.6g}")
+
+    # offset after the search
+    after = samples.held_samples(time, clock, vid, vod, gain0, gain1, vdd, after=done_at)
+    if len(after) < 2:
+        raise SystemExit(f"calibration: {len(after)} samples after done, 2 needed")
+    print(f"offset_uv = {1e6 * abs(offset(after)):.6g}")
+    print(f"offset_signed_uv = {1e6 * offset(after):.6g}")
+
+
+def offset(found):
+    """Mean input-referred offset of samples with the inputs shorted."""
+    return float(np.mean([held / setting - vin for _, setting, vin, held in found]))
+
+
+def startup(folder):
+    data = wrdata.read(folder / "startup.txt")
+    time, clock, common, level = wrdata.need(data, "time", "vclk", "vcm", "supply")
+    vdd = supply()
+
+    # common mode where the SAR reads it, against VDD/2
+    rises = clocked.crossings(time, clock, vdd / 2, rising=True)
+    reads = rises - 2e-9
+    values = clocked.value_at(time, common, reads)
+    for instant, value in zip(reads, values):
+        print(f"startup: {instant * 1e6:.3f} us, common mode {value * 1e3:.2f} mV")
+    settled = clocked.last_exit(reads, values, vdd / 2, 10e-3)
+    print(f"time_us = {settled * 1e6:.6g}")
+
+
+def power(folder):
+    data = wrdata.read(folder / "power.txt")
+    time, current, level = wrdata.need(data, "time", "supply_current", "supply")
+    vdd = supply()
+    average = clocked.average(time, current, 4e-6, 9e-6)
+    print(f"power: {average * 1e6:.2f} uA from {vdd:g} V over ten cycles")
+    print(f"supply_mw = {average * vdd * 1e3:.6g}")
+
+
+def settling(folder):
+    data = wrdata.read(folder / "settling.txt")
+    time, clock, vod, common_x, vcmi = wrdata.need(data, "time", "vclk", "vod", "xcm", "vcmi")
+    vdd = supply()
+
+    # X common mode 200 ns into each amplify phase, gains 1, 2 and 4
+    falls = clocked.crossings(time, clock, vdd / 2, rising=False)
+    for setting, fall in zip((1, 2, 4), falls[falls > SETTLED][:3]):
+        shift = clocked.value_at(time, common_x - vcmi, fall + 200e-9)
+        print(f"x_cm_gain{setting}_mv = {shift * 1e3:.6g}")
+
+    # gain-4 step against its value after 1.2 us
+    step = falls[falls > SETTLED][2]
+    early = clocked.value_at(time, vod, step + 200e-9)
+    final = clocked.value_at(time, vod, step + 1.2e-6)
+    print(f"settling: step to {final * 1e3:.3f} mV, {early * 1e3:.4f} mV at 200 ns")
+    print(f"error_uv = {abs(early - final) * 1e6:.6g}")
+
+
+def logged(folder, name):
+    """A figure that the deck printed as 'name = value' in its log."""
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", (folder / "run.log").read_text())
+    if not found:
+        raise SystemExit(f"post: the deck printed no {name}")
+    return float(found[-1])
+
+
+def operating_point(folder):
+    """The amplify-phase operating point must match the transient it was held at."""
+    difference = logged(folder, "op_diff_mv")
+    print(f"operating point against the transient: {difference:.3f} mV")
+    if not difference <= HOLD_LIMIT_MV:
+        raise SystemExit(f"post: operating point differs from the transient by {difference:.3f} mV, "
+                         f"over {HOLD_LIMIT_MV} mV, so the run is void")
+
+
+STAGES = {
+    "first_stage": r"xfilsa\.xota\.(?!x(dr|sr|rz|cc)[pn]\b)",
+    "second_stage": r"xfilsa\.xota\.x(dr|sr|rz)[pn]\b",
+}
+
+
+def noise_terms(folder):
+    """Integrated output noise of each device group, as ngspice summed it."""
+    totals = {}
+    for line in (folder / "noise_terms.txt").read_text().splitlines():
+        match = re.match(r"\s*onoise_total_(\S+)\s*=\s*(\S+)", line)
+        if match and not re.search(r"_(thermal|1overf|flicker|shot|id|ig\w*|rs|rd|rg|\w*noise\w*)$", match[1]):
+            totals[match[1]] = float(match[2])
+    if not totals:
+        raise SystemExit("post: noise_terms.txt holds no device totals")
+    groups = {name: 0.0 for name in (*STAGES, "switches_and_rest")}
+    for device, value in totals.items():
+        group = next((name for name, pattern in STAGES.items() if re.search(pattern, device)), "switches_and_rest")
+        groups[group] += value ** 2
+    return {name: power ** 0.5 for name, power in groups.items()}
+
+
+def noise_bench(folder):
+    data = wrdata.read(folder / "noise.txt")
+    frequency, density = wrdata.need(data, "frequency", "onoise_spectrum")
+    celsius = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if celsius != celsius:
+        raise SystemExit("post: SIGNOFF_TEMP is not set")
+    operating_point(folder)
+
+    # amplify phase from .noise, sampled charge from kT/C of the array
+    amplify = noise.integrate(frequency, density) / NOISE_GAIN
+    unit = logged(folder, "unit_ff") * 1e-15
+    sampled = noise.sampled_input_rms(8 * unit, 8 * unit, PARASITIC, celsius)
+    total = noise.combine(sampled, amplify)
+    print(f"noise: unit capacitor {unit * 1e15:.1f} fF at {celsius:g} C, Cp estimate {PARASITIC * 1e12:g} pF")
+    for name, value in noise_terms(folder).items():
+        print(f"{name}_uv = {value / NOISE_GAIN * 1e6:.6g}")
+    print(f"sampled_uv = {sampled * 1e6:.6g}")
+    print(f"amplify_uv = {amplify * 1e6:.6g}")
+    print(f"sampled_share_pct = {100 * (sampled / BUDGET) ** 2:.6g}")
+    print(f"input_uv = {total * 1e6:.6g}")
+
+
+def loop_margin(folder, prefix):
+    voltage = wrdata.read(folder / f"{prefix}_voltage.txt")
+    current = wrdata.read(folder / f"{prefix}_current.txt")
+    frequency = wrdata.need(voltage, "frequency")
+    if not np.array_equal(frequency, wrdata.need(current, "frequency")):
+        raise SystemExit(f"post: {prefix} voltage and current sweeps differ")
+    tv, ti = loop.ratios(wrdata.need_complex(voltage, "vx"), wrdata.need_complex(voltage, "vy"),
+                         wrdata.need_complex(current, "ix"), wrdata.need_complex(current, "iy"))
+    return loop.phase_margin(frequency, loop.loop_gain(tv, ti))
+
+
+def stability(folder):
+    operating_point(folder)
+    for prefix, name in (("dm", "pm_dm_deg"), ("cm", "pm_cm_deg")):
+        margin, unity = loop_margin(folder, prefix)
+        print(f"stability: {prefix} loop crosses unity at {unity / 1e6:.3f} MHz")
+        print(f"{name} = {margin:.6g}")
+
+
+BUDGET = 150e-6
+HOLD_LIMIT_MV = 5.0
+NOISE_GAIN = 1.0
+PARASITIC = 0.5e-12
+
+
+PERIOD = 500e-9
+SETTLED = 2.9e-6
+BENCHES = {"ramp": ramp, "gain": gain, "calibration": calibration, "startup": startup, "power": power,
+           "settling": settling, "noise": noise_bench, "stability": stability}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m measure.post {{{','.join(BENCHES)}}}")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    BENCHES[argv[1]](folder)
+
+
+if __name__ == "__main__":
+    main(sys.argv)
