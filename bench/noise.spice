@@ -9,7 +9,9 @@
 
 .param vdd=1.2
 .temp 27
-.option method=gear
+* Trapezoidal integration: with the inductor holds, gear stops at the first
+* clock edge with 'timestep too small'.
+.option method=trap
 
 * Sample clock; v_clock = 0 holds the amplify phase for the operating point
 .param v_clock={vdd}
@@ -28,14 +30,16 @@ rinn inn_source inn 50
 xfilsa vdd 0 inp inn outp outn clk rstn gain0 gain1 ibias done filsa
 
 * Holds on the nodes that only capacitors and gates reach in the amplify phase
+* 1 MH is 300 times the reactance of X at 1 kHz; a 1 GH hold stops the transient
+* at its first step with 'timestep too small'.
 .param hold_xp=0 hold_xn=0 hold_bottom=0 hold_cmfb=0
-lholdxp xfilsa.xp holdxp 1g
+lholdxp xfilsa.xp holdxp 1meg
 vholdxp holdxp 0 {hold_xp}
-lholdxn xfilsa.xn holdxn 1g
+lholdxn xfilsa.xn holdxn 1meg
 vholdxn holdxn 0 {hold_xn}
-lholdb xfilsa.xarray.bp holdb 1g
+lholdb xfilsa.xarray.bp holdb 1meg
 vholdb holdb 0 {hold_bottom}
-lholdc xfilsa.vcmfb holdc 1g
+lholdc xfilsa.vcmfb holdc 1meg
 vholdc holdc 0 {hold_cmfb}
 
 * Unit capacitor probe, for the sampled kT/C at this corner

@@ -20,9 +20,11 @@ rreset rstn 0 1k
 rgain0 gain0 0 1k
 rgain1 gain1 0 1k
 
-* Input alternating between plus and minus 0.4 V differential
-vinp inp_source 0 pulse(0.4 0.8 125n 1n 1n 499n 1u)
-vinn inn_source 0 pulse(0.8 0.4 125n 1n 1n 499n 1u)
+* Input of plus and minus 0.4 V, each level after both predecessors
+vinp inp_source 0 pwl(0 0.6 3625n 0.6 3626n 0.8 4625n 0.8 4626n 0.4 5125n 0.4 5126n 0.8
++ 5625n 0.8 5626n 0.4 6625n 0.4 6626n 0.8 7125n 0.8 7126n 0.4 7625n 0.4 7626n 0.8)
+vinn inn_source 0 pwl(0 0.6 3625n 0.6 3626n 0.4 4625n 0.4 4626n 0.8 5125n 0.8 5126n 0.4
++ 5625n 0.4 5626n 0.8 6625n 0.8 6626n 0.4 7125n 0.4 7126n 0.8 7625n 0.8 7626n 0.4)
 rinp inp_source inp 50
 rinn inn_source inn 50
 
@@ -32,14 +34,19 @@ xfilsa vdd 0 inp inn outp outn clk rstn gain0 gain1 ibias done filsa
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) i(vsupply) v(vdd)
+save v(clk) i(vsupply) v(vdd) v(inp) v(inn) v(outp) v(outn) v(gain0) v(gain1)
 
 * Run start-up, then average over ten cycles
-echo "power: ten cycles after start-up"
+echo "power: ten cycles after start-up, with alternating samples"
 tran 1n 9.1u 0 2n
 let supply_current = -i(vsupply)
 let supply = v(vdd)
-wrdata power.txt supply_current supply
+let vclk = v(clk)
+let vid = v(inp) - v(inn)
+let vod = v(outp) - v(outn)
+let g0 = v(gain0)
+let g1 = v(gain1)
+wrdata power.txt supply_current supply vclk vid vod g0 g1
 .endc
 
 .end

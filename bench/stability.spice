@@ -9,7 +9,9 @@
 
 .param vdd=1.2
 .temp 27
-.option method=gear
+* Trapezoidal integration: with the inductor holds, gear stops at the first
+* clock edge with 'timestep too small'.
+.option method=trap
 
 * Sample clock; v_clock = 0 holds the amplify phase for the operating point
 .param v_clock={vdd}
@@ -20,19 +22,19 @@ rclock clock_source clk 100
 rcal cal 0 1k
 rgain0 gain0 0 1k
 rgain1 gain1 0 1k
-vtrim trim_high 0 {vdd}
-rtrim5 trim_high trim5 1k
+
+rtrim5 vdd trim5 1k
 rntrim5 ntrim5 0 1k
 rtrim4 trim4 0 1k
-rntrim4 trim_high ntrim4 1k
+rntrim4 vdd ntrim4 1k
 rtrim3 trim3 0 1k
-rntrim3 trim_high ntrim3 1k
+rntrim3 vdd ntrim3 1k
 rtrim2 trim2 0 1k
-rntrim2 trim_high ntrim2 1k
+rntrim2 vdd ntrim2 1k
 rtrim1 trim1 0 1k
-rntrim1 trim_high ntrim1 1k
+rntrim1 vdd ntrim1 1k
 rtrim0 trim0 0 1k
-rntrim0 trim_high ntrim0 1k
+rntrim0 vdd ntrim0 1k
 
 * Inputs at the common mode
 vinput input_source 0 0.6
@@ -75,14 +77,16 @@ vsensec cmfbo cmfbf dc 0
 iinjc 0 cmfbo dc 0 ac {cm_amps}
 
 * Holds on the nodes that only capacitors and gates reach in the amplify phase
+* 1 MH is 300 times the reactance of X at 1 kHz; a 1 GH hold stops the transient
+* at its first step with 'timestep too small'.
 .param hold_xp=0 hold_xn=0 hold_bottom=0 hold_cmfb=0
-lholdxp xap holdxp 1g
+lholdxp xap holdxp 1meg
 vholdxp holdxp 0 {hold_xp}
-lholdxn xan holdxn 1g
+lholdxn xan holdxn 1meg
 vholdxn holdxn 0 {hold_xn}
-lholdb xarray.bp holdb 1g
+lholdb xarray.bp holdb 1meg
 vholdb holdb 0 {hold_bottom}
-lholdc cmfba holdc 1g
+lholdc cmfba holdc 1meg
 vholdc holdc 0 {hold_cmfb}
 
 .control

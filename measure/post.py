@@ -104,6 +104,11 @@ def power(folder):
     print(f"power: {average * 1e6:.2f} uA from {vdd:g} V over ten cycles")
     print(f"supply_mw = {average * vdd * 1e3:.6g}")
 
+    # held output after a predecessor of the same and of the opposite sign
+    clock, vid, vod, gain0, gain1 = wrdata.need(data, "vclk", "vid", "vod", "g0", "g1")
+    found = samples.held_samples(time, clock, vid, vod, gain0, gain1, vdd, after=3.9e-6)
+    print(f"memory_uv = {1e6 * abs(samples.memory_error(found)):.6g}")
+
 
 def settling(folder):
     data = wrdata.read(folder / "settling.txt")

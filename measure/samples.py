@@ -59,3 +59,25 @@ def gain_errors_pct(samples):
         measured = (high[3] - low[3]) / (high[2] - low[2])
         found[gain] = 100 * (measured / gain - 1)
     return found
+
+
+def memory_error(samples):
+    """Largest change of a held level with the sign of the sample before it.
+
+    Each level (plus and minus) must occur after a predecessor of its own sign
+    and after one of the opposite sign; the error is the worst difference of
+    their mean held outputs.
+    """
+    groups = {}
+    for previous, current in zip(samples, samples[1:]):
+        if previous[1] != current[1]:
+            continue
+        key = (current[2] > 0, previous[2] > 0)
+        groups.setdefault(key, []).append(current[3])
+    differences = []
+    for sign in (True, False):
+        same, opposite = groups.get((sign, sign)), groups.get((sign, not sign))
+        if not same or not opposite:
+            raise ValueError("memory needs each level after a predecessor of both signs")
+        differences.append(float(np.mean(same) - np.mean(opposite)))
+    return clocked.worst(differences)
