@@ -15,36 +15,41 @@
 
 * Sample clock; v_clock = 0 holds the amplify phase for the operating point
 .param v_clock={vdd}
-vclock clock_source 0 pulse(0 {v_clock} 250n 1n 1n 249n 500n)
+* The clock stays low from 5 us, so the amplify phase reaches its DC state
+vclock clock_pulse 0 pulse(0 {v_clock} 250n 1n 1n 249n 500n)
+vgate clock_gate 0 pwl(0 1 5.1u 1 5.101u 0)
+bclock clock_source 0 v=v(clock_pulse)*v(clock_gate)
 rclock clock_source clk 100
 
 * Reset held, gain 1, inputs at the common mode
 rreset rstn 0 1k
 rgain0 gain0 0 1k
 rgain1 gain1 0 1k
-vinp inp_source 0 dc 0.6 ac 1
-vinn inn_source 0 dc 0.6
+* They rise with the supply, so the holds carry no current from the start
+.param in_start=0
+vinp inp_source 0 pwl(0 {in_start} {t_ramp} 0.6) ac 1
+vinn inn_source 0 pwl(0 {in_start} {t_ramp} 0.6)
 rinp inp_source inp 50
 rinn inn_source inn 50
 
 xfilsa vdd 0 inp inn outp outn clk rstn gain0 gain1 ibias done filsa
 
 * Holds on the nodes that only capacitors and gates reach in the amplify phase
-* 1 MH is 300 times the reactance of X at 1 kHz; a 1 GH hold stops the transient
-* at its first step with 'timestep too small'.
+* X and the CMFB node are held against the outputs, so both loops stay closed
+* at DC and the operating point is that of the amplify phase. 1 MH is 300
+* times the reactance of X at 1 kHz; a 1 GH hold stops the transient at its
+* first step with 'timestep too small'.
 .param hold_xp=0 hold_xn=0 hold_bottom=0 hold_cmfb=0
 lholdxp xfilsa.xp holdxp 1meg
-vholdxp holdxp 0 {hold_xp}
+vholdxp holdxp outp {hold_xp}
 lholdxn xfilsa.xn holdxn 1meg
-vholdxn holdxn 0 {hold_xn}
+vholdxn holdxn outn {hold_xn}
 lholdb xfilsa.xarray.bp holdb 1meg
 vholdb holdb 0 {hold_bottom}
+rsensep outp output_cm 1g
+rsensen outn output_cm 1g
 lholdc xfilsa.vcmfb holdc 1meg
-vholdc holdc 0 {hold_cmfb}
-
-* Unit capacitor probe, for the sampled kT/C at this corner
-xunit unit_top 0 cap_cmim w=18.2u l=18.2u
-vunit unit_top 0 dc 0 ac 0
+vholdc holdc output_cm {hold_cmfb}
 
 .control
 set num_threads=1
@@ -53,18 +58,18 @@ set wr_vecnames
 save v(outp) v(outn) v(vdd) v(xfilsa.xp) v(xfilsa.xn) v(xfilsa.xarray.bp) v(xfilsa.vcmfb)
 + v(xfilsa.o1p) v(xfilsa.o1n) i(vunit)
 
-* Run to 200 ns into an amplify phase
+* Run into a long amplify phase
 echo "noise: transient to the amplify phase"
-tran 1n 5.2u 0 2n
+tran 1n 6.1u 0 2n
 let last = length(time) - 1
 let tran_outp = v(outp)[last]
 let tran_outn = v(outn)[last]
 let tran_o1p = v(xfilsa.o1p)[last]
 let tran_o1n = v(xfilsa.o1n)[last]
-let tran_xp = v(xfilsa.xp)[last]
-let tran_xn = v(xfilsa.xn)[last]
+let tran_xp = v(xfilsa.xp)[last] - tran1.tran_outp
+let tran_xn = v(xfilsa.xn)[last] - tran1.tran_outn
 let tran_bottom = v(xfilsa.xarray.bp)[last]
-let tran_cmfb = v(xfilsa.vcmfb)[last]
+let tran_cmfb = v(xfilsa.vcmfb)[last] - (tran_outp + tran_outn)/2
 let tran_vdd = v(vdd)[last]
 
 * Hold the floating nodes there, with the clock low and the supply up
@@ -74,13 +79,18 @@ alterparam hold_bottom = $&tran_bottom
 alterparam hold_cmfb = $&tran_cmfb
 alterparam v_start = $&tran_vdd
 alterparam i_start = 10u
+alterparam in_start = 0.6
 alterparam v_clock = 0
 reset
+
+* Take the operating point by a 3 us transient with the clock stopped; Newton
+* and source stepping from scratch fail on this circuit at full supply.
+optran 0 0 0 2n 3u 0
 op
-let op_outp = v(outp) - tran_outp
-let op_outn = v(outn) - tran_outn
-let op_o1p = v(xfilsa.o1p) - tran_o1p
-let op_o1n = v(xfilsa.o1n) - tran_o1n
+let op_outp = v(outp) - tran1.tran_outp
+let op_outn = v(outn) - tran1.tran_outn
+let op_o1p = v(xfilsa.o1p) - tran1.tran_o1p
+let op_o1n = v(xfilsa.o1n) - tran1.tran_o1n
 let op_diff_mv = 1e3*max(abs(op_outp), max(abs(op_outn), max(abs(op_o1p), abs(op_o1n))))
 print op_diff_mv
 

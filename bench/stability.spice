@@ -15,7 +15,10 @@
 
 * Sample clock; v_clock = 0 holds the amplify phase for the operating point
 .param v_clock={vdd}
-vclock clock_source 0 pulse(0 {v_clock} 250n 1n 1n 249n 500n)
+* The clock stays low from 5 us, so the amplify phase reaches its DC state
+vclock clock_pulse 0 pulse(0 {v_clock} 250n 1n 1n 249n 500n)
+vgate clock_gate 0 pwl(0 1 5.1u 1 5.101u 0)
+bclock clock_source 0 v=v(clock_pulse)*v(clock_gate)
 rclock clock_source clk 100
 
 * Static pins: gain 1, no calibration, trim at mid-scale
@@ -37,7 +40,9 @@ rtrim0 trim0 0 1k
 rntrim0 vdd ntrim0 1k
 
 * Inputs at the common mode
-vinput input_source 0 0.6
+* They rise with the supply, so the holds carry no current from the start
+.param in_start=0
+vinput input_source 0 pwl(0 {in_start} {t_ramp} 0.6)
 rinp input_source inp 50
 rinn input_source inn 50
 
@@ -77,17 +82,21 @@ vsensec cmfbo cmfbf dc 0
 iinjc 0 cmfbo dc 0 ac {cm_amps}
 
 * Holds on the nodes that only capacitors and gates reach in the amplify phase
-* 1 MH is 300 times the reactance of X at 1 kHz; a 1 GH hold stops the transient
-* at its first step with 'timestep too small'.
+* X and the CMFB node are held against the outputs, so both loops stay closed
+* at DC and the operating point is that of the amplify phase. 1 MH is 300
+* times the reactance of X at 1 kHz; a 1 GH hold stops the transient at its
+* first step with 'timestep too small'.
 .param hold_xp=0 hold_xn=0 hold_bottom=0 hold_cmfb=0
 lholdxp xap holdxp 1meg
-vholdxp holdxp 0 {hold_xp}
+vholdxp holdxp outp {hold_xp}
 lholdxn xan holdxn 1meg
-vholdxn holdxn 0 {hold_xn}
+vholdxn holdxn outn {hold_xn}
 lholdb xarray.bp holdb 1meg
 vholdb holdb 0 {hold_bottom}
+rsensep outp output_cm 1g
+rsensen outn output_cm 1g
 lholdc cmfba holdc 1meg
-vholdc holdc 0 {hold_cmfb}
+vholdc holdc output_cm {hold_cmfb}
 
 .control
 set num_threads=1
@@ -95,18 +104,18 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(vdd) v(xap) v(xan) v(xarray.bp) v(cmfba) v(o1p) v(o1n)
 
-* Run to 200 ns into an amplify phase
+* Run into a long amplify phase
 echo "stability: transient to the amplify phase"
-tran 1n 5.2u 0 2n
+tran 1n 6.1u 0 2n
 let last = length(time) - 1
 let tran_outp = v(outp)[last]
 let tran_outn = v(outn)[last]
 let tran_o1p = v(o1p)[last]
 let tran_o1n = v(o1n)[last]
-let tran_xp = v(xap)[last]
-let tran_xn = v(xan)[last]
+let tran_xp = v(xap)[last] - tran1.tran_outp
+let tran_xn = v(xan)[last] - tran1.tran_outn
 let tran_bottom = v(xarray.bp)[last]
-let tran_cmfb = v(cmfba)[last]
+let tran_cmfb = v(cmfba)[last] - (tran_outp + tran_outn)/2
 let tran_vdd = v(vdd)[last]
 
 * Hold the floating nodes there, with the clock low and the supply up
@@ -116,13 +125,18 @@ alterparam hold_bottom = $&tran_bottom
 alterparam hold_cmfb = $&tran_cmfb
 alterparam v_start = $&tran_vdd
 alterparam i_start = 10u
+alterparam in_start = 0.6
 alterparam v_clock = 0
 reset
+
+* Take the operating point by a 3 us transient with the clock stopped; Newton
+* and source stepping from scratch fail on this circuit at full supply.
+optran 0 0 0 2n 3u 0
 op
-let op_outp = v(outp) - tran_outp
-let op_outn = v(outn) - tran_outn
-let op_o1p = v(o1p) - tran_o1p
-let op_o1n = v(o1n) - tran_o1n
+let op_outp = v(outp) - tran1.tran_outp
+let op_outn = v(outn) - tran1.tran_outn
+let op_o1p = v(o1p) - tran1.tran_o1p
+let op_o1n = v(o1n) - tran1.tran_o1n
 let op_diff_mv = 1e3*max(abs(op_outp), max(abs(op_outn), max(abs(op_o1p), abs(op_o1n))))
 print op_diff_mv
 
