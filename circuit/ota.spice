@@ -1,0 +1,67 @@
+* Filsa OTA
+
+.subckt ota vdd vss inp inn outp outn o1p o1n vbp vcmfb rst
+
+* mirror the tail from vbp
+xtail tail vbp vdd vdd sg13_lv_pmos w=136u l=1u ng=34           ; 34 reference fingers, 330 uA at its low drain voltage
+
+* sense the input
+xinp dp inp tail tail sg13_lv_pmos w=160u l=0.5u ng=16          ; 1 uA/um for gm/Id near 14, W L = 80 um2 for offset
+xinn dn inn tail tail sg13_lv_pmos w=160u l=0.5u ng=16          ; matches xinp
+
+* bleed most of the pair current
+xblp dp vbl vss vss sg13_lv_nmos w=24u l=4u ng=12                ; 12 bias-diode fingers, 120 uA, so the loads carry 50 uA
+xbln dn vbl vss vss sg13_lv_nmos w=24u l=4u ng=12                ; matches xblp
+
+* cascode the pair
+xcpp o1p vpc dp tail sg13_lv_pmos w=160u l=0.5u ng=16           ; weak inversion keeps the pair drain low
+xcpn o1n vpc dn tail sg13_lv_pmos w=160u l=0.5u ng=16           ; matches xcpp
+
+* load the first stage
+xldp o1p ng vss vss sg13_lv_nmos w=24u l=8u ng=6                 ; 8 um for an early voltage near 6 V, narrow to keep ng fast
+xldn o1n ng vss vss sg13_lv_nmos w=24u l=8u ng=6                 ; matches xldp
+
+* sense the first-stage common mode
+xrsp o1p cmg vss rppd w=0.5u l=577u b=0                          ; 290 kohm, well above the load resistance
+xrsn o1n cmg vss rppd w=0.5u l=577u b=0                          ; matches xrsp
+xcsp o1p cmg cap_cmim w=12.9u l=12.9u                            ; 250 fF, bypasses the pair gate load on cmg
+xcsn o1n cmg cap_cmim w=12.9u l=12.9u                            ; matches xcsp
+
+* hold the first-stage common mode at the replica voltage
+xcmt cmt vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2                 ; two reference fingers, 20 uA
+xcma vss cmg cmt cmt sg13_lv_pmos w=40u l=0.5u ng=4              ; deep weak inversion leaves the tail room at ss_cold
+xcmb ng vrep cmt cmt sg13_lv_pmos w=40u l=0.5u ng=4              ; matches xcma
+xcmd ng ng vss vss sg13_lv_nmos w=4u l=8u ng=1                   ; one load finger, a small gate load keeps ng fast
+
+* copy the second stage at 1/18
+xrpp vrep vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1                ; one reference finger, 10 uA
+xrpn vrep vrep vss vss sg13_lv_nmos w=2u l=2u ng=1               ; one second-stage finger
+
+* bias the bleed from a tail replica
+xblt rt vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1                  ; one tail finger, so the bleed follows the tail current
+xbli vbl vci rt rt sg13_lv_pmos w=10u l=0.5u ng=1                ; pair density, puts the replica at the tail voltage
+xbld vbl vbl vss vss sg13_lv_nmos w=2u l=4u ng=1                 ; one bleed finger
+
+* reset the first stage
+xrst o1p rst o1n vss sg13_lv_nmos w=2u l=0.13u ng=1              ; minimum length, small charge injection
+
+* drive the outputs
+xdrp outp o1p vss vss sg13_lv_nmos w=36u l=2u ng=18              ; 18 replica fingers, 180 uA
+xdrn outn o1n vss vss sg13_lv_nmos w=36u l=2u ng=18              ; matches xdrp
+xsrp outp vcmfb vdd vdd sg13_lv_pmos w=72.5u l=1u ng=18          ; 18 reference fingers, 180 uA with vcmfb at vbp
+xsrn outn vcmfb vdd vdd sg13_lv_pmos w=72.5u l=1u ng=18          ; matches xsrp
+
+* compensate
+xrzp o1p zp vss rppd w=2u l=13u b=0                              ; 1.7 kohm, zero near the output pole at ff_hot
+xrzn o1n zn vss rppd w=2u l=13u b=0                              ; matches xrzp
+xccp zp outp cap_cmim w=58.9u l=58.9u                            ; 5.2 pF, GBW above 60 MHz at tt
+xccn zn outn cap_cmim w=58.9u l=58.9u                            ; matches xccp
+
+* divide the supply for the cascode gate and the replica input
+xrc1 vdd vc1 vss rppd w=0.5u l=219.5u b=0                        ; long string, a few uA
+xrc2 vc1 vci vss rppd w=0.5u l=219.5u b=0                        ; vci at 0.35 VDD
+xrc3 vci vpc vss rppd w=0.5u l=101u b=0                          ; vpc at 0.2 VDD
+xrc4 vpc vss vss rppd w=0.5u l=135u b=0                          ; bottom of the string
+xcpc vpc vss cap_cmim w=25.8u l=25.8u                            ; 1 pF against cascode gate kicks
+
+.ends ota

@@ -1,6 +1,6 @@
 # Block benches
 
-These decks check the analog core on its own: the OTA with its CMFB, bias and trim DAC. Each is a plain ngspice deck that loads the PDK corner files itself and includes the circuits from `../../circuit/`.
+The decks in this folder check single blocks. Each is a plain ngspice deck that loads the PDK corner files itself and includes the circuits from `../../circuit/`. The two decks below cover the analog core: the OTA with its CMFB, the bias block and the trim DAC.
 
 ## Running a deck
 
@@ -12,7 +12,7 @@ PDK=ihp-sg13g2 ngspice -b ota_open_loop.spice
 PDK=ihp-sg13g2 ngspice -b trim_step.spice
 ```
 
-Each deck runs in a few seconds on one thread. As written, the decks run the tt corner. For another corner, edit the model lines, the supply and the temperature at the top of the deck:
+Each of the two decks runs in about 10 s on one thread. As written, they run the tt corner. For another corner, edit the model lines, the supply and the temperature at the top of the deck:
 
 | Corner | MOS | Resistors | Capacitors | `vdd` | `.temp` |
 |---|---|---|---|---|---|
@@ -37,7 +37,7 @@ The OTA drives 2 pF per side plus the gain-1 feedback network (4 pF into 4 pF an
 | `cm_loop_db`, `f_cm_mhz`, `pm_cm_deg` | CMFB loop gain at 1 kHz, its crossover and phase margin, from voltage and current injection at vcmfb |
 | `a0_swing_db` | differential gain with each output 0.25 V from vcmo |
 
-Note that the output common mode of the held op moves by several mV for a fraction of a mV on vcmfb, so `cm_error_mv` is taken from the transient.
+The output common mode follows vcmfb with a gain of about 30, so `cm_error_mv` is taken from the transient, and `op_cm_diff_mv` shows how far the held op lies from it.
 
 ## trim_step.spice
 
