@@ -8,7 +8,6 @@
 .include board.spice
 
 .param vdd=1.2
-.temp 27
 .option method=gear
 
 * Sample clock

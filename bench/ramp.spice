@@ -9,7 +9,6 @@
 .include ramp_stimulus.spice
 
 .param vdd=1.2
-.temp 27
 .option method=gear
 
 * Sample clock, falling edge at every 500 ns mark

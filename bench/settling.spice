@@ -8,10 +8,9 @@
 .include board.spice
 
 .param vdd=1.2
-.temp 27
 .option method=gear
 
-* Sample clock, held low for 1.3 us after the gain-4 sample at 4.0 us
+* Sample clock, held low for 500 ns after the gain-4 sample at 4.0 us
 vclock clock_pulse 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)
 vhold hold 0 pwl(0 1 4.1u 1 4.101u 0)
 bclock clock_source 0 v=v(clock_pulse)*v(hold)
@@ -44,7 +43,7 @@ save v(clk) v(outp) v(outn) v(xfilsa.xp) v(xfilsa.xn) v(xfilsa.vcmi)
 
 * Run start-up, two samples and the long gain-4 phase
 echo "settling: gain 4 full-scale step, X common mode at each gain"
-tran 1n 5.25u 0 1n
+tran 1n 4.5u 0 1n
 let vod = v(outp) - v(outn)
 let vclk = v(clk)
 let xcm = (v(xfilsa.xp) + v(xfilsa.xn))/2

@@ -8,12 +8,9 @@
 .include board.spice
 
 .param vdd=1.2
-.temp 27
-* Trapezoidal integration: with the inductor holds, gear stops at the first
-* clock edge with 'timestep too small'.
-.option method=trap
+.option method=gear
 
-* Sample clock; v_clock = 0 holds the amplify phase for the operating point
+* Sample clock; v_clock = 0 stops it in the amplify phase for the operating point
 .param v_clock={vdd}
 * The clock stays low from 5 us, so the amplify phase reaches its DC state
 vclock clock_pulse 0 pulse(0 {v_clock} 250n 1n 1n 249n 500n)
@@ -81,103 +78,14 @@ vinjc cmfbo cmfba dc 0 ac {cm_volts}
 vsensec cmfbo cmfbf dc 0
 iinjc 0 cmfbo dc 0 ac {cm_amps}
 
-* Holds on the nodes that only capacitors and gates reach in the amplify phase
-* X and the CMFB node are held against the outputs, so both loops stay closed
-* at DC and the operating point is that of the amplify phase. 1 MH is 300
-* times the reactance of X at 1 kHz; a 1 GH hold stops the transient at its
-* first step with 'timestep too small'.
-.param hold_xp=0 hold_xn=0 hold_bottom=0 hold_cmfb=0
-lholdxp xap holdxp 1meg
-vholdxp holdxp outp {hold_xp}
-lholdxn xan holdxn 1meg
-vholdxn holdxn outn {hold_xn}
-lholdb xarray.bp holdb 1meg
-vholdb holdb 0 {hold_bottom}
-rsensep outp output_cm 1g
-rsensen outn output_cm 1g
-lholdc cmfba holdc 1meg
-vholdc holdc output_cm {hold_cmfb}
-
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(outp) v(outn) v(vdd) v(xap) v(xan) v(xarray.bp) v(cmfba) v(o1p) v(o1n)
+save v(outp) v(outn)
 
-* Run into a long amplify phase
+* Run into a long amplify phase and keep every node voltage
 echo "stability: transient to the amplify phase"
 tran 1n 6.1u 0 2n
-let last = length(time) - 1
-let tran_outp = v(outp)[last]
-let tran_outn = v(outn)[last]
-let tran_o1p = v(o1p)[last]
-let tran_o1n = v(o1n)[last]
-let tran_xp = v(xap)[last] - tran1.tran_outp
-let tran_xn = v(xan)[last] - tran1.tran_outn
-let tran_bottom = v(xarray.bp)[last]
-let tran_cmfb = v(cmfba)[last] - (tran_outp + tran_outn)/2
-let tran_vdd = v(vdd)[last]
-
-* Hold the floating nodes there, with the clock low and the supply up
-alterparam hold_xp = $&tran_xp
-alterparam hold_xn = $&tran_xn
-alterparam hold_bottom = $&tran_bottom
-alterparam hold_cmfb = $&tran_cmfb
-alterparam v_start = $&tran_vdd
-alterparam i_start = 10u
-alterparam in_start = 0.6
-alterparam v_clock = 0
-reset
-
-* Take the operating point by a 3 us transient with the clock stopped; Newton
-* and source stepping from scratch fail on this circuit at full supply.
-optran 0 0 0 2n 3u 0
-op
-let op_outp = v(outp) - tran1.tran_outp
-let op_outn = v(outn) - tran1.tran_outn
-let op_o1p = v(o1p) - tran1.tran_o1p
-let op_o1n = v(o1n) - tran1.tran_o1n
-let op_diff_mv = 1e3*max(abs(op_outp), max(abs(op_outn), max(abs(op_o1p), abs(op_o1n))))
-print op_diff_mv
-
-* Differential loop, voltage then current injection
-echo "stability: differential loop"
-ac dec 20 1k 10g
-let vx_re = real(v(xop) - v(xon))
-let vx_im = imag(v(xop) - v(xon))
-let vy_re = real(v(xap) - v(xan))
-let vy_im = imag(v(xap) - v(xan))
-wrdata dm_voltage.txt vx_re vx_im vy_re vy_im
-alter @vinjp[acmag] = 0
-alter @vinjn[acmag] = 0
-alter @iinjp[acmag] = 0.5
-alter @iinjn[acmag] = 0.5
-ac dec 20 1k 10g
-let ix_re = real(i(vsensep) - i(vsensen))
-let ix_im = imag(i(vsensep) - i(vsensen))
-let iy_re = real(i(vinjp) - i(vinjn))
-let iy_im = imag(i(vinjp) - i(vinjn))
-wrdata dm_current.txt ix_re ix_im iy_re iy_im
-
-* Common-mode loop, voltage then current injection
-echo "stability: common-mode loop"
-alter @iinjp[acmag] = 0
-alter @iinjn[acmag] = 0
-alter @vinjc[acmag] = 1
-ac dec 20 1k 10g
-let vx_re = real(v(cmfbo))
-let vx_im = imag(v(cmfbo))
-let vy_re = real(v(cmfba))
-let vy_im = imag(v(cmfba))
-wrdata cm_voltage.txt vx_re vx_im vy_re vy_im
-alter @vinjc[acmag] = 0
-alter @iinjc[acmag] = 1
-ac dec 20 1k 10g
-let ix_re = real(i(vsensec))
-let ix_im = imag(i(vsensec))
-let iy_re = real(i(vinjc))
-let iy_im = imag(i(vinjc))
-wrdata cm_current.txt ix_re ix_im iy_re iy_im
+wrnodev nodes.txt
 .endc
 
 .end

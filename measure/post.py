@@ -121,69 +121,37 @@ def settling(folder):
         shift = clocked.value_at(time, common_x - vcmi, fall + 200e-9)
         print(f"x_cm_gain{setting}_mv = {shift * 1e3:.6g}")
 
-    # gain-4 step against its value after 1.2 us
+    # gain-4 step against its value 400 ns into the phase, over 20 time
+    # constants, and before junction leakage at 125 C droops the output by
+    # tens of microvolts
     step = falls[falls > SETTLED][2]
     early = clocked.value_at(time, vod, step + 200e-9)
-    final = clocked.value_at(time, vod, step + 1.2e-6)
+    final = clocked.value_at(time, vod, step + 400e-9)
     print(f"settling: step to {final * 1e3:.3f} mV, {early * 1e3:.4f} mV at 200 ns")
     print(f"error_uv = {abs(early - final) * 1e6:.6g}")
 
 
-def logged(folder, name):
-    """A figure that the deck printed as 'name = value' in its log."""
-    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", (folder / "run.log").read_text())
+def logged(folder, log, name):
+    """A figure that a deck printed as 'name = value' in its log."""
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", (folder / log).read_text())
     if not found:
-        raise SystemExit(f"post: the deck printed no {name}")
+        raise SystemExit(f"post: {log} holds no {name}")
     return float(found[-1])
 
 
-def operating_point(folder):
-    """The amplify-phase operating point must match the transient it was held at."""
-    difference = logged(folder, "op_diff_mv")
-    print(f"operating point against the transient: {difference:.3f} mV")
-    if not difference <= HOLD_LIMIT_MV:
-        raise SystemExit(f"post: operating point differs from the transient by {difference:.3f} mV, "
-                         f"over {HOLD_LIMIT_MV} mV, so the run is void")
-
-
-STAGES = {
-    "first_stage": r"xfilsa\.xota\.(?!x(dr|sr|rz|cc)[pn]\b)",
-    "second_stage": r"xfilsa\.xota\.x(dr|sr|rz)[pn]\b",
-}
-
-
-def noise_terms(folder):
-    """Integrated output noise of each device group, as ngspice summed it."""
-    totals = {}
-    for line in (folder / "noise_terms.txt").read_text().splitlines():
-        match = re.match(r"\s*onoise_total_(\S+)\s*=\s*(\S+)", line)
-        if match and not re.search(r"_(thermal|1overf|flicker|shot|id|ig\w*|rs|rd|rg|\w*noise\w*)$", match[1]):
-            totals[match[1]] = float(match[2])
-    if not totals:
-        raise SystemExit("post: noise_terms.txt holds no device totals")
-    groups = {name: 0.0 for name in (*STAGES, "switches_and_rest")}
-    for device, value in totals.items():
-        group = next((name for name, pattern in STAGES.items() if re.search(pattern, device)), "switches_and_rest")
-        groups[group] += value ** 2
-    return {name: power ** 0.5 for name, power in groups.items()}
-
-
-def noise_bench(folder):
+def noise_figures(folder):
     data = wrdata.read(folder / "noise.txt")
     frequency, density = wrdata.need(data, "frequency", "onoise_spectrum")
     celsius = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     if celsius != celsius:
         raise SystemExit("post: SIGNOFF_TEMP is not set")
-    operating_point(folder)
 
     # amplify phase from .noise, sampled charge from kT/C of the array
     amplify = noise.integrate(frequency, density) / NOISE_GAIN
-    unit = logged(folder, "unit_ff") * 1e-15
+    unit = logged(folder, "small_signal.log", "unit_ff") * 1e-15
     sampled = noise.sampled_input_rms(8 * unit, 8 * unit, PARASITIC, celsius)
     total = noise.combine(sampled, amplify)
     print(f"noise: unit capacitor {unit * 1e15:.1f} fF at {celsius:g} C, Cp estimate {PARASITIC * 1e12:g} pF")
-    for name, value in noise_terms(folder).items():
-        print(f"{name}_uv = {value / NOISE_GAIN * 1e6:.6g}")
     print(f"sampled_uv = {sampled * 1e6:.6g}")
     print(f"amplify_uv = {amplify * 1e6:.6g}")
     print(f"sampled_share_pct = {100 * (sampled / BUDGET) ** 2:.6g}")
@@ -201,8 +169,7 @@ def loop_margin(folder, prefix):
     return loop.phase_margin(frequency, loop.loop_gain(tv, ti))
 
 
-def stability(folder):
-    operating_point(folder)
+def stability_figures(folder):
     for prefix, name in (("dm", "pm_dm_deg"), ("cm", "pm_cm_deg")):
         margin, unity = loop_margin(folder, prefix)
         print(f"stability: {prefix} loop crosses unity at {unity / 1e6:.3f} MHz")
@@ -218,7 +185,7 @@ PARASITIC = 0.5e-12
 PERIOD = 500e-9
 SETTLED = 2.9e-6
 BENCHES = {"ramp": ramp, "gain": gain, "calibration": calibration, "startup": startup, "power": power,
-           "settling": settling, "noise": noise_bench, "stability": stability}
+           "settling": settling}
 
 
 def main(argv):

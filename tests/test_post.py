@@ -1,0 +1,167 @@
+# Bench figure tests
+
+import math
+
+import numpy as np
+import pytest
+
+from measure import post, twopass
+
+BOLTZMANN = 1.380649e-23
+
+
+def write_wrdata(path, columns):
+    """A file in the layout that ngspice's wrdata gives with wr_singlescale and wr_vecnames."""
+    names = list(columns)
+    rows = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    lines += [" " + "  ".join(f"{value: .8e}" for value in row) + " " for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def figures(capsys):
+    """The 'name = value' lines that a bench printed."""
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, _, value = line.partition(" = ")
+        if value and " " not in name:
+            found[name] = float(value)
+    return found
+
+
+def rc_density(frequency, resistance=10e3, capacitance=1e-12, celsius=27.0):
+    kelvin = celsius + 273.15
+    return np.sqrt(4 * BOLTZMANN * kelvin * resistance) / np.sqrt(1 + (2 * np.pi * frequency * resistance * capacitance) ** 2)
+
+
+def test_noise_adds_sampled_and_amplify_terms(tmp_path, monkeypatch, capsys):
+    frequency = np.logspace(0, 12, 1201)
+    write_wrdata(tmp_path / "noise.txt", {"frequency": frequency, "onoise_spectrum": rc_density(frequency)})
+    (tmp_path / "small_signal.log").write_text("unit_ff = 5.0000000000e+02\n")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    post.noise_figures(tmp_path)
+    found = figures(capsys)
+    sampled = math.sqrt(2 * BOLTZMANN * 300.15 * 8.5e-12) / 4e-12
+    assert found["amplify_uv"] == pytest.approx(64.37, abs=0.01)
+    assert found["sampled_uv"] == pytest.approx(sampled * 1e6, rel=1e-4)
+    assert found["input_uv"] == pytest.approx(math.hypot(64.37, sampled * 1e6), abs=0.02)
+    assert found["sampled_share_pct"] == pytest.approx(100 * (sampled / 150e-6) ** 2, rel=1e-4)
+
+
+def test_noise_refuses_missing_inputs(tmp_path, monkeypatch):
+    frequency = np.logspace(0, 12, 1201)
+    write_wrdata(tmp_path / "noise.txt", {"frequency": frequency, "onoise_spectrum": rc_density(frequency)})
+    (tmp_path / "small_signal.log").write_text("no capacitor here\n")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(SystemExit, match="unit_ff"):
+        post.noise_figures(tmp_path)
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(SystemExit, match="SIGNOFF_TEMP"):
+        post.noise_figures(tmp_path)
+
+
+def two_pole_loop(frequency, dc=1000.0, first=1e4, second=5e7):
+    s = 2j * np.pi * frequency
+    return dc / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def write_loop(folder, prefix, frequency, loop_gain):
+    # with the current ratio far above one, the loop gain is the voltage ratio
+    write_wrdata(folder / f"{prefix}_voltage.txt", {
+        "frequency": frequency, "vx_re": np.ones_like(frequency), "vx_im": np.zeros_like(frequency),
+        "vy_re": -loop_gain.real, "vy_im": -loop_gain.imag})
+    write_wrdata(folder / f"{prefix}_current.txt", {
+        "frequency": frequency, "ix_re": np.ones_like(frequency), "ix_im": np.zeros_like(frequency),
+        "iy_re": np.full_like(frequency, 1e12), "iy_im": np.zeros_like(frequency)})
+
+
+def analytic_margin(dc, first, second):
+    frequencies = np.logspace(3, 10, 200001)
+    loop = two_pole_loop(frequencies, dc, first, second)
+    index = np.argmin(abs(abs(loop) - 1))
+    return 180 + np.degrees(np.angle(loop[index]))
+
+
+def test_stability_prints_both_margins(tmp_path, capsys):
+    frequency = np.logspace(3, 10, 141)
+    write_loop(tmp_path, "dm", frequency, two_pole_loop(frequency, 1000, 1e4, 5e7))
+    write_loop(tmp_path, "cm", frequency, two_pole_loop(frequency, 300, 1e4, 2e6))
+    post.stability_figures(tmp_path)
+    found = figures(capsys)
+    assert found["pm_dm_deg"] == pytest.approx(analytic_margin(1000, 1e4, 5e7), abs=0.5)
+    assert found["pm_cm_deg"] == pytest.approx(analytic_margin(300, 1e4, 2e6), abs=0.5)
+    assert found["pm_dm_deg"] > found["pm_cm_deg"]
+
+
+def test_stability_refuses_unequal_sweeps(tmp_path):
+    frequency = np.logspace(3, 10, 141)
+    write_loop(tmp_path, "dm", frequency, two_pole_loop(frequency))
+    write_loop(tmp_path, "cm", frequency, two_pole_loop(frequency))
+    write_loop(tmp_path / "..", "dm_other", frequency * 1.01, two_pole_loop(frequency))
+    (tmp_path / "dm_current.txt").write_text((tmp_path / ".." / "dm_other_current.txt").read_text())
+    with pytest.raises(SystemExit, match="sweeps differ"):
+        post.stability_figures(tmp_path)
+
+
+def test_startup_is_last_exit_and_needs_a_settled_end(tmp_path, monkeypatch, capsys):
+    time = np.arange(0, 6e-6, 1e-9)
+    clock = np.where((time % 500e-9) < 250e-9, 0.0, 1.2)
+    common = 0.6 - 0.2 * np.exp(-time / 0.5e-6)
+    write_wrdata(tmp_path / "startup.txt", {"time": time, "vclk": clock, "vcm": common, "supply": np.full_like(time, 1.2)})
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    post.startup(tmp_path)
+    settled = figures(capsys)["time_us"]
+    # the common mode enters the 10 mV band at 0.5 us * ln(20), read once a cycle
+    assert 1.49 < settled < 2.0
+    write_wrdata(tmp_path / "startup.txt", {"time": time, "vclk": clock, "vcm": common - 0.05, "supply": np.full_like(time, 1.2)})
+    with pytest.raises(ValueError, match="outside"):
+        post.startup(tmp_path)
+
+
+def test_power_is_average_supply_current_times_vdd(tmp_path, monkeypatch, capsys):
+    time = np.arange(0, 9.1e-6, 1e-9)
+    current = 500e-6 + 100e-6 * np.sin(2 * np.pi * 2e6 * time)
+    columns = {"time": time, "supply_current": current, "supply": np.full_like(time, 1.2),
+               "vclk": np.where((time % 500e-9) < 250e-9, 0.0, 1.2)}
+    # each level after both predecessors, with 30 uV of memory in the output
+    pattern = np.array([0.4, 0.4, -0.4, 0.4, -0.4, -0.4, 0.4, -0.4, 0.4, 0.4])
+    index = np.floor((time - 100e-9) / 500e-9).astype(int) % 10
+    held = np.floor((time - 300e-9) / 500e-9).astype(int) % 10
+    vod = pattern[held] + 15e-6 * np.sign(pattern[held - 1])
+    columns |= {"vid": pattern[index], "vod": vod, "g0": np.zeros_like(time), "g1": np.zeros_like(time)}
+    write_wrdata(tmp_path / "power.txt", columns)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    post.power(tmp_path)
+    found = figures(capsys)
+    assert found["supply_mw"] == pytest.approx(0.6, rel=1e-3)
+    assert found["memory_uv"] == pytest.approx(30, rel=1e-3)
+
+
+def test_twopass_body_strips_kit_lines_and_splits_control(tmp_path):
+    deck = tmp_path / "bench" / "probe.spice"
+    deck.parent.mkdir()
+    deck.write_text("* Probe deck\n.lib cornerMOSlv.lib mos_tt\n.include sg13g2_stdcell.spice\n"
+                    ".include board.spice\n.param vdd=1.2\n.temp 27\n"
+                    ".model core d_cosim simulation=\"$ROOT/build/x.so\"\n"
+                    ".control\ntran 1n 1u\n.endc\n.end\n")
+    circuit, control = twopass.body(deck, tmp_path)
+    assert "cornerMOSlv" not in circuit and "sg13g2_stdcell" not in circuit
+    assert ".temp" not in circuit and ".param vdd" not in circuit
+    assert f".include {deck.parent / 'board.spice'}" in circuit
+    assert f"{tmp_path}/build/x.so" in circuit
+    assert control == ".control\ntran 1n 1u\n.endc"
+
+
+def test_twopass_node_voltages_and_holds(tmp_path):
+    (tmp_path / "nodes.txt").write_text("* Intermediate Transient Solution\n.ic v(vdd) = 1.2\n.ic v(outp) = 0.61\n"
+                                        ".ic v(outn) = 0.59\n.ic v(xap) = 0.43\n.ic v(xan) = 0.42\n"
+                                        ".ic v(xarray.bp) = 0.6\n.ic v(cmfba) = 0.65\n")
+    nodes = twopass.node_voltages(tmp_path / "nodes.txt")
+    values = twopass.holds("stability", nodes)
+    assert values["hold_xp"] == pytest.approx(0.43 - 0.61)
+    assert values["hold_xn"] == pytest.approx(0.42 - 0.59)
+    assert values["hold_bottom"] == pytest.approx(0.6)
+    assert values["hold_cmfb"] == pytest.approx(0.65 - 0.6)
+    (tmp_path / "empty.txt").write_text("* nothing\n")
+    with pytest.raises(SystemExit, match="no node voltages"):
+        twopass.node_voltages(tmp_path / "empty.txt")

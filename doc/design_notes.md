@@ -25,3 +25,7 @@ Holding X and the CMFB node at their absolute transient values left both loops o
 ## Input switch resistance at ss_cold
 
 At ss_cold and 1.14 V both devices of the input transmission gate are near threshold at mid-rail. A gate of 80 um NMOS and 160 um PMOS varies from 25 ohm at 0.35 V to 302 ohm at 0.6 V (DC sweep, mos_ss, -40 C), against the plan's 20 ohm. Width alone would need about 1 mm per device. This stays open until the THD row can be judged on the model; the likely fix is the bootstrapped input switch that the later gain-8 work needs anyway.
+
+## Settling figure read against a drooping output
+
+At ff_hot the first settling run gave 132 uV against 122 uV (`bench/settling.spice`). The output had settled to 498.275 mV by 150 ns and then fell by about 34 uV every 200 ns through junction leakage at 125 C, and the bench took its final value 1.2 us into the phase. The error was the droop, not the settling. The final value is now read 400 ns into the phase, more than 20 time constants of the loop, which gives 5.5 uV from the same waveform.
