@@ -3,15 +3,16 @@
 * Holds on the nodes that only capacitors and gates reach in the amplify phase
 * X and the CMFB node are held against the outputs, so both loops stay closed
 * at DC and the operating point is that of the amplify phase. The hold values
-* come from the end of the transient (measure/twopass.py).
+* come from the end of the transient (measure/twopass.py). The off switches of
+* the CMFB leak into its node, so the output common mode is sensed by an ideal
+* source that those currents cannot move.
 lholdxp xap holdxp 1g
 vholdxp holdxp outp {hold_xp}
 lholdxn xan holdxn 1g
 vholdxn holdxn outn {hold_xn}
 lholdb xarray.bp holdb 1g
 vholdb holdb 0 {hold_bottom}
-rsensep outp output_cm 1g
-rsensen outn output_cm 1g
+esense output_cm 0 vol='(v(outp)+v(outn))/2'
 lholdc cmfba holdc 1g
 vholdc holdc output_cm {hold_cmfb}
 

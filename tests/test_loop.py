@@ -1,18 +1,15 @@
 # Loop gain tests
 
 import math
-import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
+from spice import run_deck
+
 from measure import loop, wrdata
 
-CASES = Path(__file__).parent / "cases"
 
 # Gain and poles of loop_two_pole.spice, the second pole formed across the break point
 DC_GAIN = 1000 / (1 + 25e3 / 100e3)
@@ -20,16 +17,6 @@ POLE_1 = 1 / (1e6 * 20e-12)
 POLE_2 = (1 + 25e3 / 100e3) / (25e3 * (0.5e-12 + 0.5e-12))
 
 
-def run_deck(deck, folder):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    shutil.copy(CASES / deck, folder)
-    result = subprocess.run(
-        ["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=120
-    )
-    log = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"\berror\b", log, re.IGNORECASE):
-        pytest.fail(f"ngspice failed on {deck}:\n{log}")
 
 
 def two_pole(frequency):

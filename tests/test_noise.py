@@ -1,31 +1,18 @@
 # Noise integration tests
 
 import math
-import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from spice import run_deck
+
 from measure import noise, wrdata
 
-CASES = Path(__file__).parent / "cases"
 BOLTZMANN = 1.380649e-23
 KELVIN_27C = 300.15
 
 
-def run_deck(deck, folder):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    shutil.copy(CASES / deck, folder)
-    result = subprocess.run(
-        ["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=120
-    )
-    log = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"\berror\b", log, re.IGNORECASE):
-        pytest.fail(f"ngspice failed on {deck}:\n{log}")
 
 
 def rc_density(frequency, resistance, capacitance):

@@ -1,17 +1,15 @@
 # wrdata reader tests
 
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from spice import run_deck
+
 from measure import wrdata
 from measure.wrdata import WrdataError
 
-CASES = Path(__file__).parent / "cases"
 
 # Copied from a file written by ngspice 45 (leading blank, padded names, trailing blank).
 GOOD = (
@@ -28,16 +26,6 @@ def write(folder, text, name="data.txt"):
     return path
 
 
-def run_deck(deck, folder):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    shutil.copy(CASES / deck, folder)
-    result = subprocess.run(
-        ["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=120
-    )
-    log = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"\berror\b", log, re.IGNORECASE):
-        pytest.fail(f"ngspice failed on {deck}:\n{log}")
 
 
 def test_reads_columns(tmp_path):
