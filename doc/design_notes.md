@@ -29,3 +29,31 @@ At ss_cold and 1.14 V both devices of the input transmission gate are near thres
 ## Settling figure read against a drooping output
 
 At ff_hot the first settling run gave 132 uV against 122 uV (`bench/settling.spice`). The output had settled to 498.275 mV by 150 ns and then fell by about 34 uV every 200 ns through junction leakage at 125 C, and the bench took its final value 1.2 us into the phase. The error was the droop, not the settling. The final value is now read 400 ns into the phase, more than 20 time constants of the loop, which gives 5.5 uV from the same waveform.
+
+## OTA gain with plain NMOS loads
+
+With plain NMOS loads the first stage gave A0 = 71.6 dB at tt (`bench/blocks/ota_open_loop.spice`), because gm/gds of the kit's NMOS is only 30 to 40. An NMOS cascode over mirror-biased loads then failed at ff_hot (A0 63.6 dB, GBW 37.6 MHz, output common mode 13.6 mV low), since the NMOS threshold falls to about 0.09 V at 125 C and left no headroom under the first-stage outputs. The first stage now has PMOS cascodes, long-channel loads whose gates are driven by a small common-mode amplifier against a replica of the second stage, and a bleed at the pair drains biased from a tail replica. A0 is 74.5, 75.8 and 69.4 dB at tt, ss_cold and ff_hot.
+
+## Output common mode off by 38 mV at ff_hot
+
+Unequal finger widths between the tail, its replica and the bleed, and a bleed current that drifted against the tail, moved the first-stage common-mode amplifier off balance. Every mirror now uses the same finger width, and the bleed is biased from the tail replica. The output common mode is within 3.5 mV of VCMO at every corner in the block deck.
+
+## Trim DAC switches starved at ss_cold
+
+NMOS-only steering switches lost their overdrive through body effect at ss_cold, starved the current sources and loaded the first-stage outputs, which pulled A0 to 66 dB. The steering switches are transmission gates.
+
+## CMFB too slow from zero supply
+
+With the refresh capacitors equal to the sense capacitors the common-mode loop settled with a time constant of about 0.8 us. The refresh capacitors are three times the sense capacitors (750 fF against 250 fF), and the start-up bench reaches the 10 mV band at 3.9 us at tt.
+
+## First-stage common-mode loop margin
+
+A slow pole at the load gates left the first-stage common-mode loop with 35 degrees at ff_hot. Smaller loads and a 20 uA amplifier tail raised it to 54 degrees (injection at the load gates, block deck run outside the project).
+
+## Comparator hysteresis and offset
+
+The hold latch first sat directly on the StrongARM nodes, and its state-dependent input capacitance loaded the two sides unequally, giving 11.6 mV of hysteresis. Two inverters on each side now isolate it. The first preamplifier (20/2 um pair, 40 kohm loads) ran in moderate inversion with a gain of 2, and the offset sigma was near 2 mV. An 80/1 um pair with 100 kohm loads gives a gain of 9.2 at tt, and the offset sigma is 0.81 mV over 20 seeds (`bench/blocks/comparator.spice`). At ff_hot both latch nodes dip to about 0.55 V before they split, which fired mid-rail buffers on both sides, so the first buffers switch near 0.3 V. With en low the operating point left the hold latch metastable and drawing 40 uA, so en also forces the second NAND.
+
+## OTA noise above its share of the budget
+
+The block noise deck gave 130, 124 and 148 uV input-referred for the OTA alone at tt, ss_cold and ff_hot, against about 105 uV left beside the sampled kT/C at ff_hot. The largest parts at ff_hot are the input pair, the second-stage PMOS sources, Rz and the second-stage NMOS, and the kit's models give about 1.5 times the excess noise that the plan assumed. A larger Cc (7.95 pF) with a 480 uA tail brought the OTA to 134 uV, but GBW fell to 55.8 MHz at tt and the gain-1 phase margin to 49 degrees at ss_cold, so that sizing was not kept. The noise row stays open in signoff/pending.
