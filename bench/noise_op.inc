@@ -20,6 +20,18 @@ vholdc holdc output_cm {hold_cmfb}
 xunit unit_top 0 cap_cmim w=18.2u l=18.2u
 vunit unit_top 0 dc 0 ac 0
 
+* Output noise as the SAR samples it
+* The probe copies the voltage across each load capacitance into a noiseless
+* 50 ohm and 2 pF, a 1.6 GHz sampling network. Without it the switch and
+* plate resistances leave a tail that falls only as f^-0.8 up to 10 THz, far
+* beyond any sampling bandwidth, and the integral would not close.
+esarp sar_inp 0 vol='v(xloadp.1)'
+esarn sar_inn 0 vol='v(xloadn.1)'
+rsarp sar_inp sar_p 50 noisy=0
+rsarn sar_inn sar_n 50 noisy=0
+csarp sar_p 0 2p
+csarn sar_n 0 2p
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -38,14 +50,9 @@ print unit_ff
 alter @vunit[acmag] = 0
 alter @vinp[acmag] = 1
 
-* Output noise of the amplify phase, across the load capacitors
-* Switch and plate resistances leave a tail that falls as about f^-0.8 above
-* 1 GHz, so the sweep runs on until its last decade holds under 1 percent.
-* The probe sits past the 55 mohm series resistance of each load cap_cmim,
-* since the SAR array holds the voltage across its capacitance and that
-* resistor's white noise would otherwise run on to terahertz.
-echo "noise: amplify phase, 1 kHz to 10 THz"
-noise v(xloadp.1,xloadn.1) vinp dec 40 1k 10t
+* Output noise of the amplify phase
+echo "noise: amplify phase, 1 kHz to 1 THz"
+noise v(sar_p,sar_n) vinp dec 40 1k 1t
 setplot noise1
 wrdata noise.txt onoise_spectrum
 .endc

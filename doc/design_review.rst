@@ -36,8 +36,10 @@ covers it. No limit of the specification was eased to close a finding.
      - The sampled charge is kT (Cs + Cf + Cp). Cu is 500 fF (Cs = 4 pF),
        Cc about 6 pF, and the budget is written at ff_hot with bcs
        capacitors.
-     - noise bench prints the sampled kT/C, the OTA first stage, the second
-       stage with Rz, the rest, and the sampled share, at every corner
+     - noise bench prints the sampled kT/C, the amplify-phase noise and the
+       sampled share at every corner. The split of the amplify phase between
+       the OTA's stages is not printed, because ngspice reports no noise by
+       device for the kit's OSDI models; it is listed as open
    * - R3
      - In calibration the open-loop OTA integrates. Without a reset each trial
        starts from the previous rail and the search keeps wrong bits, 4 to
@@ -62,11 +64,13 @@ covers it. No limit of the specification was eased to close a finding.
        reach only capacitors and gates, so the operating point settles on
        leakage and .noise depends on its start frequency.
      - serious
-     - AC and noise benches hold those nodes through large inductors at their
-       transient values, integrate from 1 kHz, and void the run when the
-       operating point differs from the transient by more than 5 mV. The
-       holds are 1 MH, because 1 GH stops ngspice's transient at its first
-       step.
+     - AC and noise benches run twice. A transient ends in a long amplify
+       phase, then the operating point is taken with those nodes held through
+       1 GH inductors at their transient values (X and the CMFB node against
+       the outputs, so both loops stay closed at DC), started from every node
+       voltage of the transient. The run is void when the operating point
+       differs from the transient by more than 5 mV, and the noise is
+       integrated from 1 kHz.
      - noise and stability benches print op_diff_mv and fail above 5 mV;
        the integrator's tests cover the lower limit and a truncated sweep
    * - R6

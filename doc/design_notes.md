@@ -12,19 +12,20 @@ The delay chains were replaced by one RC delay each (rppd into a 100 fF cap_cmim
 
 With two delay cells in each feedback path the phi1-to-phi2 gap was 0.88 ns at ff_hot and the phi1e lead 0.46 ns. The RC delays give a gap of 2.97 ns and a lead of 1.49 ns at ff_hot, and 4.85 ns and 2.51 ns at ss_cold (clock generator alone, 2 MHz clock through 100 ohm, switch loads as estimated).
 
-## Hold inductors stop the transient
+## Holds in the AC and noise benches
 
-The AC and noise benches hold the capacitor-only nodes of the amplify phase through inductors. With 1 GH, ngspice stopped the transient at its first step ("timestep too small", trouble with node ibias). The holds are 1 MH, which is still 300 times the reactance of X at 1 kHz. With gear integration the transient still stopped at the first clock edge, so these two decks use trapezoidal integration.
+The AC and noise benches hold the capacitor-only nodes of the amplify phase through inductors. Four attempts failed before the benches worked.
 
-A second fault came from the start of the run. The input sources stood at 0.6 V while the supply was still zero, so the PMOS of each input switch conducted into a bottom plate that the hold tied to 0 V, and 2.35 mA was left flowing in the inductor for the whole transient. The inputs now rise with the supply.
+1. With 1 GH holds in the transient, ngspice stopped at its first step ("timestep too small", trouble with node ibias).
+2. With 1 MH holds the transient ran, but the input sources stood at 0.6 V while the supply was zero, so the PMOS of each input switch conducted into a bottom plate that its hold tied to 0 V, and 2.35 mA stayed in the inductor for the whole run.
+3. Holding X and the CMFB node at absolute values left both loops open at DC. Newton, gmin and source stepping all failed at full supply, from scratch and from nodesets on the 21 main nodes.
+4. ngspice's transient operating point (optran) converged, but a 3 us transient treats a large inductor as open, so the holds did nothing and the outputs fell by 441 mV.
 
-## Operating point fails with absolute holds
+The benches now run ngspice twice (`measure/twopass.py`). The first run is a plain transient that ends in a 1 us amplify phase and writes every node voltage. The second run holds X against its output and the CMFB node against the output common mode, both through 1 GH, sets a nodeset on every node from the first run, and takes the operating point, which then converges in about a second. The operating point differs from the transient by 5 uV at tt in the stability bench. An ideal source senses the output common mode, because the leakage of the CMFB's off switches moved a resistive sense by 160 mV.
 
-Holding X and the CMFB node at their absolute transient values left both loops open at DC. The operating point then rests on microvolts at the OTA input, and ngspice failed it (gmin and source stepping, then the transient fallback). X is now held against its own output and the CMFB node against the output common mode (sensed through two 1 Gohm resistors), so both loops stay closed at DC. The transient also ends in a 1 us amplify phase, so the state it is compared with is close to DC.
+## Noise tail above the sampling bandwidth
 
-## Input switch resistance at ss_cold
-
-At ss_cold and 1.14 V both devices of the input transmission gate are near threshold at mid-rail. A gate of 80 um NMOS and 160 um PMOS varies from 25 ohm at 0.35 V to 302 ohm at 0.6 V (DC sweep, mos_ss, -40 C), against the plan's 20 ohm. Width alone would need about 1 mm per device. This stays open until the THD row can be judged on the model; the likely fix is the bootstrapped input switch that the later gain-8 work needs anyway.
+Taken at the outputs, the noise density still held 4 percent of its power in the decade below 100 GHz, from the 55 mohm series resistance of each load cap_cmim. Across the load capacitance the tail still fell only as f^-0.8 up to 10 THz (17 percent of the power above 1 GHz at tt), from switch and plate resistances, so the integrator refused both sweeps as truncated. The noise is now taken as the SAR samples it, through a noiseless 50 ohm and 2 pF probe (1.6 GHz) driven by an ideal copy of the voltage across each load capacitance.
 
 ## Settling figure read against a drooping output
 
