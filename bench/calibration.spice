@@ -33,9 +33,9 @@ set wr_singlescale
 set wr_vecnames
 save v(clk) v(inp) v(inn) v(outp) v(outn) v(gain0) v(gain1) v(done) v(rstn)
 
-* Run start-up, the trim search and three samples after it
+* Run start-up, the trim search and two samples after it
 echo "calibration: supply ramp, reset release, search"
-tran 1n 17.3u 0 2n
+tran 1n 16.3u 0 10n
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
 let vclk = v(clk)

@@ -43,7 +43,7 @@ save v(clk) v(inp) v(inn) v(outp) v(outn) v(gain0) v(gain1)
 
 * Run start-up and six samples
 echo "gain: start-up, then two levels at gains 1, 2 and 4"
-tran 1n 5.8u 0 2n
+tran 1n 5.8u 0 10n
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
 let vclk = v(clk)

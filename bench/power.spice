@@ -37,7 +37,7 @@ save v(clk) i(vsupply) v(vdd) v(inp) v(inn) v(outp) v(outn) v(gain0) v(gain1)
 
 * Run start-up, then average over ten cycles
 echo "power: ten cycles after start-up, with alternating samples"
-tran 1n 9.1u 0 2n
+tran 1n 9.1u 0 10n
 let supply_current = -i(vsupply)
 let supply = v(vdd)
 let vclk = v(clk)

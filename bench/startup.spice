@@ -32,7 +32,7 @@ save v(clk) v(outp) v(outn) v(vdd)
 
 * Run the supply ramp and 22 cycles
 echo "startup: supply ramp from zero, output common mode"
-tran 1n 12u 0 2n
+tran 1n 12u 0 10n
 let vcm = (v(outp) + v(outn))/2
 let vclk = v(clk)
 let supply = v(vdd)
