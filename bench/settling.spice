@@ -8,7 +8,7 @@
 .include board.spice
 
 .param vdd=1.2
-.option method=gear
+.option method=trap
 
 * Sample clock, held low for 500 ns after the gain-4 sample at 4.0 us
 vclock clock_pulse 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)

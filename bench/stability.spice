@@ -8,7 +8,7 @@
 .include board.spice
 
 .param vdd=1.2
-.option method=gear
+.option method=trap
 
 * Sample clock; v_clock = 0 stops it in the amplify phase for the operating point
 .param v_clock={vdd}

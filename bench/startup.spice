@@ -8,7 +8,7 @@
 .include board.spice
 
 .param vdd=1.2
-.option method=gear
+.option method=trap
 
 * Sample clock, running from the start
 vclock clock_source 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)

@@ -48,8 +48,11 @@ xsbotn bp bshort bn vss sg13_lv_nmos w=20u l=0.13u ng=4
 xsbotp bp nbshort bn vdd sg13_lv_pmos w=40u l=0.13u ng=8
 
 * Output reset, OUTP to OUTN
-xsorn outp orst outn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xsorp outp norst outn vdd sg13_lv_pmos w=20u l=0.13u ng=4
+* The second stage's mismatch current flows through this switch in the track
+* phase, and the voltage it leaves between the outputs adds to the held sample.
+* 200/400 um keeps it near 120 ohm at mid-rail at ss_cold.
+xsorn outp orst outn vss sg13_lv_nmos w=200u l=0.13u ng=20
+xsorp outp norst outn vdd sg13_lv_pmos w=400u l=0.13u ng=40
 
 * Feedback unit a, 1 Cu per side
 xcfap0 xp fap cap_cmim w=18.2u l=18.2u

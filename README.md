@@ -70,7 +70,9 @@ RUN_TABLE
 
 ## Noise
 
-The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the bench adds two parts in power: the sampled kT/C of the array, 2 kT (Cs + Cf + Cp) / Cs^2 with the unit capacitor measured at the corner and Cp = 0.5 pF taken from the plan, and the amplify-phase noise from .noise, integrated from 1 kHz. The capacitor-only nodes of the amplify phase (X, the shorted bottom plates and the CMFB node) are held at their transient values through 1 MH inductors, and the run is void when the operating point moves more than 5 mV from the transient.
+The noise figure is an estimate, and the bench labels it so. ngspice has no periodic noise analysis and its devices are silent in a transient, so the bench adds two parts in power. The sampled part is the kT/C of the array, 2 kT (Cs + Cf + Cp) / Cs^2, with the unit capacitor measured at the corner and Cp = 0.5 pF taken from the noise budget. The amplify-phase part comes from .noise, integrated from 1 kHz, at the output as the SAR samples it (a noiseless 50 ohm and 2 pF probe, 1.6 GHz).
+
+The amplify phase has nodes that only capacitors and gates reach (X, the shorted bottom plates and the CMFB node), so the noise and stability benches run ngspice twice. A transient ends in a long amplify phase and writes every node voltage. The second run holds those nodes through 1 GH inductors at their transient values, X against its output and the CMFB node against the output common mode, starts the operating point from the transient's node voltages, and runs .noise or the loop-gain sweeps. A run whose operating point differs from the transient by more than 5 mV is void.
 
 ## Open items
 

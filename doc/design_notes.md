@@ -58,3 +58,11 @@ The hold latch first sat directly on the StrongARM nodes, and its state-dependen
 ## OTA noise above its share of the budget
 
 The block noise deck gave 130, 124 and 148 uV input-referred for the OTA alone at tt, ss_cold and ff_hot, against about 105 uV left beside the sampled kT/C at ff_hot. The largest parts at ff_hot are the input pair, the second-stage PMOS sources, Rz and the second-stage NMOS, and the kit's models give about 1.5 times the excess noise that the plan assumed. A larger Cc (7.95 pF) with a 480 uA tail brought the OTA to 134 uV, but GBW fell to 55.8 MHz at tt and the gain-1 phase margin to 49 degrees at ss_cold, so that sizing was not kept. The noise row stays open in signoff/pending.
+
+## Output reset too weak at ss_cold
+
+The first full run at ss_cold gave offsets of up to 5.8 mV after calibration, gain errors of 3.9 to 6.8 percent and a memory error of 60 mV (10 mismatch samples, `bench/calibration.spice`, `bench/gain.spice`, `bench/power.spice`). The trim search itself had nulled the OTA as the comparator saw it. The output reset was a 10/20 um transmission gate, a few kohm at mid-rail at ss_cold. In the track phase the second stage's mismatch current flowed through it, and the voltage it left between the outputs was stored on Cf with the sample and added to the held output (3.5 mV in sample 1). In calibration that voltage is absent, so the search could not see it. The switch is now 200/400 um, near 120 ohm, and the same ten samples at ss_cold give 93 to 389 uV after calibration.
+
+## Timestep too small in one calibration sample
+
+One of the 30 calibration runs (ff_hot, sample 10) stopped at 12.0 us, a comparator decision, with "timestep too small" under gear integration and the default tolerances. The same run completed with trapezoidal integration, so every transient bench uses it.
