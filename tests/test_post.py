@@ -165,3 +165,36 @@ def test_twopass_node_voltages_and_holds(tmp_path):
     (tmp_path / "empty.txt").write_text("* nothing\n")
     with pytest.raises(SystemExit, match="no node voltages"):
         twopass.node_voltages(tmp_path / "empty.txt")
+
+
+def calibration_record(folder, before=2e-3, after=-1e-4, done_at=15.25e-6, length=16.3e-6):
+    """Shorted inputs; the held output is `before` until done rises and `after` once it has."""
+    time = np.arange(0, length, 1e-9)
+    clock = np.where(((time - 250e-9) % 500e-9) < 250e-9, 1.2, 0.0) * (time >= 250e-9)
+    reset = np.where(time > 1e-6, 1.2, 0.0)
+    done = np.where(time > done_at, 1.2, 0.0)
+    vod = np.where(time > done_at + 300e-9, after, before)
+    write_wrdata(folder / "calibration.txt", {
+        "time": time, "vclk": clock, "vid": np.zeros_like(time), "vod": vod,
+        "g0": np.zeros_like(time), "g1": np.zeros_like(time), "vdone": done, "vrstn": reset})
+
+
+def test_calibration_reads_both_offsets_and_cycles(tmp_path, monkeypatch, capsys):
+    calibration_record(tmp_path)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    post.calibration(tmp_path)
+    found = figures(capsys)
+    assert found["done_cycles"] == pytest.approx(28.5, abs=0.01)
+    assert found["offset_before_uv"] == pytest.approx(2000, rel=1e-6)
+    assert found["offset_uv"] == pytest.approx(100, rel=1e-6)
+    assert found["offset_signed_uv"] == pytest.approx(-100, rel=1e-6)
+
+
+def test_calibration_fails_without_done_or_samples(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    calibration_record(tmp_path, done_at=20e-6)
+    with pytest.raises(ValueError, match="done never rises"):
+        post.calibration(tmp_path)
+    calibration_record(tmp_path, done_at=15.25e-6, length=15.9e-6)
+    with pytest.raises(SystemExit, match="samples after done"):
+        post.calibration(tmp_path)
