@@ -9,7 +9,9 @@
 .include ramp_stimulus.spice
 
 .param vdd=1.2
-.option method=trap
+* Trapezoidal integration and a 1 Tohm shunt on every node: without either,
+* a whole-circuit run stopped with 'timestep too small'.
+.option method=trap rshunt=1e12
 
 * Sample clock, falling edge at every 500 ns mark
 vclock clock_source 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)

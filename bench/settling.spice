@@ -8,7 +8,9 @@
 .include board.spice
 
 .param vdd=1.2
-.option method=trap
+* Trapezoidal integration and a 1 Tohm shunt on every node: without either,
+* a whole-circuit run stopped with 'timestep too small'.
+.option method=trap rshunt=1e12
 
 * Sample clock, held low for 500 ns after the gain-4 sample at 4.0 us
 vclock clock_pulse 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)

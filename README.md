@@ -66,7 +66,22 @@ signoff sim signoff/filsa.toml settling --corner tt
 
 Every bench is a plain ngspice deck in `bench/` that includes the whole circuit, `circuit/filsa.spice`, ramps the supply from zero, feeds the clock through 100 ohm with 1 ns edges, the inputs through 50 ohm, and IBIAS from a current source with 10 Mohm and 1 pF. A Python script in `measure/` reads the waveforms that the deck writes and prints the figures.
 
-RUN_TABLE
+The measured cost of each bench, from the sign-off run that made the results above (up to 8 runs in parallel on 8 cores):
+
+| Bench | Runs | Simulated | Minutes each | CPU minutes |
+|---|---|---|---|---|
+| calibration | 30 | supply ramp, 29 cycles to DONE, two samples, 16.3 us | 1.8 | 55 |
+| gain | 30 | start-up, two levels at each gain, 5.8 us | 0.8 | 24 |
+| ramp | 3 | start-up, calibration, 48 held samples, 40.8 us | 4.2 | 13 |
+| startup | 3 | supply ramp and 22 cycles, 12 us | 1.5 | 4 |
+| power | 3 | start-up and ten cycles of alternating input, 9.1 us | 1.2 | 4 |
+| noise | 3 | transient 6.1 us, then .noise to 1 THz | 0.7 | 2 |
+| settling | 3 | start-up, three samples, 4.5 us | 0.7 | 2 |
+| stability | 3 | transient 6.1 us, then four AC sweeps | 0.5 | 1 |
+| planted fault | 3 | the settling bench with the fault | 0.7 | 2 |
+
+The whole run took RUN_MINUTES minutes of wall-clock time on 8 cores. On 2 cores it would take about four times as long.
+
 
 ## Noise
 

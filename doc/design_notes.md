@@ -66,3 +66,32 @@ The first full run at ss_cold gave offsets of up to 5.8 mV after calibration, ga
 ## Timestep too small in one calibration sample
 
 One of the 30 calibration runs (ff_hot, sample 10) stopped at 12.0 us, a comparator decision, with "timestep too small" under gear integration and the default tolerances. The same run completed with trapezoidal integration, so every transient bench uses it.
+
+## CMFB loop at ss_cold
+
+The stability bench (`bench/stability.spice`) gave the common-mode loop 28.4 degrees at ss_cold, with a low-frequency loop gain of +8.9 dB at -175 degrees, so the loop at the CMFB node was positive feedback there. In the amplify phase the bottom plates of Cs float, so X follows the output common mode (0.93 of it at gain 1). The OTA tail sat at the edge of triode at ss_cold (0.193 V across it against a saturation voltage of 0.195 V, 269 uS of output conductance). A rise of X therefore cut the tail current, the bleed at the pair drains stayed fixed, and the whole change reached the loads. The first-stage common-mode amplifier can only hold that to about 0.18 V per volt of X, and the second stage multiplies it by about 30. This inner loop from the outputs through X and the first stage was positive with a gain of 5.0 at ss_cold, 1.6 at tt and 0.9 at ff_hot (hand runs of the bench's amplify-phase deck with the OTA's vcmfb input held). With X held at AC ground the CMFB loop alone had about 13 dB and 86 to 92 degrees at every corner.
+
+Two changes in the OTA were tried before the fix was kept.
+
+| Change | Inner loop gain (ss_cold, tt, ff_hot) | CM margin at ss_cold |
+|---|---|---|
+| none | 5.0, 1.6, 0.93 | 28 degrees |
+| bleed replica gates on the inputs | 1.9, 0.61, 0.38 | 59 degrees, loop gain peaking near 56 dB at -95 degrees |
+| the above, and a 2 um tail at half density | 0.82, 0.36, 0.28 | 78 degrees |
+
+The fix has two parts. The bleed replica takes its gates from the OTA inputs, so the bleed follows the tail when X moves and only the load share of the change is left. The tail is 2 um long and runs at half the reference density from its own diode (xtbd, fed 10 uA from vrep), which keeps it 40 mV above saturation at ss_cold and raises its output resistance. With 128 tail fingers instead of 136 the noise came back below the earlier figures, but the differential margin at ff_hot fell to 57.0 degrees, so 136 fingers were kept.
+
+| Bench | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| stability | pm_cm_deg | 77.3 | 74.6 | 73.1 |
+| stability | CM loop gain at 10 kHz | +14.4 dB, 0.3 degrees | +19.6 dB, -0.8 degrees | +13.1 dB, 4.6 degrees |
+| stability | pm_dm_deg | 74.0 | 78.7 | 60.0 |
+| settling | error_uv | 27.0 | 33.5 | 9.0 |
+| noise | input_uv | 136.0 | 132.2 | 159.3 |
+| startup | time_us | 4.50 | 5.03 | no value |
+
+Before the change the same noise bench gave 135.2, 130.1 and 159.0 uV. The higher tail current raises the loop bandwidth, and the extra noise lies between 100 and 300 MHz. At ff_hot the start-up bench ends with the output common mode at 616 mV, outside 630 mV plus or minus 10 mV, where it settled to within the band before the change. Because the inner loop no longer adds to the CMFB gain, the output common-mode error at ff_hot is no longer suppressed as strongly, and you must resolve this before the change is signed off.
+
+## Timestep too small at ss_cold
+
+With trapezoidal integration and no shunt, the ramp bench at ss_cold stopped at 30.75 us ("timestep too small", trouble with node ibias). The same run completed with a 1 Tohm shunt on every node (`.option rshunt=1e12`), with a ramp error of 0.094 %FS. The shunt moves X by about 12 nV over an amplify phase, far below any figure here, so every bench carries it.
