@@ -8,8 +8,8 @@
 .include board.spice
 
 .param vdd=1.2
-* Trapezoidal integration and a 1 Tohm shunt on every node: without either,
-* a whole-circuit run stopped with 'timestep too small'.
+* Trapezoidal integration and a 1 Tohm shunt on every node: a gear run and a
+* trapezoidal run without the shunt each stopped with 'timestep too small'.
 .option method=trap rshunt=1e12
 
 * Sample clock, falling edge at every 500 ns mark
