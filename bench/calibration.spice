@@ -8,9 +8,10 @@
 .include board.spice
 
 .param vdd=1.2
-* Trapezoidal integration and a 1 Tohm shunt on every node: a gear run and a
-* trapezoidal run without the shunt each stopped with 'timestep too small'.
-.option method=trap rshunt=1e12
+* Trapezoidal integration, reltol 1e-4 and a 1 Tohm shunt on every node: with
+* looser settings about one whole-circuit run in 80 stopped with 'timestep
+* too small', at no fixed place.
+.option method=trap reltol=1e-4 rshunt=1e12
 
 * Sample clock, falling edge at every 500 ns mark
 vclock clock_source 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)

@@ -8,9 +8,10 @@
 .include board.spice
 
 .param vdd=1.2
-* Trapezoidal integration and a 1 Tohm shunt on every node: a gear run and a
-* trapezoidal run without the shunt each stopped with 'timestep too small'.
-.option method=trap rshunt=1e12
+* Trapezoidal integration, reltol 1e-4 and a 1 Tohm shunt on every node: with
+* looser settings about one whole-circuit run in 80 stopped with 'timestep
+* too small', at no fixed place.
+.option method=trap reltol=1e-4 rshunt=1e12
 
 * Sample clock; v_clock = 0 stops it in the amplify phase for the operating point
 .param v_clock={vdd}

@@ -2,8 +2,13 @@
 
 .subckt ota vdd vss inp inn outp outn o1p o1n vbp vcmfb rst
 
-* mirror the tail from vbp
-xtail tail vbp vdd vdd sg13_lv_pmos w=136u l=1u ng=34           ; 34 reference fingers, 330 uA at its low drain voltage
+* mirror the tail at half the reference density
+* In the amplify phase X follows the output common mode, so the tail's output
+* conductance closes a positive common-mode loop through the first stage that
+* overpowered the CMFB at ss_cold. Keep the tail long and clear of triode there.
+xtbs vbt vrep vss vss sg13_lv_nmos w=2u l=2u ng=1                ; copies the 10 uA of xrpn
+xtbd vbt vbt vdd vdd sg13_lv_pmos w=16u l=2u ng=4                ; 8 squares for 10 uA, half the reference density
+xtail tail vbt vdd vdd sg13_lv_pmos w=544u l=2u ng=136          ; 136 diode fingers, 340 uA, 40 mV above saturation at ss_cold
 
 * sense the input
 xinp dp inp tail tail sg13_lv_pmos w=160u l=0.5u ng=16          ; 1 uA/um for gm/Id near 14, W L = 80 um2 for offset
@@ -38,8 +43,10 @@ xrpp vrep vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1                ; one reference
 xrpn vrep vrep vss vss sg13_lv_nmos w=2u l=2u ng=1               ; one second-stage finger
 
 * bias the bleed from a tail replica
-xblt rt vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1                  ; one tail finger, so the bleed follows the tail current
-xbli vbl vci rt rt sg13_lv_pmos w=10u l=0.5u ng=1                ; pair density, puts the replica at the tail voltage
+* Take the replica gates from the inputs, so the bleed follows the tail when X moves.
+xblt rt vbt vdd vdd sg13_lv_pmos w=16u l=2u ng=4                 ; four tail fingers, 10 uA
+xbip vbl inp rt rt sg13_lv_pmos w=5u l=0.5u ng=1                 ; half of a pair-density replica
+xbin vbl inn rt rt sg13_lv_pmos w=5u l=0.5u ng=1                 ; matches xbip
 xbld vbl vbl vss vss sg13_lv_nmos w=2u l=4u ng=1                 ; one bleed finger
 
 * reset the first stage
@@ -48,16 +55,16 @@ xrst o1p rst o1n vss sg13_lv_nmos w=2u l=0.13u ng=1              ; minimum lengt
 * drive the outputs
 xdrp outp o1p vss vss sg13_lv_nmos w=36u l=2u ng=18              ; 18 replica fingers, 180 uA
 xdrn outn o1n vss vss sg13_lv_nmos w=36u l=2u ng=18              ; matches xdrp
-xsrp outp vcmfb vdd vdd sg13_lv_pmos w=72.5u l=1u ng=18          ; 18 reference fingers, 180 uA with vcmfb at vbp
-xsrn outn vcmfb vdd vdd sg13_lv_pmos w=72.5u l=1u ng=18          ; matches xsrp
+xsrp outp vcmfb vdd vdd sg13_lv_pmos w=76.6u l=1u ng=19          ; 19 reference fingers, 5 percent above the NMOS, centres the output common mode over the corners
+xsrn outn vcmfb vdd vdd sg13_lv_pmos w=76.6u l=1u ng=19          ; matches xsrp
 
 * compensate
-xrzp o1p zp vss rppd w=2u l=13u b=0                              ; 1.7 kohm, zero near the output pole at ff_hot
-xrzn o1n zn vss rppd w=2u l=13u b=0                              ; matches xrzp
+xrzp o1p zp vss rppd w=2u l=14.3u b=0                            ; 1.85 kohm, balances the margin of ss_cold against ff_hot
+xrzn o1n zn vss rppd w=2u l=14.3u b=0                              ; matches xrzp
 xccp zp outp cap_cmim w=58.9u l=58.9u                            ; 5.2 pF, GBW above 60 MHz at tt
 xccn zn outn cap_cmim w=58.9u l=58.9u                            ; matches xccp
 
-* divide the supply for the cascode gate and the replica input
+* divide the supply for the cascode gate
 xrc1 vdd vc1 vss rppd w=0.5u l=219.5u b=0                        ; long string, a few uA
 xrc2 vc1 vci vss rppd w=0.5u l=219.5u b=0                        ; vci at 0.35 VDD
 xrc3 vci vpc vss rppd w=0.5u l=101u b=0                          ; vpc at 0.2 VDD

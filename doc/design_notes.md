@@ -90,8 +90,12 @@ The fix has two parts. The bleed replica takes its gates from the OTA inputs, so
 | noise | input_uv | 136.0 | 132.2 | 159.3 |
 | startup | time_us | 4.50 | 5.03 | no value |
 
-Before the change the same noise bench gave 135.2, 130.1 and 159.0 uV. The higher tail current raises the loop bandwidth, and the extra noise lies between 100 and 300 MHz. At ff_hot the start-up bench ends with the output common mode at 616 mV, outside 630 mV plus or minus 10 mV, where it settled to within the band before the change. Because the inner loop no longer adds to the CMFB gain, the output common-mode error at ff_hot is no longer suppressed as strongly, and you must resolve this before the change is signed off.
+Before the change the same noise bench gave 135.2, 130.1 and 159.0 uV. The higher tail current raises the loop bandwidth, and the extra noise lies between 100 and 300 MHz. At ff_hot the start-up bench ends with the output common mode at 616 mV, outside 630 mV plus or minus 10 mV, where it settled to within the band before the change. The final common mode was 596, 569 and 616 mV at tt, ss_cold and ff_hot, low at every corner, so the second-stage PMOS sources needed vcmfb below vbp to match the NMOS. With 20 fingers instead of 18 the start-up bench gave 580 mV at ss_cold (10.1 mV high), and with 19 fingers it passes at every corner (3.7, 4.4 and 4.4 us).
 
-## Timestep too small at ss_cold
+## Timestep too small at no fixed place
 
-With trapezoidal integration and no shunt, the ramp bench at ss_cold stopped at 30.75 us ("timestep too small", trouble with node ibias). The same run completed with a 1 Tohm shunt on every node (`.option rshunt=1e12`), with a ramp error of 0.094 %FS. The shunt moves X by about 12 nV over an amplify phase, far below any figure here, so every bench carries it.
+Whole-circuit runs stopped now and then with "timestep too small", most often naming the node ibias: the ramp at ss_cold at 30.75 us with trapezoidal integration, and the stability transient at ss_cold at 1.25 us with trapezoidal integration and a 1 Tohm shunt on every node, in a circuit variant that was not kept. Each failing run completed with a small change of settings (gear, a shorter step limit, a tighter reltol or the shunt), so the failures are numerical and not tied to one place. About one run in 80 failed with the looser settings. Every bench now uses trapezoidal integration with `reltol=1e-4` and `rshunt=1e12`, the tightest of the settings that passed, at about 1.6 times the run time. The shunt moves X by about 12 nV over an amplify phase.
+
+## Differential margin at ff_hot after the wider output reset
+
+The 200/400 um output reset added junction capacitance to each output, and the gain-1 margin at ff_hot fell from 60.5 to 59.3 degrees (stability bench). With Rz at 2.0 kohm it was 65.5 degrees at ff_hot but 61.7 at ss_cold, where the wcs resistors move the zero further down. With Rz at 1.85 kohm the margin is 63.2 degrees at ff_hot and 69.8 at ss_cold.
