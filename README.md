@@ -31,9 +31,57 @@ Everything in the signal path is hand-written SPICE on the kit's sg13_lv transis
 
 CLK high is the track phase and CLK low the amplify phase. The top-plate switches open first, on an early phase, so the sampling instant does not depend on the input. The output and the OTA's first stage are reset in every track phase. During calibration the inputs are disconnected, the OTA integrates its own offset for 250 ns while CLK is high, and the comparator decides at the falling edge.
 
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V nominal, 1.14 to 1.26 V |
+| INP, INN | input | differential input, common mode 0.6 V, full scale plus or minus 0.5 V divided by the gain |
+| OUTP, OUTN | output | common mode VDD/2, each side VDD/2 plus or minus 0.25 V at full scale, 2 pF load per side |
+| CLK | input | 2 MHz sample clock, 50 percent duty; high is the track phase |
+| RSTN | input | active low; its release starts the calibration |
+| GAIN0, GAIN1 | input | static; 00 gain 1, 01 gain 2, 10 gain 4, 11 reserved for gain 8 |
+| IBIAS | input | 10 uA bias current, sunk to VSS by the bench |
+| DONE | output | calibration done; rises on the 29th clock edge after RSTN is released (two synchroniser edges and 27 logic cycles) |
+
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/filsa.toml` on the schematic (no block is drawn yet), with every analog block as transistors and the calibration logic running through d_cosim. The table is spec/table.md of that run, copied as signoff wrote it. The run was made on commit 604e344 (2026-12-25) and ended in SIGNOFF FAIL only because the memory row was not yet on the list of open items; it now stands there.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Input-referred noise at gain 1, estimate from .noise plus sampled kT/C | at most 150 | 160.17 | uV | ff_hot | 137.23 | 160.17 | missed on the schematic |
+| Input-referred noise at gain 1, stretch goal | at most 110 | 160.17 | uV | ff_hot | 137.23 | 160.17 | missed on the schematic (stretch) |
+| Output error 200 ns into amplification, gain 4, full-scale step | at most 122 | 50.104 | uV | ss_cold | 0.96641 | 50.104 | met on the schematic |
+| Input-referred offset after start-up calibration, magnitude | at most 1000 | 529.51 | uV | ss_cold sample 7 | 32.849 | 529.51 | met on the schematic |
+| Input-referred offset before trim, printed | no limit | 620.87 | uV | tt sample 1 | -1489.3 | 2834.8 | measured on the schematic (stretch) |
+| Clock cycles from reset release to the done flag | at most 40 | 28.505 | cycles | ss_cold sample 1 | 28.505 | 28.505 | met on the schematic |
+| Gain 1 error from nominal, magnitude | at most 1 | 0.12374 | % | ff_hot sample 5 | 0.0025835 | 0.12374 | met on the schematic |
+| Gain 2 error from nominal, magnitude | at most 1 | 0.18042 | % | ff_hot sample 6 | 0.027113 | 0.18042 | met on the schematic |
+| Gain 4 error from nominal, magnitude | at most 1 | 0.31752 | % | ff_hot sample 5 | 0.075247 | 0.31752 | met on the schematic |
+| Phase margin of the differential loop at gain 1 | at least 60 | 63.159 | deg | ff_hot | 63.159 | 73.929 | met on the schematic |
+| Phase margin of the common-mode feedback loop | at least 45 | 74.493 | deg | ff_hot | 74.493 | 78.918 | met on the schematic |
+| OTA and CMFB start from zero supply: output common mode within 10 mV of target | at most 10 | 4.3925 | us | ff_hot | 3.7368 | 4.3925 | met on the schematic |
+| Supply power at 2 MS/s | at most 2 | 0.98048 | mW | tt | 0.98048 | 0.98048 | met on the schematic |
+| Held output against gain times input, typical, whole circuit | at most 0.5 | 0.10463 | %FS | tt | 0.10463 | 0.10463 | met on the schematic |
+| Held output against gain times input, every corner, whole circuit | at most 1 | 0.17809 | %FS | ff_hot | 0.10165 | 0.17809 | met on the schematic |
+| THD at gain 1, 0.8 Vpp differential, coherent tone at 970.7 kHz (model) | at most -70 |  | dBc |  |  |  | not measured |
+| THD at gain 1, stretch goal (model) | at most -76 |  | dBc |  |  |  | not measured (stretch) |
+| SNDR at gain 1, recorded (model) | no limit |  | dB |  |  |  | not measured (stretch) |
+| Model against transistors on a 16-step ramp, largest difference | at most 0.05 |  | %FS |  |  |  | not measured |
+| Residual offset, calibrated at 27 C, moved to -40 C | no limit |  | uV |  |  |  | not measured (stretch) |
+| Residual offset, calibrated at 27 C, moved to 125 C | no limit |  | uV |  |  |  | not measured (stretch) |
+| Self-checking cocotb bench against the model, failed checks | at most 0 |  | failures |  |  |  | not measured |
+| Outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| Worst setup slack, slow corner | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow corner | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup slack, fast corner | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, fast corner | at least 0 |  | ns |  |  |  | not measured |
+| Detailed-route violations of the hardened logic | at most 0 |  | violations |  |  |  | not measured |
+| Held output change with the sign of the previous sample, half an LSB of 12 bits on 1 V | at most 122 | 198.67 | uV | ss_cold | 0.52967 | 198.67 | missed on the schematic |
+
+Rows that are missed or not measured stand on the list of open items with their reasons. The figures of the model rows will come from the behavioural model, which is not built yet.
+
 
 ## Getting started
 
@@ -70,28 +118,30 @@ The measured cost of each bench, from the sign-off run that made the results abo
 
 | Bench | Runs | Simulated | Minutes each | CPU minutes |
 |---|---|---|---|---|
-| calibration | 30 | supply ramp, 29 cycles to DONE, two samples, 16.3 us | 1.8 | 55 |
-| gain | 30 | start-up, two levels at each gain, 5.8 us | 0.8 | 24 |
-| ramp | 3 | start-up, calibration, 48 held samples, 40.8 us | 4.2 | 13 |
-| startup | 3 | supply ramp and 22 cycles, 12 us | 1.5 | 4 |
-| power | 3 | start-up and ten cycles of alternating input, 9.1 us | 1.2 | 4 |
-| noise | 3 | transient 6.1 us, then .noise to 1 THz | 0.7 | 2 |
-| settling | 3 | start-up, three samples, 4.5 us | 0.7 | 2 |
-| stability | 3 | transient 6.1 us, then four AC sweeps | 0.5 | 1 |
-| planted fault | 3 | the settling bench with the fault | 0.7 | 2 |
+| calibration | 30 | supply ramp, 29 cycles to DONE, two samples, 16.3 us | 2.8 | 85 |
+| gain | 30 | start-up, two levels at each gain, 5.8 us | 1.0 | 30 |
+| ramp | 3 | start-up, calibration, 48 held samples, 40.8 us | 6.5 | 19 |
+| startup | 3 | supply ramp and 22 cycles, 12 us | 1.8 | 6 |
+| power | 3 | start-up and ten cycles of alternating input, 9.1 us | 1.5 | 5 |
+| noise | 3 | transient 6.1 us, then .noise to 1 THz | 1.1 | 3 |
+| settling | 3 | start-up, three samples, 4.5 us | 1.0 | 3 |
+| stability | 3 | transient 6.1 us, then four AC sweeps | 0.6 | 2 |
+| planted fault | 3 | the settling bench with the fault | 1.0 | 3 |
 
-The whole run took RUN_MINUTES minutes of wall-clock time on 8 cores. On 2 cores it would take about four times as long.
+The whole run took 23.2 minutes of wall-clock time and 155 CPU minutes on 8 cores. On 2 cores it would take more than an hour.
 
 
 ## Noise
 
 The noise figure is an estimate, and the bench labels it so. ngspice has no periodic noise analysis and its devices are silent in a transient, so the bench adds two parts in power. The sampled part is the kT/C of the array, 2 kT (Cs + Cf + Cp) / Cs^2, with the unit capacitor measured at the corner and Cp = 0.5 pF taken from the noise budget. The amplify-phase part comes from .noise, integrated from 1 kHz, at the output as the SAR samples it (a noiseless 50 ohm and 2 pF probe, 1.6 GHz).
 
+Cs was sized first, from the sampled term at 125 C with bcs capacitors. In the run above the sampled kT/C at ff_hot is 80.8 uV, which takes 29 percent of the power of the 150 uV budget (55.6 uV and 14 percent at ss_cold). The amplify phase takes 138.3 uV at ff_hot, more than the plan's 106 uV, and the total misses the limit there.
+
 The amplify phase has nodes that only capacitors and gates reach (X, the shorted bottom plates and the CMFB node), so the noise and stability benches run ngspice twice. A transient ends in a long amplify phase and writes every node voltage. The second run holds those nodes through 1 GH inductors at their transient values, X against its output and the CMFB node against the output common mode, starts the operating point from the transient's node voltages, and runs .noise or the loop-gain sweeps. A run whose operating point differs from the transient by more than 5 mV is void.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met or not built yet, with its reason. In short, the behavioural model, the drift bench, the logic bench and its hardening, the layouts of the OTA, the CMFB and the trim DAC, and the faults that belong to them are not built yet. The noise and settling rows are specified with the extracted core, and until the core is drawn they are measured on the schematic.
+`signoff/pending` lists every row that is not met or not built yet, with its reason and best figure. Two transistor rows are missed. The noise estimate is 160 uV at ff_hot against 150 uV, and the memory row, a check of the project's own, is 199 uV at ss_cold against 122 uV. The behavioural model, the drift bench, the logic bench and its hardening, the layouts of the OTA, the CMFB and the trim DAC, and the faults that belong to them are not built yet. The noise and settling rows are specified with the extracted core, and until the core is drawn they are measured on the schematic.
 
 ## Repository
 
