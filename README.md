@@ -46,7 +46,7 @@ CLK high is the track phase and CLK low the amplify phase. The top-plate switche
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/filsa.toml` on the schematic (no block is drawn yet), with every analog block as transistors and the calibration logic running through d_cosim. The table is spec/table.md of that run, copied as signoff wrote it. The run was made on commit 604e344 (2026-12-25) and ended in SIGNOFF FAIL only because the memory row was not yet on the list of open items; it now stands there.
+Every figure below comes from one `signoff run signoff/filsa.toml` on the schematic (no block is drawn yet), with every analog block as transistors and the calibration logic running through d_cosim. The table is spec/table.md of that run, copied as signoff wrote it. The run is `.ci/run` on a clean clone of commit b32eea9 (2026-12-25), which ended in SIGNOFF OPEN after 23.6 minutes on 8 cores. The same figures came from a run of commit 604e344, whose circuits and benches are the same.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -128,7 +128,7 @@ The measured cost of each bench, from the sign-off run that made the results abo
 | stability | 3 | transient 6.1 us, then four AC sweeps | 0.6 | 2 |
 | planted fault | 3 | the settling bench with the fault | 1.0 | 3 |
 
-The whole run took 23.2 minutes of wall-clock time and 155 CPU minutes on 8 cores. On 2 cores it would take more than an hour.
+The whole run took 23.6 minutes of wall-clock time and 155 CPU minutes on 8 cores. On 2 cores it would take more than an hour.
 
 
 ## Noise
