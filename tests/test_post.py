@@ -97,8 +97,10 @@ def test_stability_refuses_unequal_sweeps(tmp_path):
     frequency = np.logspace(3, 10, 141)
     write_loop(tmp_path, "dm", frequency, two_pole_loop(frequency))
     write_loop(tmp_path, "cm", frequency, two_pole_loop(frequency))
-    write_loop(tmp_path / "..", "dm_other", frequency * 1.01, two_pole_loop(frequency))
-    (tmp_path / "dm_current.txt").write_text((tmp_path / ".." / "dm_other_current.txt").read_text())
+    other = tmp_path / "other"
+    other.mkdir()
+    write_loop(other, "dm", frequency * 1.01, two_pole_loop(frequency))
+    (tmp_path / "dm_current.txt").write_text((other / "dm_current.txt").read_text())
     with pytest.raises(SystemExit, match="sweeps differ"):
         post.stability_figures(tmp_path)
 
