@@ -17,7 +17,7 @@ lholdc xfilsa.vcmfb holdc 1g
 vholdc holdc output_cm {hold_cmfb}
 
 * Unit capacitor probe, for the sampled kT/C at this corner
-xunit unit_top 0 cap_cmim w=18.2u l=18.2u
+xunit unit_top 0 cap_cmim w=22.3u l=22.3u
 vunit unit_top 0 dc 0 ac 0
 
 * Output noise as the SAR samples it

@@ -35,10 +35,21 @@ xphi2 phi2 p2r vdd vss sg13g2_buf_4
 xphi2b phi2b p2r vdd vss sg13g2_inv_4
 
 * Input switches, phi1 outside calibration
+* Each of samp and nsamp carries about 2.5 pF of TG gate, so each has five
+* inv_16 in parallel behind one buffer, and the two edges stay matched.
 xsampg samg p1r ncal vdd vss sg13g2_nand2_2
-xsamp samp samg vdd vss sg13g2_inv_8
-xsampi sami samg vdd vss sg13g2_inv_2
-xnsamp nsamp sami vdd vss sg13g2_inv_8
+xsampb samb samg vdd vss sg13g2_buf_8
+xsamp0 samp samb vdd vss sg13g2_inv_16
+xsamp1 samp samb vdd vss sg13g2_inv_16
+xsamp2 samp samb vdd vss sg13g2_inv_16
+xsamp3 samp samb vdd vss sg13g2_inv_16
+xsamp4 samp samb vdd vss sg13g2_inv_16
+xsampi sami samb vdd vss sg13g2_inv_8
+xnsamp0 nsamp sami vdd vss sg13g2_inv_16
+xnsamp1 nsamp sami vdd vss sg13g2_inv_16
+xnsamp2 nsamp sami vdd vss sg13g2_inv_16
+xnsamp3 nsamp sami vdd vss sg13g2_inv_16
+xnsamp4 nsamp sami vdd vss sg13g2_inv_16
 
 * Top-plate switches, early phase or calibration
 xtopg topg p1e cal vdd vss sg13g2_nor2_2

@@ -69,8 +69,8 @@ cwoutp outp vss 60f
 cwoutn outn vss 60f
 cwvcmi vcmi vss 30f
 cwvcmo vcmo vss 30f
-cwsamp samp vss 40f
-cwnsamp nsamp vss 40f
+cwsamp samp vss 80f
+cwnsamp nsamp vss 80f
 cwtop top vss 30f
 cwbsh bshort vss 20f
 cwnbsh nbshort vss 20f

@@ -1,10 +1,10 @@
 * Filsa capacitor array and switches
 
-* Unit capacitor Cu = 500 fF (cap_cmim, w = l = 18.2 um)
+* Unit capacitor Cu = 750 fF (cap_cmim, w = l = 22.3 um)
 * The sampled noise sets Cs once, at 125 C with bcs capacitors (0.9 Cu):
-*   vn^2 = 2 kT (Cs + Cf + Cp) / Cs^2, kT = 5.497e-21 J, Cs = Cf = 3.6 pF, Cp = 0.5 pF
-*   vn = 81 uV, 29 percent of the power of the 150 uV input-referred budget
-* so Cs = 8 Cu = 4.0 pF per side. Cs is never reduced for speed; the switches
+*   vn^2 = 2 kT (Cs + Cf + Cp) / Cs^2, kT = 5.497e-21 J, Cs = Cf = 5.4 pF, Cp = 0.75 pF
+*   vn = 66.0 uV, 19 percent of the power of the 150 uV input-referred budget
+* so Cs = 8 Cu = 6.0 pF per side. Cs is never reduced for speed; the switches
 * are made wider instead. The feedback units of 1, 1, 2 and 4 Cu give
 * Cf = 8, 4, 2 and 1 Cu for gains 1, 2, 4 and 8.
 
@@ -12,40 +12,50 @@
 + bshort nbshort orst norst sela nsela selb nselb selc nselc seld nseld
 
 * Sampling capacitors, positive side
-xcsp0 xp bp cap_cmim w=18.2u l=18.2u
-xcsp1 xp bp cap_cmim w=18.2u l=18.2u
-xcsp2 xp bp cap_cmim w=18.2u l=18.2u
-xcsp3 xp bp cap_cmim w=18.2u l=18.2u
-xcsp4 xp bp cap_cmim w=18.2u l=18.2u
-xcsp5 xp bp cap_cmim w=18.2u l=18.2u
-xcsp6 xp bp cap_cmim w=18.2u l=18.2u
-xcsp7 xp bp cap_cmim w=18.2u l=18.2u
+xcsp0 xp bp cap_cmim w=22.3u l=22.3u
+xcsp1 xp bp cap_cmim w=22.3u l=22.3u
+xcsp2 xp bp cap_cmim w=22.3u l=22.3u
+xcsp3 xp bp cap_cmim w=22.3u l=22.3u
+xcsp4 xp bp cap_cmim w=22.3u l=22.3u
+xcsp5 xp bp cap_cmim w=22.3u l=22.3u
+xcsp6 xp bp cap_cmim w=22.3u l=22.3u
+xcsp7 xp bp cap_cmim w=22.3u l=22.3u
 
 * Sampling capacitors, negative side
-xcsn0 xn bn cap_cmim w=18.2u l=18.2u
-xcsn1 xn bn cap_cmim w=18.2u l=18.2u
-xcsn2 xn bn cap_cmim w=18.2u l=18.2u
-xcsn3 xn bn cap_cmim w=18.2u l=18.2u
-xcsn4 xn bn cap_cmim w=18.2u l=18.2u
-xcsn5 xn bn cap_cmim w=18.2u l=18.2u
-xcsn6 xn bn cap_cmim w=18.2u l=18.2u
-xcsn7 xn bn cap_cmim w=18.2u l=18.2u
+xcsn0 xn bn cap_cmim w=22.3u l=22.3u
+xcsn1 xn bn cap_cmim w=22.3u l=22.3u
+xcsn2 xn bn cap_cmim w=22.3u l=22.3u
+xcsn3 xn bn cap_cmim w=22.3u l=22.3u
+xcsn4 xn bn cap_cmim w=22.3u l=22.3u
+xcsn5 xn bn cap_cmim w=22.3u l=22.3u
+xcsn6 xn bn cap_cmim w=22.3u l=22.3u
+xcsn7 xn bn cap_cmim w=22.3u l=22.3u
 
 * Input switches, bottom plates track the input in phi1
-* Widest practical TG; its resistance still varies over the input at ss_cold
-xsinpn inp samp bp vss sg13_lv_nmos w=80u l=0.13u ng=8
-xsinpp inp nsamp bp vdd sg13_lv_pmos w=160u l=0.13u ng=16
-xsinnn inn samp bn vss sg13_lv_nmos w=80u l=0.13u ng=8
-xsinnp inn nsamp bn vdd sg13_lv_pmos w=160u l=0.13u ng=16
+* At ss_cold the two thresholds nearly fill the supply and the TG's resistance
+* peaks at mid-input, which sets the third harmonic of a fast tone (tau(v) dv/dt).
+* The PMOS wells follow the input in phi1 to remove the PMOS body effect, and
+* return to VDD in phi2, where a well at the input would forward-bias the
+* bottom-plate junctions once the plates are shorted.
+xsinpn inp samp bp vss sg13_lv_nmos w=1200u l=0.13u ng=120
+xsinpp inp nsamp bp wellp sg13_lv_pmos w=1200u l=0.13u ng=120
+xsinnn inn samp bn vss sg13_lv_nmos w=1200u l=0.13u ng=120
+xsinnp inn nsamp bn welln sg13_lv_pmos w=1200u l=0.13u ng=120
+
+* Input switch wells
+xwtip wellp nsamp inp wellp sg13_lv_pmos w=4u l=0.13u ng=1
+xwtin welln nsamp inn welln sg13_lv_pmos w=4u l=0.13u ng=1
+xwhip wellp samp vdd wellp sg13_lv_pmos w=4u l=0.13u ng=1
+xwhin welln samp vdd welln sg13_lv_pmos w=4u l=0.13u ng=1
 
 * Top-plate switches, open first to set the sampling instant
-* X sits at VCMI (0.35 VDD), so NMOS alone conducts; 10 um gives about 3 ns on 8.5 pF
-xstopp xp top vcmi vss sg13_lv_nmos w=10u l=0.13u ng=2
-xstopn xn top vcmi vss sg13_lv_nmos w=10u l=0.13u ng=2
+* X sits at VCMI (0.35 VDD), so NMOS alone conducts; 16 um gives about 3 ns on 12.75 pF
+xstopp xp top vcmi vss sg13_lv_nmos w=16u l=0.13u ng=4
+xstopn xn top vcmi vss sg13_lv_nmos w=16u l=0.13u ng=4
 
 * Bottom-plate short in phi2
-xsbotn bp bshort bn vss sg13_lv_nmos w=20u l=0.13u ng=4
-xsbotp bp nbshort bn vdd sg13_lv_pmos w=40u l=0.13u ng=8
+xsbotn bp bshort bn vss sg13_lv_nmos w=30u l=0.13u ng=6
+xsbotp bp nbshort bn vdd sg13_lv_pmos w=60u l=0.13u ng=12
 
 * Output reset, OUTP to OUTN
 * The second stage's mismatch current flows through this switch in the track
@@ -55,47 +65,47 @@ xsorn outp orst outn vss sg13_lv_nmos w=200u l=0.13u ng=20
 xsorp outp norst outn vdd sg13_lv_pmos w=400u l=0.13u ng=40
 
 * Feedback unit a, 1 Cu per side
-xcfap0 xp fap cap_cmim w=18.2u l=18.2u
-xcfan0 xn fan cap_cmim w=18.2u l=18.2u
+xcfap0 xp fap cap_cmim w=22.3u l=22.3u
+xcfan0 xn fan cap_cmim w=22.3u l=22.3u
 
 * Feedback unit b, 1 Cu per side
-xcfbp0 xp fbp cap_cmim w=18.2u l=18.2u
-xcfbn0 xn fbn cap_cmim w=18.2u l=18.2u
+xcfbp0 xp fbp cap_cmim w=22.3u l=22.3u
+xcfbn0 xn fbn cap_cmim w=22.3u l=22.3u
 
 * Feedback unit c, 2 Cu per side
-xcfcp0 xp fcp cap_cmim w=18.2u l=18.2u
-xcfcp1 xp fcp cap_cmim w=18.2u l=18.2u
-xcfcn0 xn fcn cap_cmim w=18.2u l=18.2u
-xcfcn1 xn fcn cap_cmim w=18.2u l=18.2u
+xcfcp0 xp fcp cap_cmim w=22.3u l=22.3u
+xcfcp1 xp fcp cap_cmim w=22.3u l=22.3u
+xcfcn0 xn fcn cap_cmim w=22.3u l=22.3u
+xcfcn1 xn fcn cap_cmim w=22.3u l=22.3u
 
 * Feedback unit d, 4 Cu per side
-xcfdp0 xp fdp cap_cmim w=18.2u l=18.2u
-xcfdp1 xp fdp cap_cmim w=18.2u l=18.2u
-xcfdp2 xp fdp cap_cmim w=18.2u l=18.2u
-xcfdp3 xp fdp cap_cmim w=18.2u l=18.2u
-xcfdn0 xn fdn cap_cmim w=18.2u l=18.2u
-xcfdn1 xn fdn cap_cmim w=18.2u l=18.2u
-xcfdn2 xn fdn cap_cmim w=18.2u l=18.2u
-xcfdn3 xn fdn cap_cmim w=18.2u l=18.2u
+xcfdp0 xp fdp cap_cmim w=22.3u l=22.3u
+xcfdp1 xp fdp cap_cmim w=22.3u l=22.3u
+xcfdp2 xp fdp cap_cmim w=22.3u l=22.3u
+xcfdp3 xp fdp cap_cmim w=22.3u l=22.3u
+xcfdn0 xn fdn cap_cmim w=22.3u l=22.3u
+xcfdn1 xn fdn cap_cmim w=22.3u l=22.3u
+xcfdn2 xn fdn cap_cmim w=22.3u l=22.3u
+xcfdn3 xn fdn cap_cmim w=22.3u l=22.3u
 
 * Gain switches, static
-* Select TGs scale with the unit (20/40 um per Cu), so R Cf stays near 0.6 ns at ss_cold
-xgapn fap sela outp vss sg13_lv_nmos w=20u l=0.13u ng=2
-xgapp fap nsela outp vdd sg13_lv_pmos w=40u l=0.13u ng=4
-xgann fan sela outn vss sg13_lv_nmos w=20u l=0.13u ng=2
-xganp fan nsela outn vdd sg13_lv_pmos w=40u l=0.13u ng=4
-xgbpn fbp selb outp vss sg13_lv_nmos w=20u l=0.13u ng=2
-xgbpp fbp nselb outp vdd sg13_lv_pmos w=40u l=0.13u ng=4
-xgbnn fbn selb outn vss sg13_lv_nmos w=20u l=0.13u ng=2
-xgbnp fbn nselb outn vdd sg13_lv_pmos w=40u l=0.13u ng=4
-xgcpn fcp selc outp vss sg13_lv_nmos w=40u l=0.13u ng=4
-xgcpp fcp nselc outp vdd sg13_lv_pmos w=80u l=0.13u ng=8
-xgcnn fcn selc outn vss sg13_lv_nmos w=40u l=0.13u ng=4
-xgcnp fcn nselc outn vdd sg13_lv_pmos w=80u l=0.13u ng=8
-xgdpn fdp seld outp vss sg13_lv_nmos w=80u l=0.13u ng=8
-xgdpp fdp nseld outp vdd sg13_lv_pmos w=160u l=0.13u ng=16
-xgdnn fdn seld outn vss sg13_lv_nmos w=80u l=0.13u ng=8
-xgdnp fdn nseld outn vdd sg13_lv_pmos w=160u l=0.13u ng=16
+* Select TGs scale with the unit (30/60 um per Cu), so R Cf stays near 0.6 ns at ss_cold
+xgapn fap sela outp vss sg13_lv_nmos w=30u l=0.13u ng=3
+xgapp fap nsela outp vdd sg13_lv_pmos w=60u l=0.13u ng=6
+xgann fan sela outn vss sg13_lv_nmos w=30u l=0.13u ng=3
+xganp fan nsela outn vdd sg13_lv_pmos w=60u l=0.13u ng=6
+xgbpn fbp selb outp vss sg13_lv_nmos w=30u l=0.13u ng=3
+xgbpp fbp nselb outp vdd sg13_lv_pmos w=60u l=0.13u ng=6
+xgbnn fbn selb outn vss sg13_lv_nmos w=30u l=0.13u ng=3
+xgbnp fbn nselb outn vdd sg13_lv_pmos w=60u l=0.13u ng=6
+xgcpn fcp selc outp vss sg13_lv_nmos w=60u l=0.13u ng=6
+xgcpp fcp nselc outp vdd sg13_lv_pmos w=120u l=0.13u ng=12
+xgcnn fcn selc outn vss sg13_lv_nmos w=60u l=0.13u ng=6
+xgcnp fcn nselc outn vdd sg13_lv_pmos w=120u l=0.13u ng=12
+xgdpn fdp seld outp vss sg13_lv_nmos w=120u l=0.13u ng=12
+xgdpp fdp nseld outp vdd sg13_lv_pmos w=240u l=0.13u ng=24
+xgdnn fdn seld outn vss sg13_lv_nmos w=120u l=0.13u ng=12
+xgdnp fdn nseld outn vdd sg13_lv_pmos w=240u l=0.13u ng=24
 
 * Unselected units shorted to X, so they hold no charge
 xhap fap nsela xp vss sg13_lv_nmos w=1u l=0.13u

@@ -17,7 +17,7 @@ def supply():
     return float(value)
 
 
-def ramp(folder):
+def agreement(folder):
     data = wrdata.read(folder / "ramp.txt")
     time, clock, vid, vod, gain0, gain1, done = wrdata.need(data, "time", "vclk", "vid", "vod", "g0", "g1", "vdone")
     vdd = supply()
@@ -31,22 +31,6 @@ def ramp(folder):
         print(f"{instant * 1e6:10.3f} {gain:4d} {vin * 1e3:9.3f} {held * 1e3:9.3f} {(held - gain * vin) * 1e3:9.3f}")
     print(f"error_pct = {abs(samples.ramp_error_pct(found)):.6g}")
     print(f"samples = {len(found)}")
-
-
-def gain(folder):
-    data = wrdata.read(folder / "gain.txt")
-    time, clock, vid, vod, gain0, gain1 = wrdata.need(data, "time", "vclk", "vid", "vod", "g0", "g1")
-    vdd = supply()
-
-    # keep the six samples after start-up
-    found = samples.held_samples(time, clock, vid, vod, gain0, gain1, vdd, after=SETTLED)
-    for instant, setting, vin, held in found:
-        print(f"gain: {instant * 1e6:.3f} us, gain {setting}, input {vin * 1e3:.3f} mV, held {held * 1e3:.3f} mV")
-    errors = samples.gain_errors_pct(found)
-    for setting in (1, 2, 4):
-        if setting not in errors:
-            raise SystemExit(f"gain: no samples at gain {setting}")
-        print(f"error{setting}_pct = {abs(errors[setting]):.6g}")
 
 
 def calibration(folder):
@@ -68,12 +52,23 @@ def calibration(folder):
         raise SystemExit(f"calibration: {len(before)} samples before the search, 3 needed")
     print(f"offset_before_uv = {1e6 * offset(before):.6g}")
 
-    # offset after the search
+    # offset after the search, from the samples with shorted inputs
     after = samples.held_samples(time, clock, vid, vod, gain0, gain1, vdd, after=done_at)
-    if len(after) < 2:
-        raise SystemExit(f"calibration: {len(after)} samples after done, 2 needed")
-    print(f"offset_uv = {1e6 * abs(offset(after)):.6g}")
-    print(f"offset_signed_uv = {1e6 * offset(after):.6g}")
+    shorted = [sample for sample in after if abs(sample[2]) < SHORTED]
+    if len(shorted) < 2:
+        raise SystemExit(f"calibration: {len(shorted)} shorted samples after done, 2 needed")
+    print(f"offset_uv = {1e6 * abs(offset(shorted)):.6g}")
+    print(f"offset_signed_uv = {1e6 * offset(shorted):.6g}")
+
+    # gain at each setting from the two levels after them
+    driven = [sample for sample in after if abs(sample[2]) >= SHORTED]
+    for instant, setting, vin, held in driven:
+        print(f"calibration: {instant * 1e6:.3f} us, gain {setting}, input {vin * 1e3:.3f} mV, held {held * 1e3:.3f} mV")
+    errors = samples.gain_errors_pct(driven)
+    for setting in (1, 2, 4):
+        if setting not in errors:
+            raise SystemExit(f"calibration: no samples at gain {setting}")
+        print(f"gain{setting}_error_pct = {abs(errors[setting]):.6g}")
 
 
 def offset(found):
@@ -178,13 +173,14 @@ def stability_figures(folder):
 
 BUDGET = 150e-6
 HOLD_LIMIT_MV = 5.0
+SHORTED = 1e-3
 NOISE_GAIN = 1.0
-PARASITIC = 0.5e-12
+PARASITIC = 0.75e-12
 
 
 PERIOD = 500e-9
 SETTLED = 2.9e-6
-BENCHES = {"ramp": ramp, "gain": gain, "calibration": calibration, "startup": startup, "power": power,
+BENCHES = {"agreement": agreement, "calibration": calibration, "startup": startup, "power": power,
            "settling": settling}
 
 

@@ -41,7 +41,7 @@ def test_noise_adds_sampled_and_amplify_terms(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     post.noise_figures(tmp_path)
     found = figures(capsys)
-    sampled = math.sqrt(2 * BOLTZMANN * 300.15 * 8.5e-12) / 4e-12
+    sampled = math.sqrt(2 * BOLTZMANN * 300.15 * 8.75e-12) / 4e-12
     assert found["amplify_uv"] == pytest.approx(64.37, abs=0.01)
     assert found["sampled_uv"] == pytest.approx(sampled * 1e6, rel=1e-4)
     assert found["input_uv"] == pytest.approx(math.hypot(64.37, sampled * 1e6), abs=0.02)
@@ -169,16 +169,34 @@ def test_twopass_node_voltages_and_holds(tmp_path):
         twopass.node_voltages(tmp_path / "empty.txt")
 
 
-def calibration_record(folder, before=2e-3, after=-1e-4, done_at=15.25e-6, length=16.3e-6):
-    """Shorted inputs; the held output is `before` until done rises and `after` once it has."""
+GAIN_ERRORS = {1: 0.3e-2, 2: -0.5e-2, 4: 0.8e-2}
+
+
+def calibration_record(folder, before=2e-3, after=-1e-4, done_at=15.25e-6, length=19.3e-6):
+    """Shorted inputs until two samples after done, then two levels at gains 1, 2 and 4.
+
+    The held output is `before` until done rises, `after` once it has, plus
+    gain times input with GAIN_ERRORS.
+    """
     time = np.arange(0, length, 1e-9)
     clock = np.where(((time - 250e-9) % 500e-9) < 250e-9, 1.2, 0.0) * (time >= 250e-9)
     reset = np.where(time > 1e-6, 1.2, 0.0)
     done = np.where(time > done_at, 1.2, 0.0)
+    vid = np.zeros_like(time)
+    gain0 = np.zeros_like(time)
+    gain1 = np.zeros_like(time)
     vod = np.where(time > done_at + 300e-9, after, before)
+    levels = [(16.5e-6, 1, 0.4), (17.0e-6, 1, -0.4), (17.5e-6, 2, 0.2), (18.0e-6, 2, -0.2),
+              (18.5e-6, 4, 0.1), (19.0e-6, 4, -0.1)]
+    for fall, gain, level in levels:
+        vid[(time > fall - 375e-9) & (time <= fall + 125e-9)] = level
+        pins = {1: (0, 0), 2: (1.2, 0), 4: (0, 1.2)}[gain]
+        window = (time > fall - 240e-9) & (time <= fall + 260e-9)
+        gain0[window], gain1[window] = pins
+        vod[(time > fall + 10e-9) & (time <= fall + 500e-9)] = after + gain * (1 + GAIN_ERRORS[gain]) * level
     write_wrdata(folder / "calibration.txt", {
-        "time": time, "vclk": clock, "vid": np.zeros_like(time), "vod": vod,
-        "g0": np.zeros_like(time), "g1": np.zeros_like(time), "vdone": done, "vrstn": reset})
+        "time": time, "vclk": clock, "vid": vid, "vod": vod,
+        "g0": gain0, "g1": gain1, "vdone": done, "vrstn": reset})
 
 
 def test_calibration_reads_both_offsets_and_cycles(tmp_path, monkeypatch, capsys):
@@ -190,6 +208,8 @@ def test_calibration_reads_both_offsets_and_cycles(tmp_path, monkeypatch, capsys
     assert found["offset_before_uv"] == pytest.approx(2000, rel=1e-6)
     assert found["offset_uv"] == pytest.approx(100, rel=1e-6)
     assert found["offset_signed_uv"] == pytest.approx(-100, rel=1e-6)
+    for gain, error in GAIN_ERRORS.items():
+        assert found[f"gain{gain}_error_pct"] == pytest.approx(abs(100 * error), rel=1e-6)
 
 
 def test_calibration_fails_without_done_or_samples(tmp_path, monkeypatch):
@@ -199,4 +219,7 @@ def test_calibration_fails_without_done_or_samples(tmp_path, monkeypatch):
         post.calibration(tmp_path)
     calibration_record(tmp_path, done_at=15.25e-6, length=15.9e-6)
     with pytest.raises(SystemExit, match="samples after done"):
+        post.calibration(tmp_path)
+    calibration_record(tmp_path, done_at=15.25e-6, length=18.3e-6)
+    with pytest.raises(SystemExit, match="no samples at gain 4"):
         post.calibration(tmp_path)

@@ -5,6 +5,7 @@
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2
 .temp 27
+.option method=trap reltol=1e-4 rshunt=1e12
 
 .include ../../circuit/bias.spice
 .include ../../circuit/ota.spice
@@ -12,8 +13,9 @@
 .include ../../circuit/trim_dac.spice
 
 * supply the bias block and sink the reference
-vsup vdd 0 {vdd}
-iref ibias 0 10u
+* Ramp the supply and the reference, so the slow corner's first step converges
+vsup vdd 0 pwl(0 0 1u {vdd})
+iref ibias 0 pwl(0 0 1u 10u)
 vmbias vdd vdd_bias 0
 xbias vdd_bias 0 ibias vbp vbn vcmi vcmo bias
 
@@ -43,12 +45,12 @@ vhold hold 0 dc 0.6
 * load each side with the sar array and the gain-1 feedback network
 cloadp outp 0 2p
 cloadn outn 0 2p
-xcfp xp outp cap_cmim w=51.6u l=51.6u
-xcsp xp 0 cap_cmim w=51.6u l=51.6u
-xcpp xp 0 cap_cmim w=18.2u l=18.2u
-xcfn xn outn cap_cmim w=51.6u l=51.6u
-xcsn xn 0 cap_cmim w=51.6u l=51.6u
-xcpn xn 0 cap_cmim w=18.2u l=18.2u
+xcfp xp outp cap_cmim w=63.2u l=63.2u
+xcsp xp 0 cap_cmim w=63.2u l=63.2u
+xcpp xp 0 cap_cmim w=22.4u l=22.4u
+xcfn xn outn cap_cmim w=63.2u l=63.2u
+xcsn xn 0 cap_cmim w=63.2u l=63.2u
+xcpn xn 0 cap_cmim w=22.4u l=22.4u
 
 * servo v(outp) - v(outn) to v(swing) at dc, drive the inputs at ac
 vswing swing 0 0
@@ -64,7 +66,7 @@ vacn acn 0 dc 0 ac -0.5
 .control
 set num_threads=1
 save vmota#branch vmbias#branch vsup#branch vinj#branch
-save v(outp) v(outn) v(vcmfb) v(vcmfb_ota) v(vcmo) v(vcmi) v(o1p) v(o1n) v(vbp)
+save v(outp) v(outn) v(vcmfb) v(vcmfb_ota) v(vcmo) v(vcmi) v(o1p) v(o1n) v(vbp) v(vdd)
 
 * settle the cmfb with the clock running
 echo "ota_open_loop: transient, 20 clock cycles"
@@ -87,6 +89,9 @@ set vcmfb_hold = $&vcmfb_tran
 set outcm_settled = $&outcm_tran
 alter vhold dc = $vcmfb_hold
 alter rhold = 1m
+meas tran supply_level find v(vdd) at=9u
+alter @vsup[pwl] = [ 0 $&supply_level 1u $&supply_level ]
+alter @iref[pwl] = [ 0 10u 1u 10u ]
 op
 let outcm_op = (v(outp) + v(outn))/2
 let op_cm_diff_mv = 1000*(outcm_op - $outcm_settled)
