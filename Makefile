@@ -19,8 +19,8 @@ bench/ramp_stimulus.spice: bench/stimulus.py
 
 # Main job: the whole circuit at typical, calibration then the held ramp
 demo: setup all
-	signoff sim signoff/filsa.toml ramp --corner tt --out build/demo
-	cat build/demo/spec/ramp/tt/post.log
+	signoff sim signoff/filsa.toml agreement --corner tt --out build/demo
+	cat build/demo/spec/agreement/tt/post.log
 
 pytest: setup
 	$(PYTHON) -m pytest

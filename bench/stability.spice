@@ -77,6 +77,10 @@ iinjn 0 xon dc 0 ac {dm_amps} 180
 
 * Common-mode break between the CMFB and the second-stage sources
 .param cm_volts=0 cm_amps=0
+
+* First-stage common-mode break inside the OTA, between ng and the load gates
+* (the bench opens it in its copy of the OTA netlist)
+.param cm1_volts=0 cm1_amps=0
 vinjc cmfbo cmfba dc 0 ac {cm_volts}
 vsensec cmfbo cmfbf dc 0
 iinjc 0 cmfbo dc 0 ac {cm_amps}

@@ -63,4 +63,23 @@ let ix_im = imag(i(vsensec))
 let iy_re = real(i(vinjc))
 let iy_im = imag(i(vinjc))
 wrdata cm_current.txt ix_re ix_im iy_re iy_im
+
+* First-stage common-mode loop, voltage then current injection
+echo "stability: first-stage common-mode loop"
+alter @iinjc[acmag] = 0
+alter @v.xota.vinj_cm1[acmag] = 1
+ac dec 20 1k 10g
+let vx_re = real(v(xota.ngo))
+let vx_im = imag(v(xota.ngo))
+let vy_re = real(v(xota.ng))
+let vy_im = imag(v(xota.ng))
+wrdata cm1_voltage.txt vx_re vx_im vy_re vy_im
+alter @v.xota.vinj_cm1[acmag] = 0
+alter @i.xota.iinj_cm1[acmag] = 1
+ac dec 20 1k 10g
+let ix_re = real(i(v.xota.vsense_cm1))
+let ix_im = imag(i(v.xota.vsense_cm1))
+let iy_re = real(i(v.xota.vinj_cm1))
+let iy_im = imag(i(v.xota.vinj_cm1))
+wrdata cm1_current.txt ix_re ix_im iy_re iy_im
 .endc

@@ -8,23 +8,23 @@
 * overpowered the CMFB at ss_cold. Keep the tail long and clear of triode there.
 xtbs vbt vrep vss vss sg13_lv_nmos w=2u l=2u ng=1                ; copies the 10 uA of xrpn
 xtbd vbt vbt vdd vdd sg13_lv_pmos w=16u l=2u ng=4                ; 8 squares for 10 uA, half the reference density
-xtail tail vbt vdd vdd sg13_lv_pmos w=816u l=2u ng=204          ; 204 diode fingers, 510 uA, 40 mV above saturation at ss_cold
+xtail tail vbt vdd vdd sg13_lv_pmos w=544u l=2u ng=136          ; 136 diode fingers, 340 uA, 40 mV above saturation at ss_cold
 
 * sense the input
-xinp dp inp tail tail sg13_lv_pmos w=240u l=0.5u ng=24          ; 1 uA/um for gm/Id near 14, gm1 scaled with Cc
-xinn dn inn tail tail sg13_lv_pmos w=240u l=0.5u ng=24          ; matches xinp
+xinp dp inp tail tail sg13_lv_pmos w=160u l=0.5u ng=16          ; 1 uA/um for gm/Id near 14, W L = 80 um2 for offset
+xinn dn inn tail tail sg13_lv_pmos w=160u l=0.5u ng=16          ; matches xinp
 
 * bleed most of the pair current
-xblp dp vbl vss vss sg13_lv_nmos w=36u l=4u ng=18                ; 18 bias-diode fingers, 180 uA, so the loads carry 75 uA
-xbln dn vbl vss vss sg13_lv_nmos w=36u l=4u ng=18                ; matches xblp
+xblp dp vbl vss vss sg13_lv_nmos w=24u l=4u ng=12                ; 12 bias-diode fingers, 120 uA, so the loads carry 50 uA
+xbln dn vbl vss vss sg13_lv_nmos w=24u l=4u ng=12                ; matches xblp
 
 * cascode the pair
-xcpp o1p vpc dp tail sg13_lv_pmos w=240u l=0.5u ng=24           ; weak inversion keeps the pair drain low
-xcpn o1n vpc dn tail sg13_lv_pmos w=240u l=0.5u ng=24           ; matches xcpp
+xcpp o1p vpc dp tail sg13_lv_pmos w=160u l=0.5u ng=16           ; weak inversion keeps the pair drain low
+xcpn o1n vpc dn tail sg13_lv_pmos w=160u l=0.5u ng=16           ; matches xcpp
 
 * load the first stage
-xldp o1p ng vss vss sg13_lv_nmos w=36u l=8u ng=8                 ; 8 um for an early voltage near 6 V, narrow to keep ng fast
-xldn o1n ng vss vss sg13_lv_nmos w=36u l=8u ng=8                 ; matches xldp
+xldp o1p ng vss vss sg13_lv_nmos w=24u l=8u ng=6                 ; 8 um for an early voltage near 6 V, narrow to keep ng fast
+xldn o1n ng vss vss sg13_lv_nmos w=24u l=8u ng=6                 ; matches xldp
 
 * sense the first-stage common mode
 xrsp o1p cmg vss rppd w=0.5u l=577u b=0                          ; 290 kohm, well above the load resistance
@@ -55,14 +55,14 @@ xrst o1p rst o1n vss sg13_lv_nmos w=20u l=0.13u ng=4             ; 0.6 kohm at s
 * drive the outputs
 xdrp outp o1p vss vss sg13_lv_nmos w=56u l=2u ng=28              ; 28 replica fingers, 280 uA, gm2 up with the load
 xdrn outn o1n vss vss sg13_lv_nmos w=56u l=2u ng=28              ; matches xdrp
-xsrp outp vcmfb vdd vdd sg13_lv_pmos w=119.2u l=1u ng=30         ; 5.6 percent above the NMOS, centres the output common mode over the corners
-xsrn outn vcmfb vdd vdd sg13_lv_pmos w=119.2u l=1u ng=30         ; matches xsrp
+xsrp outp vcmfb vdd vdd sg13_lv_pmos w=122.4u l=1u ng=30         ; 9 percent above the NMOS, centres the output common mode over the corners
+xsrn outn vcmfb vdd vdd sg13_lv_pmos w=122.4u l=1u ng=30         ; matches xsrp
 
 * compensate
-xrzp o1p zp vss rppd w=2u l=7.8u b=0                             ; 1.05 kohm, balances the margin of ss_cold against ff_hot
-xrzn o1n zn vss rppd w=2u l=7.8u b=0                             ; matches xrzp
-xccp zp outp cap_cmim w=77.4u l=77.4u                            ; 9 pF, first-stage noise down, GBW 55 MHz at tt
-xccn zn outn cap_cmim w=77.4u l=77.4u                            ; matches xccp
+xrzp o1p zp vss rppd w=2u l=10u b=0                              ; 1.35 kohm, balances the margin of ss_cold against ff_hot
+xrzn o1n zn vss rppd w=2u l=10u b=0                              ; matches xrzp
+xccp zp outp cap_cmim w=63.2u l=63.2u                            ; 6 pF, first-stage noise down at the same gm1
+xccn zn outn cap_cmim w=63.2u l=63.2u                            ; matches xccp
 
 * divide the supply for the cascode gate
 xrc1 vdd vc1 vss rppd w=0.5u l=219.5u b=0                        ; long string, a few uA

@@ -37,10 +37,10 @@ xcsn7 xn bn cap_cmim w=22.3u l=22.3u
 * The PMOS wells follow the input in phi1 to remove the PMOS body effect, and
 * return to VDD in phi2, where a well at the input would forward-bias the
 * bottom-plate junctions once the plates are shorted.
-xsinpn inp samp bp vss sg13_lv_nmos w=1200u l=0.13u ng=120
-xsinpp inp nsamp bp wellp sg13_lv_pmos w=1200u l=0.13u ng=120
-xsinnn inn samp bn vss sg13_lv_nmos w=1200u l=0.13u ng=120
-xsinnp inn nsamp bn welln sg13_lv_pmos w=1200u l=0.13u ng=120
+xsinpn inp samp bp vss sg13_lv_nmos w=1300u l=0.13u ng=130
+xsinpp inp nsamp bp wellp sg13_lv_pmos w=1300u l=0.13u ng=130
+xsinnn inn samp bn vss sg13_lv_nmos w=1300u l=0.13u ng=130
+xsinnp inn nsamp bn welln sg13_lv_pmos w=1300u l=0.13u ng=130
 
 * Input switch wells
 xwtip wellp nsamp inp wellp sg13_lv_pmos w=4u l=0.13u ng=1
@@ -54,8 +54,21 @@ xstopp xp top vcmi vss sg13_lv_nmos w=16u l=0.13u ng=4
 xstopn xn top vcmi vss sg13_lv_nmos w=16u l=0.13u ng=4
 
 * Bottom-plate short in phi2
+* The plates also return to a half-supply tap of their own. Floating plates let
+* X follow the output common mode almost one for one, and at ss_cold that loop
+* latched the OTA with its outputs near VDD after a start with the inputs rising
+* with the supply. The tap is kept off VCMO, which the plates' charge would pull.
 xsbotn bp bshort bn vss sg13_lv_nmos w=30u l=0.13u ng=6
 xsbotp bp nbshort bn vdd sg13_lv_pmos w=60u l=0.13u ng=12
+xscmpn bp bshort vcmb vss sg13_lv_nmos w=4u l=0.13u ng=1
+xscmpp bp nbshort vcmb vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xscmnn bn bshort vcmb vss sg13_lv_nmos w=4u l=0.13u ng=1
+xscmnp bn nbshort vcmb vdd sg13_lv_pmos w=4u l=0.13u ng=1
+
+* Bottom-plate reference, half the supply
+xrbt vdd vcmb vss rppd w=0.5u l=26u b=0                          ; 14 kohm, about 0.5 uA of plate charge moves vcmb by 3.5 mV
+xrbb vcmb vss vss rppd w=0.5u l=26u b=0                          ; matches xrbt
+xcbm vcmb vss cap_cmim w=82u l=82u                               ; 10 pF against the plate kicks
 
 * Output reset, OUTP to OUTN
 * The second stage's mismatch current flows through this switch in the track

@@ -165,7 +165,7 @@ def loop_margin(folder, prefix):
 
 
 def stability_figures(folder):
-    for prefix, name in (("dm", "pm_dm_deg"), ("cm", "pm_cm_deg")):
+    for prefix, name in (("dm", "pm_dm_deg"), ("cm", "pm_cm_deg"), ("cm1", "pm_inner_deg")):
         margin, unity = loop_margin(folder, prefix)
         print(f"stability: {prefix} loop crosses unity at {unity / 1e6:.3f} MHz")
         print(f"{name} = {margin:.6g}")

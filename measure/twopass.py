@@ -10,7 +10,11 @@ from . import post
 
 KIT_LINE = re.compile(r"(?i)^\s*\.(lib\s|include\s+\S*sg13g2_stdcell\.spice|temp\s|param\s+vdd\s*=)")
 ERROR = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"
-                   r"no such vector|is not available|could not be simulated|undefined parameter")
+                   r"no such vector|is not available|could not be simulated|undefined parameter|"
+                   r"cannot open shared library|could not find a valid modelname|"
+                   r"unable to find definition of model|unknown subckt|can't find|cannot find")
+SUBCKT = re.compile(r"(?im)^\s*\.subckt\s+(\S+)")
+INCLUDE = re.compile(r"(?i)^(\s*\.include\s+)(\S+)(.*)$")
 
 # Each held node, and the node that its hold is taken against (None: ground)
 HOLDS = {
@@ -28,22 +32,118 @@ def environment(name):
     return value
 
 
-def body(deck, root):
-    """The deck's circuit and its first control block, ready to sit beside the corner's header."""
-    text = deck.read_text().replace("$ROOT", str(root))
-    lines = text.splitlines()[1:]
-    kept = []
-    for line in lines:
-        if KIT_LINE.match(line):
+def expand(path, root, supplied, depth=0):
+    """A file's text with $ROOT substituted and its includes expanded in place.
+
+    An included file whose subcircuits are all in `supplied` is dropped, so
+    the cells that signoff gives (schematic or extracted) are the only copies.
+    """
+    if depth > 8:
+        raise SystemExit(f"twopass: includes nested too deep at {path}")
+    lines = []
+    for line in path.read_text().replace("$ROOT", str(root)).splitlines():
+        match = INCLUDE.match(line)
+        if match and not KIT_LINE.match(line):
+            target = Path(match[2].strip("'\""))
+            target = target if target.is_absolute() else (path.parent / target).resolve()
+            if not target.is_file():
+                raise SystemExit(f"twopass: {path} includes {target}, which does not exist")
+            defined = set(name.lower() for name in SUBCKT.findall(target.read_text()))
+            if defined and defined <= supplied:
+                lines.append(f"* {target.name}: cells supplied by signoff")
+                continue
+            lines.append(f"* {target.name}")
+            lines.extend(expand(target, root, supplied, depth + 1).splitlines()[1:])
             continue
-        match = re.match(r"(?i)^(\s*\.include\s+)(\S+)(.*)$", line)
-        if match and not os.path.isabs(match[2]):
-            line = f"{match[1]}{(deck.parent / match[2]).resolve()}{match[3]}"
-        kept.append(line)
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def body(deck, root, supplied):
+    """The deck's circuit and its first control block, ready to sit beside the corner's header."""
+    kept = [line for line in expand(deck, root, supplied).splitlines()[1:] if not KIT_LINE.match(line)]
     text = "\n".join(kept)
     start = text.index(".control")
     end = text.index(".endc", start) + len(".endc")
     return text[:start], text[start:end]
+
+
+def break_inner_loop(netlist):
+    """The cells with the OTA's first-stage common-mode loop opened at the load gates.
+
+    Every transistor of the ota cell whose gate is on ng and whose drain is not
+    is moved onto ng_load, and a Middlebrook injection pair joins ng to ng_load.
+    Both sources are zero at DC, so the operating point is that of the closed loop.
+    """
+    lines, inside, moved = [], False, 0
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "ota"
+        elif inside and words and words[0].lower().startswith(".ends"):
+            lines += ["vinj_cm1 ngo ng dc 0 ac {cm1_volts}",
+                      "vsense_cm1 ngo ng_load dc 0",
+                      "iinj_cm1 0 ngo dc 0 ac {cm1_amps}"]
+            inside = False
+        elif inside and len(words) > 5 and words[0][0] in "xXmM" and words[2].lower() == "ng" \
+                and words[1].lower() != "ng" and any(word.lower().startswith("sg13_lv_") for word in words[5:7]):
+            words[2] = "ng_load"
+            line = " ".join(words)
+            moved += 1
+        lines.append(line)
+    if moved == 0:
+        raise SystemExit("twopass: no load transistor on ng in the ota cell, so the inner loop cannot be opened")
+    return "\n".join(lines) + "\n"
+
+
+def hold_logic(circuit, nodes, prefix):
+    """The circuit with its d_cosim logic replaced by sources at the transient's levels.
+
+    The operating point runs with the clock stopped, so the logic there would
+    start from its power-on state; its analog outputs are held where the
+    transient left them instead, and the bench states the trim code of both passes.
+    """
+    lines, held, skipping = [], 0, False
+    for line in circuit.splitlines():
+        if skipping and line.lstrip().startswith("+"):
+            continue
+        skipping = False
+        name = line.split()[0].lower() if line.split() else ""
+        if name.startswith("alogic"):
+            statement = [line]
+            skipping = True
+            if name == "alogic_out":
+                index = circuit.splitlines().index(line)
+                for following in circuit.splitlines()[index + 1:]:
+                    if not following.lstrip().startswith("+"):
+                        break
+                    statement.append(following)
+                outputs = re.findall(r"\[([^\]]*)\]", " ".join(statement))[-1].split()
+                for node in outputs:
+                    value = nodes.get(f"{prefix}{node}".lower())
+                    if value is None:
+                        raise SystemExit(f"twopass: no transient voltage for the logic output {prefix}{node}")
+                    lines.append(f"vhold_{node} {node} vss dc {value!r}")
+                    held += 1
+            continue
+        lines.append(line)
+    if held == 0:
+        raise SystemExit("twopass: the circuit has no logic outputs to hold")
+    return "\n".join(lines)
+
+
+def trim_code(nodes, supply):
+    """The trim code from the six trim lines; every line must sit at a rail."""
+    bits = {}
+    for node, value in nodes.items():
+        match = re.search(r"(?:^|\.)trim([0-5])$", node)
+        if match:
+            if abs(value - supply / 2) < 0.3 * supply:
+                raise SystemExit(f"twopass: {node} at {value:.3f} V is at no logic level")
+            bits[int(match[1])] = value > supply / 2
+    if sorted(bits) != list(range(6)):
+        raise SystemExit(f"twopass: trim lines {sorted(bits)} found, six needed")
+    return sum(1 << bit for bit, high in bits.items() if high)
 
 
 def run(folder, name, text):
@@ -91,14 +191,21 @@ def main(argv):
     folder = Path(environment("SIGNOFF_DIR"))
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     cells = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    circuit, transient = body(root / "bench" / f"{bench}.spice", root)
+    supplied = set(name.lower() for name in SUBCKT.findall(Path(netlist).read_text()))
+    circuit, transient = body(root / "bench" / f"{bench}.spice", root, supplied)
     second = (root / "bench" / f"{bench}_op.inc").read_text()
+    if bench == "stability":
+        opened = folder / "cells_opened.spice"
+        opened.write_text(break_inner_loop(Path(netlist).read_text()))
+        netlist = str(opened)
     start = [f"* Filsa {bench}", f".include {netlist}", f".include {cells}"]
 
     # run the transient into a long amplify phase
     print(f"twopass: {bench} transient")
     run(folder, "transient", "\n".join(start + [circuit, f".include {header}", transient, ".end", ""]))
     nodes = node_voltages(folder / "nodes.txt")
+    code = trim_code(nodes, nodes["vdd"])
+    print(f"trim_code_transient = {code}")
 
     # hold the floating nodes there and start the operating point from every node
     values = holds(bench, nodes)
@@ -107,10 +214,16 @@ def main(argv):
     nodeset = [f".nodeset v({node}) = {value!r}" for node, value in nodes.items()]
     overrides = [".param " + " ".join(f"{name}={value!r}" for name, value in values.items()),
                  f".param v_start={nodes['vdd']!r} i_start=10u in_start=0.6 v_clock=0"]
+    if bench in LOGIC:
+        circuit = hold_logic(circuit, nodes, LOGIC[bench])
     run(folder, "small_signal", "\n".join(start + [circuit, *nodeset, *overrides, f".include {header}", second, ".end", ""]))
 
     # compare the operating point with the transient
     reached = node_voltages(folder / "op_nodes.txt")
+    second_code = trim_code(reached, reached["vdd"])
+    print(f"trim_code_op = {second_code}")
+    if second_code != code:
+        raise SystemExit(f"twopass: trim code {second_code} in the operating point, {code} in the transient")
     difference = max(abs(reached[node] - nodes[node]) for node in ("outp", "outn", *WATCHED[bench]))
     print(f"op_diff_mv = {difference * 1e3:.6g}")
     if not difference * 1e3 <= post.HOLD_LIMIT_MV:
@@ -119,6 +232,7 @@ def main(argv):
     FIGURES[bench](folder)
 
 
+LOGIC = {"noise": "xfilsa."}
 WATCHED = {"stability": ("o1p", "o1n"), "noise": ("xfilsa.o1p", "xfilsa.o1n")}
 FIGURES = {"stability": post.stability_figures, "noise": post.noise_figures}
 

@@ -82,15 +82,22 @@ def analytic_margin(dc, first, second):
     return 180 + np.degrees(np.angle(loop[index]))
 
 
-def test_stability_prints_both_margins(tmp_path, capsys):
+def test_stability_prints_all_three_margins(tmp_path, capsys):
     frequency = np.logspace(3, 10, 141)
     write_loop(tmp_path, "dm", frequency, two_pole_loop(frequency, 1000, 1e4, 5e7))
     write_loop(tmp_path, "cm", frequency, two_pole_loop(frequency, 300, 1e4, 2e6))
+    write_loop(tmp_path, "cm1", frequency, two_pole_loop(frequency, 100, 1e4, 5e5))
     post.stability_figures(tmp_path)
     found = figures(capsys)
     assert found["pm_dm_deg"] == pytest.approx(analytic_margin(1000, 1e4, 5e7), abs=0.5)
     assert found["pm_cm_deg"] == pytest.approx(analytic_margin(300, 1e4, 2e6), abs=0.5)
-    assert found["pm_dm_deg"] > found["pm_cm_deg"]
+    assert found["pm_inner_deg"] == pytest.approx(analytic_margin(100, 1e4, 5e5), abs=0.5)
+    assert found["pm_dm_deg"] > found["pm_cm_deg"] > found["pm_inner_deg"]
+
+    # a missing loop fails
+    (tmp_path / "cm1_current.txt").unlink()
+    with pytest.raises(Exception, match="cm1_current"):
+        post.stability_figures(tmp_path)
 
 
 def test_stability_refuses_unequal_sweeps(tmp_path):
@@ -142,16 +149,40 @@ def test_power_is_average_supply_current_times_vdd(tmp_path, monkeypatch, capsys
 def test_twopass_body_strips_kit_lines_and_splits_control(tmp_path):
     deck = tmp_path / "bench" / "probe.spice"
     deck.parent.mkdir()
+    (tmp_path / "circuit").mkdir()
+    (tmp_path / "circuit" / "ota.spice").write_text("* OTA\n.subckt ota a b\nr1 a b 1k\n.ends ota\n")
+    (tmp_path / "circuit" / "top.spice").write_text(
+        "* Top\n.include ota.spice\n.model core d_cosim simulation=\"$ROOT/build/x.so\"\n")
+    (deck.parent / "board.spice").write_text("* Board\nvsupply vdd 0 1.2\n")
     deck.write_text("* Probe deck\n.lib cornerMOSlv.lib mos_tt\n.include sg13g2_stdcell.spice\n"
-                    ".include board.spice\n.param vdd=1.2\n.temp 27\n"
-                    ".model core d_cosim simulation=\"$ROOT/build/x.so\"\n"
+                    ".include ../circuit/top.spice\n.include board.spice\n.param vdd=1.2\n.temp 27\n"
                     ".control\ntran 1n 1u\n.endc\n.end\n")
-    circuit, control = twopass.body(deck, tmp_path)
+    circuit, control = twopass.body(deck, tmp_path, {"ota"})
     assert "cornerMOSlv" not in circuit and "sg13g2_stdcell" not in circuit
     assert ".temp" not in circuit and ".param vdd" not in circuit
-    assert f".include {deck.parent / 'board.spice'}" in circuit
-    assert f"{tmp_path}/build/x.so" in circuit
+    assert "vsupply vdd 0 1.2" in circuit and ".include" not in circuit
+    assert f"{tmp_path}/build/x.so" in circuit and "$ROOT" not in circuit
+    assert ".subckt ota" not in circuit and "ota.spice: cells supplied by signoff" in circuit
     assert control == ".control\ntran 1n 1u\n.endc"
+
+    # a cell that signoff does not supply stays in the deck
+    circuit, _ = twopass.body(deck, tmp_path, set())
+    assert ".subckt ota a b" in circuit
+
+    # a missing include fails
+    (deck.parent / "board.spice").unlink()
+    with pytest.raises(SystemExit, match="does not exist"):
+        twopass.body(deck, tmp_path, {"ota"})
+
+
+def test_twopass_fails_on_a_library_that_did_not_load(tmp_path):
+    log = ("Circuit: * Filsa noise\n"
+           "Cannot open shared library /work/build/calibration_cosim.so\n"
+           "No. of Data Rows : 1\n")
+    assert twopass.ERROR.search(log)
+    assert twopass.ERROR.search("Error: unknown subckt: xfilsa filsa\n")
+    assert twopass.ERROR.search("Could not find a valid modelname\n")
+    assert not twopass.ERROR.search("error_uv = 1.5\nNo. of Data Rows : 1\n")
 
 
 def test_twopass_node_voltages_and_holds(tmp_path):
@@ -223,3 +254,43 @@ def test_calibration_fails_without_done_or_samples(tmp_path, monkeypatch):
     calibration_record(tmp_path, done_at=15.25e-6, length=18.3e-6)
     with pytest.raises(SystemExit, match="no samples at gain 4"):
         post.calibration(tmp_path)
+
+
+def test_twopass_holds_the_logic_at_the_transient_levels():
+    circuit = ("* top\nalogic_in [clkd rstn_in cmp] [clk_d rstn_d cmp_d] logic_in\n"
+               "alogic [clk_d rstn_d cmp_d] [trim1_d trim0_d] logic_core\n"
+               "alogic_out [trim1_d trim0_d]\n+ [trim1_a trim0_a] logic_out\nxdrive1 trim1 trim1_a vdd vss sg13g2_buf_2\n")
+    nodes = {"xfilsa.trim1_a": 1.2, "xfilsa.trim0_a": 0.0}
+    held = twopass.hold_logic(circuit, nodes, "xfilsa.")
+    assert "alogic" not in held and "+ [trim1_a" not in held
+    assert "vhold_trim1_a trim1_a vss dc 1.2" in held and "vhold_trim0_a trim0_a vss dc 0.0" in held
+    assert "xdrive1 trim1 trim1_a" in held
+    with pytest.raises(SystemExit, match="no transient voltage"):
+        twopass.hold_logic(circuit, {"xfilsa.trim1_a": 1.2}, "xfilsa.")
+    with pytest.raises(SystemExit, match="no logic outputs"):
+        twopass.hold_logic("* top\nr1 a b 1k\n", nodes, "xfilsa.")
+
+
+def test_twopass_trim_code_needs_six_lines_at_a_rail():
+    nodes = {f"xfilsa.trim{bit}": (1.2 if bit == 5 else 0.0) for bit in range(6)}
+    assert twopass.trim_code(nodes, 1.2) == 32
+    nodes["xfilsa.trim0"] = 1.19
+    assert twopass.trim_code(nodes, 1.2) == 33
+    nodes["xfilsa.trim0"] = 0.6
+    with pytest.raises(SystemExit, match="no logic level"):
+        twopass.trim_code(nodes, 1.2)
+    del nodes["xfilsa.trim0"]
+    with pytest.raises(SystemExit, match="six needed"):
+        twopass.trim_code(nodes, 1.2)
+
+
+def test_twopass_opens_the_inner_loop_only_at_the_load_gates():
+    netlist = (".subckt ota vdd vss inp inn\nxldp o1p ng vss vss sg13_lv_nmos w=36u l=8u ng=8\n"
+               "xcmd ng ng vss vss sg13_lv_nmos w=9u l=8u ng=2\n.ends ota\n"
+               ".subckt other a\nxm a ng vss vss sg13_lv_nmos w=1u l=1u\n.ends other\n")
+    opened = twopass.break_inner_loop(netlist)
+    assert "xldp o1p ng_load vss vss" in opened
+    assert "xcmd ng ng vss vss" in opened and "xm a ng vss vss" in opened
+    assert opened.index("vinj_cm1 ngo ng") < opened.index(".ends ota")
+    with pytest.raises(SystemExit, match="no load transistor"):
+        twopass.break_inner_loop(".subckt ota a\nr1 a b 1k\n.ends ota\n")

@@ -13,9 +13,8 @@
 .include ../../circuit/trim_dac.spice
 
 * supply the bias block and sink the reference
-* Ramp the supply and the reference, so the slow corner's first step converges
-vsup vdd 0 pwl(0 0 1u {vdd})
-iref ibias 0 pwl(0 0 1u 10u)
+vsup vdd 0 {vdd}
+iref ibias 0 10u
 vmbias vdd vdd_bias 0
 xbias vdd_bias 0 ibias vbp vbn vcmi vcmo bias
 
@@ -89,9 +88,6 @@ set vcmfb_hold = $&vcmfb_tran
 set outcm_settled = $&outcm_tran
 alter vhold dc = $vcmfb_hold
 alter rhold = 1m
-meas tran supply_level find v(vdd) at=9u
-alter @vsup[pwl] = [ 0 $&supply_level 1u $&supply_level ]
-alter @iref[pwl] = [ 0 10u 1u 10u ]
 op
 let outcm_op = (v(outp) + v(outn))/2
 let op_cm_diff_mv = 1000*(outcm_op - $outcm_settled)
