@@ -15,8 +15,8 @@ xinp dp inp tail tail sg13_lv_pmos w=160u l=0.5u ng=16          ; 1 uA/um for gm
 xinn dn inn tail tail sg13_lv_pmos w=160u l=0.5u ng=16          ; matches xinp
 
 * bleed most of the pair current
-xblp dp vbl vss vss sg13_lv_nmos w=24u l=4u ng=12                ; 12 bias-diode fingers, 120 uA, so the loads carry 50 uA
-xbln dn vbl vss vss sg13_lv_nmos w=24u l=4u ng=12                ; matches xblp
+xblp dp vbl vss vss sg13_lv_nmos w=28u l=4u ng=14                ; 14 bias-diode fingers, 140 uA, so the loads carry 30 uA and A0 holds at ff_hot
+xbln dn vbl vss vss sg13_lv_nmos w=28u l=4u ng=14                ; matches xblp
 
 * cascode the pair
 xcpp o1p vpc dp tail sg13_lv_pmos w=160u l=0.5u ng=16           ; weak inversion keeps the pair drain low
@@ -36,7 +36,7 @@ xcsn o1n cmg cap_cmim w=12.9u l=12.9u                            ; matches xcsp
 xcmt cmt vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2                 ; two reference fingers, 20 uA
 xcma vss cmg cmt cmt sg13_lv_pmos w=40u l=0.5u ng=4              ; deep weak inversion leaves the tail room at ss_cold
 xcmb ng vrep cmt cmt sg13_lv_pmos w=40u l=0.5u ng=4              ; matches xcma
-xcmd ng ng vss vss sg13_lv_nmos w=4u l=8u ng=1                   ; one load finger, a small gate load keeps ng fast
+xcmd ng ng vss vss sg13_lv_nmos w=5.5u l=8u ng=1                 ; sets the o1 common mode that centres the output over the corners
 
 * copy the second stage at 1/28
 xrpp vrep vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1                ; one reference finger, 10 uA
@@ -55,14 +55,14 @@ xrst o1p rst o1n vss sg13_lv_nmos w=20u l=0.13u ng=4             ; 0.6 kohm at s
 * drive the outputs
 xdrp outp o1p vss vss sg13_lv_nmos w=56u l=2u ng=28              ; 28 replica fingers, 280 uA, gm2 up with the load
 xdrn outn o1n vss vss sg13_lv_nmos w=56u l=2u ng=28              ; matches xdrp
-xsrp outp vcmfb vdd vdd sg13_lv_pmos w=122.4u l=1u ng=30         ; 9 percent above the NMOS, centres the output common mode over the corners
-xsrn outn vcmfb vdd vdd sg13_lv_pmos w=122.4u l=1u ng=30         ; matches xsrp
+xsrp outp vcmfb vdd vdd sg13_lv_pmos w=116u l=1u ng=30           ; 3.6 percent above the NMOS, centres the output common mode over the corners
+xsrn outn vcmfb vdd vdd sg13_lv_pmos w=116u l=1u ng=30           ; matches xsrp
 
 * compensate
-xrzp o1p zp vss rppd w=2u l=10u b=0                              ; 1.35 kohm, balances the margin of ss_cold against ff_hot
-xrzn o1n zn vss rppd w=2u l=10u b=0                              ; matches xrzp
-xccp zp outp cap_cmim w=63.2u l=63.2u                            ; 6 pF, first-stage noise down at the same gm1
-xccn zn outn cap_cmim w=63.2u l=63.2u                            ; matches xccp
+xrzp o1p zp vss rppd w=2u l=10.7u b=0                            ; 1.45 kohm, balances the margin of ss_cold against ff_hot
+xrzn o1n zn vss rppd w=2u l=10.7u b=0                            ; matches xrzp
+xccp zp outp cap_cmim w=61u l=61u                                ; 5.6 pF, trades settling at ss_cold against noise at ff_hot
+xccn zn outn cap_cmim w=61u l=61u                                ; matches xccp
 
 * divide the supply for the cascode gate
 xrc1 vdd vc1 vss rppd w=0.5u l=219.5u b=0                        ; long string, a few uA
