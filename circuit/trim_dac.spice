@@ -3,12 +3,12 @@
 .subckt trim_dac vdd vss vbp t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b o1p o1n
 
 * mirror binary currents from vbp
-xsrc0 d0 vbp vdd vdd sg13_lv_pmos w=0.45u l=6.5u ng=1             ; unit of 0.45/6.5 um, about 0.15 mV per code at the input
-xsrc1 d1 vbp vdd vdd sg13_lv_pmos w=0.9u l=6.5u ng=2             ; 2 unit fingers
-xsrc2 d2 vbp vdd vdd sg13_lv_pmos w=1.8u l=6.5u ng=4             ; 4 unit fingers
-xsrc3 d3 vbp vdd vdd sg13_lv_pmos w=3.6u l=6.5u ng=8             ; 8 unit fingers
-xsrc4 d4 vbp vdd vdd sg13_lv_pmos w=7.2u l=6.5u ng=16            ; 16 unit fingers
-xsrc5 d5 vbp vdd vdd sg13_lv_pmos w=14.4u l=6.5u ng=32            ; 32 unit fingers
+xsrc0 d0 vbp vdd vdd sg13_lv_pmos w=0.3u l=6.5u ng=1             ; unit of 0.3/6.5 um, about 0.15 mV per code at the input
+xsrc1 d1 vbp vdd vdd sg13_lv_pmos w=0.6u l=6.5u ng=2             ; 2 unit fingers
+xsrc2 d2 vbp vdd vdd sg13_lv_pmos w=1.2u l=6.5u ng=4             ; 4 unit fingers
+xsrc3 d3 vbp vdd vdd sg13_lv_pmos w=2.4u l=6.5u ng=8             ; 8 unit fingers
+xsrc4 d4 vbp vdd vdd sg13_lv_pmos w=4.8u l=6.5u ng=16            ; 16 unit fingers
+xsrc5 d5 vbp vdd vdd sg13_lv_pmos w=9.6u l=6.5u ng=32            ; 32 unit fingers
 
 * steer each bit, high sends it to o1p
 xnp0 o1p t0 d0 vss sg13_lv_nmos w=1u l=0.13u                     ; gates pass the current at ss_cold, where an nmos alone starves the source
