@@ -6,9 +6,10 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 
 .PHONY: all setup demo test pytest signoff clean
 
-all: logic bench/ramp_stimulus.spice
+all: logic layout bench/ramp_stimulus.spice
 
 include rtl/logic.mk
+include layout/layout.mk
 
 # Python packages that the measurements import
 setup:

@@ -1,0 +1,1 @@
+# Filsa layout generators
