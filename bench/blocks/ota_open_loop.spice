@@ -15,6 +15,8 @@
 * supply the bias block and sink the reference
 vsup vdd 0 {vdd}
 iref ibias 0 10u
+rref ibias 0 10meg
+cref ibias 0 1p
 vmbias vdd vdd_bias 0
 xbias vdd_bias 0 ibias vbp vbn vcmi vcmo bias
 
@@ -92,6 +94,10 @@ op
 let outcm_op = (v(outp) + v(outn))/2
 let op_cm_diff_mv = 1000*(outcm_op - $outcm_settled)
 print v(vbp) v(vcmfb) v(vcmi) v(vcmo) v(o1p) outcm_op op_cm_diff_mv
+
+* report the tail's margin above saturation
+let tail_margin_mv = 1000*@n.xota.xtail.nsg13_lv_pmos[vsat]
+print tail_margin_mv
 
 * measure the differential open loop
 echo "ota_open_loop: differential ac"
