@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all setup demo test pytest signoff clean
+.PHONY: all setup demo test pytest signoff thd crossings clean
 
 all: logic layout bench/ramp_stimulus.spice
 
@@ -34,6 +34,25 @@ signoff: all
 	done
 
 test: setup all pytest signoff
+
+# Records outside CI, each run's table in build/records; doc/records.md keeps them
+RECORDS := build/records
+CROSSINGS := ss_cold_bcs ff_hot_low ss_hot_high
+CORE_BENCHES := ota_gain cmfb_cm trim_step
+
+thd: setup all
+	for corner in tt ss_cold; do \
+		signoff sim bench/records/filsa.toml thd --corner $$corner --out $(RECORDS)/thd_$$corner; \
+		cat $(RECORDS)/thd_$$corner/spec/table.md; \
+	done
+
+crossings: setup all
+	for corner in $(CROSSINGS); do \
+		signoff sim bench/records/filsa.toml switch startup settling stability calibration \
+			--corner $$corner --samples 0 -j 2 --out $(RECORDS)/cross_$$corner; \
+		signoff sim bench/records/core.toml $(CORE_BENCHES) --corner $$corner -j 2 --out $(RECORDS)/core_$$corner; \
+		cat $(RECORDS)/cross_$$corner/spec/table.md $(RECORDS)/core_$$corner/spec/table.md; \
+	done
 
 clean: clean-logic
 	rm -rf build

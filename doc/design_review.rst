@@ -87,9 +87,11 @@ covers it. No limit of the specification was eased to close a finding.
        ss_cold leaves nothing of the THD budget for the OTA.
      - serious
      - Input TG variation at most 20 ohm at ss_cold, paid with switch width.
-       Not met: the TG of 80/160 um still varies by about 280 ohm at ss_cold,
-       because both devices are near threshold at mid-rail and 1.14 V.
-     - listed in signoff/pending; the THD row (model) is not built yet
+       The first cut's 80/160 um TG varied by about 280 ohm, because both
+       devices are near threshold at mid-rail and 1.14 V. The 1300/1300 um
+       TG with its PMOS well switched to the input (F2) varies by 10.8 ohm.
+     - switch deck at every corner (r_spread_ohm) and switch_hd3 row; the
+       THD row (model) is not built yet
    * - R8
      - The swing window was fixed at 0.35 to 0.85 V while VCMO follows VDD/2.
      - minor
@@ -125,3 +127,94 @@ covers it. No limit of the specification was eased to close a finding.
      - Both rows stay on the pending list until the extracted netlists of
        ota, cmfb and trim_dac are simulated in the top level.
      - signoff/pending
+   * - F1
+     - Noise at ff_hot was 160.2 uV against 150 uV. The amplify phase took
+       138.3 uV, much of it from the second stage, whose effective load at
+       gain 1 was only 4.1 pF.
+     - serious
+     - Cs = 8 Cu = 6 pF per side (Cu = 750 fF), feedback units of 1, 1, 2
+       and 4 Cu. The second stage runs 280 uA per side and Cc is 5.6 pF.
+       The first stage keeps the first cut's sizes (see F7), and the aim of
+       135 uV at ff_hot is not reached.
+     - noise row at every corner; the noise bench prints the sampled term
+       and its share
+   * - F2
+     - The input TG varied by about 280 ohm over the input at ss_cold, and a
+       whole-circuit tone near Nyquist gave -53.6 dBc at ss_cold.
+     - serious
+     - A CMOS TG of 1300/1300 um with the PMOS well switched to the input in
+       the track phase and to VDD in the amplify phase, samp and nsamp each
+       driven by five inv_16. The switch deck prints the on-resistance at 11
+       levels over VCM plus or minus 0.25 V and the third-harmonic share.
+     - switch_hd3 row of the project's own (at most -76 dBc, every corner);
+       ``make thd`` record
+   * - F3
+     - The 2/0.13 um first-stage reset left o1p - o1n at -0.4 to +1.6 mV at
+       the end of the track phase, and the memory row read 199 uV at ss_cold.
+     - serious
+     - Reset of 20/0.13 um, about 0.6 kohm at ss_cold.
+     - memory row at every corner
+   * - F4
+     - The two-pass noise bench ran without the logic because $ROOT was left
+       in the included top level, and the error scan passed it.
+     - serious
+     - Every included file is expanded with $ROOT substituted, cells that
+       signoff supplies are dropped from the includes, and a log with a
+       library or model that could not be loaded fails the run.
+     - pytest cases of the expansion and of such a log; noise and stability
+       benches
+   * - F5
+     - The OTA's first-stage common-mode loop was shown stable only in a hand
+       run outside CI.
+     - moderate
+     - The stability bench opens the loop at the load gates in its copy of
+       the OTA netlist (schematic or extracted) and prints its margin.
+     - inner_phase_margin row of the project's own (at least 45 degrees,
+       every corner)
+   * - F6
+     - 141 CPU minutes and about 100 more planned would pass CI's limit on
+       two cores.
+     - serious
+     - Gain rows from the calibration runs, function rows from the agreement
+       bench, same solver settings.
+     - README's measured table from the clean-clone run
+   * - F7
+     - A larger Cc with gm1 raised at the same pair area would cost the tail
+       its margin at ss_cold and turn the inner common-mode loop positive.
+     - serious
+     - The first stage scaled at constant density was built and latched in
+       the amplify phase at ss_cold (design notes, "Common-mode latch in the
+       amplify phase"), so the first stage keeps the first cut's sizes, and
+       the bottom plates return to a half-supply tap in the amplify phase.
+       The OTA block deck prints the tail's margin above saturation.
+     - stability and start-up benches at every corner; OTA block deck
+       (tail_margin_mv)
+   * - F8
+     - With a heavier load and a larger Cc the gain-1 margin at ff_hot would
+       fall to about 60 degrees before extraction.
+     - serious
+     - gm2 raised by 1.56 and Rz retuned; at least 63 degrees at every
+       corner on the schematic before the OTA is drawn.
+     - phase_margin row, schematic and extracted
+   * - F9
+     - Widening the TG alone leaves a second limit near -70 dBc at ss_cold.
+     - serious
+     - The OTA's gain is held within a factor of 1.5 over VCMO plus or minus
+       0.2 V at every corner, and the whole circuit's THD is recorded at tt
+       and ss_cold outside CI.
+     - gain_ratio_02 of the OTA's core bench; ``make thd`` record
+   * - F10
+     - Dropping the wire loads of drawn cells could also drop those of routes
+       between cells.
+     - minor
+     - Every estimated wire load in circuit/filsa.spice is on a route between
+       cells, so all stay.
+     - review of circuit/filsa.spice
+   * - F11
+     - The second pass of the noise bench started the logic from its
+       power-on state with the clock stopped.
+     - minor
+     - The second pass holds the logic outputs at the transient's levels,
+       and the bench prints the trim code of both passes and fails when they
+       differ.
+     - noise bench log (trim_code_transient, trim_code_op); pytest case

@@ -1,6 +1,6 @@
 # Drawn core cells
 
-CELLS := cmfb trim_dac
+CELLS := ota cmfb trim_dac
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT_GDS := $(CELLS:%=build/gds/%.gds)
 
@@ -11,3 +11,8 @@ layout: $(LAYOUT_GDS)
 # One KLayout run a cell, since the kit's PCells are placed one at a time
 build/gds/%.gds: layout/%.py layout/core.py layout/common.py circuit/%.spice
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=build/gds -rd cells="$*" -r layout/core.py
+
+# Layout pictures for the documents, made by layout/picture.py
+.PHONY: pictures
+pictures: $(LAYOUT_GDS)
+	for cell in $(CELLS); do python3 -m layout.picture build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done

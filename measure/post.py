@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import clocked, loop, noise, samples, wrdata
+from . import clocked, loop, noise, samples, spectrum, wrdata
 
 
 def supply():
@@ -126,6 +126,25 @@ def settling(folder):
     print(f"error_uv = {abs(early - final) * 1e6:.6g}")
 
 
+def thd(folder):
+    data = wrdata.read(folder / "thd.txt")
+    time, clock, vid, vod, gain0, gain1 = wrdata.need(data, "time", "vclk", "vid", "vod", "g0", "g1")
+    vdd = supply()
+
+    # take the 64 samples of the tone and read its spectrum
+    found = samples.held_samples(time, clock, vid, vod, gain0, gain1, vdd, after=TONE_START)
+    if len(found) < TONE_SAMPLES:
+        raise SystemExit(f"thd: {len(found)} samples of the tone, {TONE_SAMPLES} needed")
+    held = [sample[3] for sample in found[:TONE_SAMPLES]]
+    result = spectrum.figures(held, TONE_CYCLES)
+    print(f"thd: {TONE_CYCLES} cycles in {TONE_SAMPLES} samples, held amplitude "
+          f"{(max(held) - min(held)) / 2 * 1e3:.2f} mV")
+    for order, level in result["harmonics_dbc"].items():
+        print(f"hd{order}_dbc = {level:.6g}")
+    print(f"thd_dbc = {result['thd_dbc']:.6g}")
+    print(f"sndr_db = {result['sndr_db']:.6g}")
+
+
 def logged(folder, log, name):
     """A figure that a deck printed as 'name = value' in its log."""
     found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", (folder / log).read_text())
@@ -180,8 +199,11 @@ PARASITIC = 0.75e-12
 
 PERIOD = 500e-9
 SETTLED = 2.9e-6
+TONE_START = 3.4e-6
+TONE_SAMPLES = 64
+TONE_CYCLES = 31
 BENCHES = {"agreement": agreement, "calibration": calibration, "startup": startup, "power": power,
-           "settling": settling}
+           "settling": settling, "thd": thd}
 
 
 def main(argv):

@@ -294,3 +294,31 @@ def test_twopass_opens_the_inner_loop_only_at_the_load_gates():
     assert opened.index("vinj_cm1 ngo ng") < opened.index(".ends ota")
     with pytest.raises(SystemExit, match="no load transistor"):
         twopass.break_inner_loop(".subckt ota a\nr1 a b 1k\n.ends ota\n")
+
+
+def test_thd_reads_the_tone_from_the_held_samples(tmp_path, monkeypatch, capsys):
+    time = np.arange(0, 35.8e-6, 2e-9)
+    clock = np.where(((time - 250e-9) % 500e-9) < 250e-9, 1.2, 0.0) * (time >= 250e-9)
+    phase = 2 * np.pi * 968.75e3 * (time - 3e-6) * (time > 3e-6)
+    vid = 0.4 * np.sin(phase)
+    vod = np.zeros_like(time)
+    falls = 500e-9 * np.arange(1, 72)
+    for fall in falls:
+        angle = 2 * np.pi * 968.75e3 * (fall - 3e-6) * (fall > 3e-6)
+        held = 0.4 * np.sin(angle) + 4e-4 * np.sin(3 * angle)
+        vod[(time > fall + 10e-9) & (time <= fall + 500e-9)] = held
+    write_wrdata(tmp_path / "thd.txt", {"time": time, "vclk": clock, "vid": vid, "vod": vod,
+                                        "g0": np.zeros_like(time), "g1": np.zeros_like(time)})
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    post.thd(tmp_path)
+    found = figures(capsys)
+    assert found["hd3_dbc"] == pytest.approx(-60.0, abs=0.05)
+    assert found["thd_dbc"] == pytest.approx(-60.0, abs=0.05)
+    assert found["hd2_dbc"] < -150
+
+    # a record that ends before 64 samples fails
+    keep = time < 20e-6
+    write_wrdata(tmp_path / "thd.txt", {"time": time[keep], "vclk": clock[keep], "vid": vid[keep], "vod": vod[keep],
+                                        "g0": np.zeros(keep.sum()), "g1": np.zeros(keep.sum())})
+    with pytest.raises(SystemExit, match="samples of the tone"):
+        post.thd(tmp_path)

@@ -63,10 +63,11 @@ rt5b t5b_source t5b 1k
 xloadp outp 0 cap_cmim w=36.45u l=36.45u
 xloadn outn 0 cap_cmim w=36.45u l=36.45u
 
-* Hold vcmfb for the operating points, open during the transient
-lhold vcmfb hold_tap 1e9
-rhold hold_tap hold 1e9
+* Hold vcmfb for the operating points, released 1 ns into the transient
+* A 1 GH hold stalled the transient of the extracted OTA ("timestep too small").
 vhold hold 0 dc 0.6
+vrelease release 0 pwl(0 1 1n 0)
+bhold hold vcmfb i='(v(hold) - v(vcmfb))*1e-3*v(release)'
 
 * Close a unity differential loop, so v(outp) - v(outn) is the offset at the input
 eservop inp 0 vol='v(vcmi) + 0.5*(v(outn) - v(outp))'
@@ -86,7 +87,6 @@ set supply_level = $&supply
 
 * Hold vcmfb, the supply and the reference at their settled values
 alter vhold dc = $vcmfb_level
-alter rhold = 1m
 alter @vsupply[pwl] = [ 0 $supply_level 1u $supply_level ]
 alter @ibias[pwl] = [ 0 10u 1u 10u ]
 

@@ -99,3 +99,45 @@ Whole-circuit runs stopped now and then with "timestep too small", most often na
 ## Differential margin at ff_hot after the wider output reset
 
 The 200/400 um output reset added junction capacitance to each output, and the gain-1 margin at ff_hot fell from 60.5 to 59.3 degrees (stability bench). With Rz at 2.0 kohm it was 65.5 degrees at ff_hot but 61.7 at ss_cold, where the wcs resistors move the zero further down. With Rz at 1.85 kohm the margin is 63.2 degrees at ff_hot and 69.8 at ss_cold.
+
+## Input switch linearity at ss_cold
+
+At ss_cold the thresholds of the two TG devices nearly fill the 1.14 V supply, so the TG's resistance peaks at mid-input, and the peak is symmetric, which gives a third harmonic. The switch deck (`bench/switch.spice`, third-harmonic share of tau(v) dv/dt on a 0.8 Vpp differential tone at 970.7 kHz, Cs = 6 pF) gave -54.1 dBc at ss_cold for the first cut's 80/160 um gate. Scaling the width alone lowers it by 20 dB a decade, and with the PMOS well at VDD no width up to 60 times met -76 dBc, because the gate's own capacitance grows with it.
+
+The PMOS well now follows the input in the track phase, which removes the PMOS body effect, and returns to VDD in the amplify phase. A well left at the input forward-biases the bottom-plate junctions once the plates are shorted, and drew 0.46 uA from each plate at ff_hot (a DC sweep of one 1200 um PMOS, bottom plate at 0.6 V, input at 0.35 V). The well's step to VDD couples into the bottom plates after the top plate has opened, so it moves only the common mode of X.
+
+With an 800/1600 um gate the clock feedthrough of the PMOS is twice that of the NMOS, and with the well step it lifted the X common mode by 337 mV at gain 4 (settling bench, tt), which broke the amplify phase. Equal widths cancel the feedthrough. 1200/1200 um gave -75.7 dBc at ss_cold, just outside the project's own -76 dBc, and 1300/1300 um gives -76.2 dBc (switch deck, ss_cold).
+
+## Common-mode latch in the amplify phase
+
+With the first stage scaled by 1.5 at constant density (510 uA tail, 240 um pair, 36/8 um loads), the noise and stability benches, whose inputs rise with the supply, ended their transients with the outputs near VDD, X near 0.93 V and the pair drains near 0 V. In the amplify phase the bottom plates floated, so X followed the output common mode almost one for one. A rise of X starved the tail, the bleeds pulled the pair drains down, o1 fell, the second stage let the outputs rise, and X rose further. The CMFB stored the runaway, so the next track phase started off centre and the latch repeated in every cycle. Bisection on the noise bench at tt put the cause in the first stage and its common-mode amplifier, which was too slow to hold o1 against the larger load gates. Doubling the amplifier's current removed the latch at tt but not at ss_cold, and lowering VCMI to 0.30 VDD did not remove it either.
+
+The bottom plates now also return to a half-supply tap in the amplify phase, which cuts the gain from the output common mode to X to Cf/(Cs + Cf + Cp), 0.47 at gain 1 and 0.18 at gain 4. A first version took the tap from VCMO, and the plate charge pulled VCMO toward the input common mode by 12 to 37 mV through the high-impedance divider (start-up bench), so sc_array has a 14 kohm tap of its own with 10 pF. The OTA keeps the first cut's first stage (below), and the start-up, noise and stability benches start cleanly at every corner.
+
+## OTA resized for noise
+
+The scaled first stage above also gave an output common mode 18 to 28 mV off in the OTA block deck, and its first-stage common-mode loop fell to 27 degrees at ff_hot once its amplifier was slowed again. The OTA therefore keeps the first cut's first stage (340 uA tail, 160 um pair). The noise is lowered through the load instead: Cs of 6 pF raises the second stage's effective load, the second stage runs 280 uA per side, and Cc is 5.6 pF. A first resize to Cc = 7.8 pF with the old 1.85 kohm Rz put the Miller zero near 14 MHz, below the gain-1 crossover, and the gain-1 margin fell to 33 degrees at tt (OTA block deck). Rz is 1.45 kohm.
+
+Cc trades settling at ss_cold against noise at ff_hot on the schematic:
+
+| Cc | Rz | settling, ss_cold | noise, ff_hot | gain-1 margin, ff_hot |
+|---|---|---|---|---|
+| 6.0 pF | 1.35 kohm | 103.8 uV | 144.7 uV | 65.5 deg |
+| 5.6 pF | 1.35 kohm | 44.8 uV | 146.9 uV | 62.5 deg |
+| 5.6 pF | 1.45 kohm | 61.6 uV | 147.7 uV | 64.3 deg |
+
+The last line was kept. The plan's aim of 135 uV at ff_hot is not reached with this OTA, and the noise row keeps less than 2 percent of margin on the schematic.
+
+## OTA gain at the swing ends at ff_hot
+
+With 50 uA in each 24/8 um load, the OTA's gain fell to 64.7 dB at VCMO plus or minus 0.25 V at ff_hot (`bench/core/ota_gain.spice`, schematic), against 66 dB. Fourteen bleed fingers leave 30 uA in each load, which raised the gain, but moved the output common mode 31 to 35 mV high because the first-stage common-mode amplifier ran off balance against its 4 um diode. A diode balanced for 20 uA put o1 on vrep and the output 12 to 31 mV low, and the gain at the swing end fell to 61.5 dB. The output common mode sets where the low output's NMOS leaves saturation. A 5.5 um diode with the second-stage PMOS at 113 um gives 74.7, 75.9 and 69.0 dB at tt, ss_cold and ff_hot, with the output common mode 8.3, 8.5 and 0.9 mV off in the CMFB block bench and 5.5, 4.1 and -3.2 mV off VDD/2 in the whole-circuit start-up bench.
+
+The SC CMFB is a level shift with no gain of its own, so its common-mode error is the offset from vbp that the second stage needs on vcmfb. Doubling its sense and refresh capacitors left the error at 11.38 mV (CMFB block bench, tt), and only the second stage's PMOS-to-NMOS ratio moves it.
+
+## Logic state in the second pass of the noise bench
+
+With $ROOT substituted in the included top level, the logic library loaded in both passes of the noise bench. The transient ended with trim code 32, and the operating point of the second pass, with the clock stopped, started the Verilator model from its power-on state, which gave code 0. The second pass now replaces the d_cosim logic with sources at the voltages that the transient left on its outputs, and the bench prints the code of each pass and fails when they differ.
+
+## OTA block deck at ss_cold
+
+The OTA block deck stopped at its first time point at ss_cold ("timestep too small", node ibias), with the ideal 10 uA source straight into the reference diode. The deck now gives IBIAS the board's 10 Mohm and 1 pF. A supply ramp was tried first, but the 1 GH servo then held the OTA inputs at their zero-supply operating point through the transient, which made its figures void.
