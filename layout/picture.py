@@ -7,6 +7,8 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
+from .rules import RuleError, load
+
 WIDTH = 800
 HEIGHT_RANGE = (200, 1200)
 SIZE_LIMIT = 200_000
@@ -22,28 +24,14 @@ def layer_properties():
     return path
 
 
-def top_cell(layout, path):
-    tops = layout.top_cells()
-    named = [cell for cell in tops if cell.name == path.stem]
-    if len(tops) == 1:
-        return tops[0]
-    if len(named) == 1:
-        return named[0]
-    raise SystemExit(f"picture: {path}: {len(tops)} top cells, none named {path.stem}")
-
-
 def render(gds, png, properties):
     gds, png = Path(gds), Path(png)
-    if not gds.is_file() or gds.stat().st_size == 0:
-        raise SystemExit(f"picture: {gds}: no such file or empty")
 
     # read the layout for its top cell and proportions
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise SystemExit(f"picture: {gds}: cannot read: {error}") from None
-    top = top_cell(layout, gds)
+        _, top = load(gds)
+    except RuleError as error:
+        raise SystemExit(f"picture: {error}") from None
     box = top.dbbox()
     if box.empty() or box.width() <= 0 or box.height() <= 0:
         raise SystemExit(f"picture: {gds}: top cell {top.name} holds no shapes")

@@ -141,3 +141,17 @@ With $ROOT substituted in the included top level, the logic library loaded in bo
 ## OTA block deck at ss_cold
 
 The OTA block deck stopped at its first time point at ss_cold ("timestep too small", node ibias), with the ideal 10 uA source straight into the reference diode. The deck now gives IBIAS the board's 10 Mohm and 1 pF. A supply ramp was tried first, but the 1 GH servo then held the OTA inputs at their zero-supply operating point through the transient, which made its figures void.
+
+## Settling at the fast, hot, low-supply crossing
+
+At the crossing of fast transistors at 125 C and 1.14 V with wcs passives, the gain-4 step overshoots. Its error passes zero near 165 ns, peaks at +265 uV at 200 ns and decays by 400 ns (settling bench through `make crossings`, OTA schematic, CMFB and trim DAC extracted). The gain-1 loop there has 73.6 degrees (stability bench, same crossing). Rz is an rppd, so it follows the resistor corner, while 1/gm2 follows the transistor corner. With fast transistors and wcs resistors the Miller zero falls below its place, and the pole-zero doublet leaves a slow tail. More gm1 (a 420 uA tail) made it worse (369 uV), and Rz trades it against ss_cold:
+
+| Rz (w = 2 um) | crossing | ss_cold | gain-1 margin, ff_hot | gain-1 margin, ss_cold |
+|---|---|---|---|---|
+| l = 8 um | 366 uV | 9.6 uV | 55.7 deg | 89.1 deg |
+| l = 9 um | 334 uV | 25.2 uV | 58.9 deg | 88.5 deg |
+| l = 10.7 um (kept) | 265 uV | 61.6 uV | 64.3 deg | 74.8 deg |
+| l = 12 um | 199 uV | 97.7 uV | 66.1 deg | 65.8 deg |
+| l = 13.5 um | 106 uV | 151 uV | 67.8 deg | 55.0 deg |
+
+No rppd value meets both. A zero resistor that tracks 1/gm2, such as a triode MOS biased from the second stage's replica, would follow both corners, and the plan's Rz is an rppd, so the case is listed as open.
