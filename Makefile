@@ -13,7 +13,7 @@ include layout/layout.mk
 
 # Python packages that the measurements import
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest klayout
 
 bench/ramp_stimulus.spice: bench/stimulus.py
 	$(PYTHON) bench/stimulus.py $@
