@@ -28,7 +28,7 @@ save v(clk) v(inp) v(inn) v(outp) v(outn) v(gain0) v(gain1) v(done) v(rstn)
 
 * Run calibration, then 48 samples
 echo "ramp: calibration and 48 held samples"
-tran 1n 40.8u 0 10n
+tran 1n 37.8u 0 10n
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
 let vclk = v(clk)

@@ -23,16 +23,16 @@ rreset reset_source rstn 1k
 
 * Inputs shorted through the search and two samples after it, then two
 * levels at each gain, each changed in the amplify phase before its sample
-vinp inp_source 0 pwl(0 0.6 16125n 0.6 16126n 0.8 16625n 0.8 16626n 0.4 17125n 0.4 17126n 0.7
-+ 17625n 0.7 17626n 0.5 18125n 0.5 18126n 0.65 18625n 0.65 18626n 0.55)
-vinn inn_source 0 pwl(0 0.6 16125n 0.6 16126n 0.4 16625n 0.4 16626n 0.8 17125n 0.8 17126n 0.5
-+ 17625n 0.5 17626n 0.7 18125n 0.7 18126n 0.55 18625n 0.55 18626n 0.65)
+vinp inp_source 0 pwl(0 0.6 13125n 0.6 13126n 0.8 13625n 0.8 13626n 0.4 14125n 0.4 14126n 0.7
++ 14625n 0.7 14626n 0.5 15125n 0.5 15126n 0.65 15625n 0.65 15626n 0.55)
+vinn inn_source 0 pwl(0 0.6 13125n 0.6 13126n 0.4 13625n 0.4 13626n 0.8 14125n 0.8 14126n 0.5
++ 14625n 0.5 14626n 0.7 15125n 0.7 15126n 0.55 15625n 0.55 15626n 0.65)
 rinp inp_source inp 50
 rinn inn_source inn 50
 
 * Gain pins, changed in the track phase: gain 1, 2, then 4
-bgain0 gain0_source 0 v=v(vdd)*(u(time-17260n)-u(time-18260n))
-bgain1 gain1_source 0 v=v(vdd)*u(time-18260n)
+bgain0 gain0_source 0 v=v(vdd)*(u(time-14260n)-u(time-15260n))
+bgain1 gain1_source 0 v=v(vdd)*u(time-15260n)
 rgain0 gain0_source gain0 1k
 rgain1 gain1_source gain1 1k
 cgain0 gain0 0 1p
@@ -48,7 +48,7 @@ save v(clk) v(inp) v(inn) v(outp) v(outn) v(gain0) v(gain1) v(done) v(rstn)
 
 * Run start-up, the trim search, two offset samples and six gain samples
 echo "calibration: supply ramp, reset release, search, gains 1, 2 and 4"
-tran 1n 19.3u 0 10n
+tran 1n 16.3u 0 10n
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
 let vclk = v(clk)

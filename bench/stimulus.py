@@ -39,7 +39,7 @@ def ramp(first_sample, common_mode=0.6):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("output", type=Path)
-    parser.add_argument("--first-sample", type=float, default=17e-6)
+    parser.add_argument("--first-sample", type=float, default=14e-6)
     parser.add_argument("--release", type=float, default=2e-6)
     arguments = parser.parse_args()
 

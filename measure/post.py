@@ -47,7 +47,7 @@ def calibration(folder):
 
     # offset at mid-scale trim, late in the wait cycles
     before = [sample for sample in samples.held_samples(time, clock, vid, vod, gain0, gain1, vdd, after=released)
-              if released + 7.4e-6 < sample[0] < released + 9.1e-6]
+              if released + 4.4e-6 < sample[0] < released + 6.1e-6]
     if len(before) < 3:
         raise SystemExit(f"calibration: {len(before)} samples before the search, 3 needed")
     print(f"offset_before_uv = {1e6 * offset(before):.6g}")

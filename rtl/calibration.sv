@@ -1,7 +1,7 @@
 // Offset trim search
 
 module calibration #(
-    parameter int WAIT_CYCLES = 19
+    parameter int WAIT_CYCLES = 13
 ) (
     input  logic       clk,
     input  logic       rstn,

@@ -10,7 +10,7 @@ module calibration_cosim (
 );
 
   calibration #(
-      .WAIT_CYCLES(19)
+      .WAIT_CYCLES(13)
   ) core (
       .clk (in_bits[2]),
       .rstn(in_bits[1]),

@@ -203,7 +203,7 @@ def test_twopass_node_voltages_and_holds(tmp_path):
 GAIN_ERRORS = {1: 0.3e-2, 2: -0.5e-2, 4: 0.8e-2}
 
 
-def calibration_record(folder, before=2e-3, after=-1e-4, done_at=15.25e-6, length=19.3e-6):
+def calibration_record(folder, before=2e-3, after=-1e-4, done_at=12.25e-6, length=16.3e-6):
     """Shorted inputs until two samples after done, then two levels at gains 1, 2 and 4.
 
     The held output is `before` until done rises, `after` once it has, plus
@@ -217,8 +217,8 @@ def calibration_record(folder, before=2e-3, after=-1e-4, done_at=15.25e-6, lengt
     gain0 = np.zeros_like(time)
     gain1 = np.zeros_like(time)
     vod = np.where(time > done_at + 300e-9, after, before)
-    levels = [(16.5e-6, 1, 0.4), (17.0e-6, 1, -0.4), (17.5e-6, 2, 0.2), (18.0e-6, 2, -0.2),
-              (18.5e-6, 4, 0.1), (19.0e-6, 4, -0.1)]
+    levels = [(13.5e-6, 1, 0.4), (14.0e-6, 1, -0.4), (14.5e-6, 2, 0.2), (15.0e-6, 2, -0.2),
+              (15.5e-6, 4, 0.1), (16.0e-6, 4, -0.1)]
     for fall, gain, level in levels:
         vid[(time > fall - 375e-9) & (time <= fall + 125e-9)] = level
         pins = {1: (0, 0), 2: (1.2, 0), 4: (0, 1.2)}[gain]
@@ -235,7 +235,7 @@ def test_calibration_reads_both_offsets_and_cycles(tmp_path, monkeypatch, capsys
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     post.calibration(tmp_path)
     found = figures(capsys)
-    assert found["done_cycles"] == pytest.approx(28.5, abs=0.01)
+    assert found["done_cycles"] == pytest.approx(22.5, abs=0.01)
     assert found["offset_before_uv"] == pytest.approx(2000, rel=1e-6)
     assert found["offset_uv"] == pytest.approx(100, rel=1e-6)
     assert found["offset_signed_uv"] == pytest.approx(-100, rel=1e-6)
@@ -245,13 +245,13 @@ def test_calibration_reads_both_offsets_and_cycles(tmp_path, monkeypatch, capsys
 
 def test_calibration_fails_without_done_or_samples(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    calibration_record(tmp_path, done_at=20e-6)
+    calibration_record(tmp_path, done_at=17e-6)
     with pytest.raises(ValueError, match="done never rises"):
         post.calibration(tmp_path)
-    calibration_record(tmp_path, done_at=15.25e-6, length=15.9e-6)
+    calibration_record(tmp_path, done_at=12.25e-6, length=12.9e-6)
     with pytest.raises(SystemExit, match="samples after done"):
         post.calibration(tmp_path)
-    calibration_record(tmp_path, done_at=15.25e-6, length=18.3e-6)
+    calibration_record(tmp_path, done_at=12.25e-6, length=15.3e-6)
     with pytest.raises(SystemExit, match="no samples at gain 4"):
         post.calibration(tmp_path)
 

@@ -22,13 +22,14 @@ Each of the two decks runs in about 10 s on one thread. As written, they run the
 
 ## ota_open_loop.spice
 
-The OTA drives 2 pF per side plus the gain-1 feedback network (4 pF into 4 pF and 0.5 pF). The trim DAC sits at code 32. A transient of 20 clock cycles settles the CMFB, then vcmfb is held at its settled value through 1 GH for the op and ac runs, which see the amplify phase (phi2). A 1 GH servo holds the differential output at zero for the main run and at 0.5 V for the swing run.
+The OTA drives 2 pF per side plus the gain-1 feedback network (6 pF into 6 pF and 0.75 pF). The trim DAC sits at code 32. A transient of 20 clock cycles settles the CMFB, then vcmfb is held at its settled value through 1 GH for the op and ac runs, which see the amplify phase (phi2). A 1 GH servo holds the differential output at zero for the main run and at 0.5 V for the swing run.
 
 | Printed | Meaning |
 |---|---|
 | `outcm_tran`, `cm_error_mv` | output common mode at the end of the transient, and its distance from vcmo |
 | `ota_ua`, `bias_trim_ua`, `supply_ua` | supply current of the OTA, of the bias block with the trim DAC, and in total |
 | `op_cm_diff_mv` | output common mode of the held op minus that of the transient |
+| `tail_margin_mv` | the tail's drain-source voltage above saturation in the held op (PSP's vsat) |
 | `a0_db` | differential gain at 10 Hz |
 | `gbw_mhz` | gain times frequency at 1 MHz, in the single-pole region |
 | `ugf_mhz` | frequency of unity differential gain |

@@ -42,13 +42,13 @@ Cycles are counted in rising clock edges after the reset synchroniser has releas
 
 | Cycle | cal | trim | Action |
 |---|---|---|---|
-| 1 to 19 | 0 | 32 | wait for the OTA and its common-mode loop to start |
-| 20 | 1 | 32 | priming trial, decision dropped |
-| 21 | 1 | 1xxxxx | trial of bit 5 |
-| 22 to 26 | 1 | | keep the bit under test if cmp is 1, clear it if cmp is 0, and try the next bit |
-| 27 | 0 | final | decision for bit 0, done rises and the code holds until the next reset |
+| 1 to 13 | 0 | 32 | wait for the OTA and its common-mode loop to start |
+| 14 | 1 | 32 | priming trial, decision dropped |
+| 15 | 1 | 1xxxxx | trial of bit 5 |
+| 16 to 20 | 1 | | keep the bit under test if cmp is 1, clear it if cmp is 0, and try the next bit |
+| 21 | 0 | final | decision for bit 0, done rises and the code holds until the next reset |
 
-The wait length is the parameter `WAIT_CYCLES` of `calibration`, set in the wrapper. `done` therefore rises on the 29th clock edge after `rstn` is released.
+The wait length is the parameter `WAIT_CYCLES` of `calibration`, set in the wrapper. `done` therefore rises on the 23rd clock edge after `rstn` is released.
 
 ## Smoke test
 
