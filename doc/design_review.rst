@@ -100,7 +100,7 @@ covers it. No limit of the specification was eased to close a finding.
    * - R9
      - Four wait cycles before the search were shorter than the start-up.
      - minor
-     - Superseded by C2: 19 wait cycles and a priming trial.
+     - Superseded by C2: 13 wait cycles and a priming trial.
      - calibration bench
    * - C1
      - The track phase left the first stage unreset, so Cc carried part of the
@@ -116,9 +116,10 @@ covers it. No limit of the specification was eased to close a finding.
        reset released as the supply reaches its final value, and the wrong
        code would be held.
      - serious
-     - 19 wait cycles, a priming trial, six trials and DONE at cycle 27
-       (limit 40). The calibration bench starts from zero supply and
-       releases reset at the end of the ramp.
+     - A priming trial, six trials and a wait for start-up, first 19 cycles
+       and now 13 (DONE on the 23rd edge, limit 40), twice the worst start-up
+       measured after reset release. The calibration bench starts from zero
+       supply and releases reset at the end of the ramp.
      - calibration bench at every corner and seed
    * - C3
      - The noise and settling rows are specified with the core extracted, but
@@ -176,7 +177,8 @@ covers it. No limit of the specification was eased to close a finding.
        two cores.
      - serious
      - Gain rows from the calibration runs, function rows from the agreement
-       bench, same solver settings.
+       bench, same solver settings. The drawn cells are simulated with their
+       parallel fingers merged, and the search waits 13 cycles instead of 19.
      - README's measured table from the clean-clone run
    * - F7
      - A larger Cc with gm1 raised at the same pair area would cost the tail

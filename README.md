@@ -1,8 +1,8 @@
 # Filsa
 
-Filsa is a fully differential switched-capacitor sample-and-hold with gains of 1, 2 and 4 on IHP SG13G2. It drives the 12-bit SAR converter of a data-acquisition chip at 2 MS/s, with 2 pF per side in place of the SAR's array, and calibrates its own offset after every reset. The input is sampled on a fixed 4 pF per side, sized once from the sqrt(kT/C) budget at 125 C, and each gain is made by switching feedback capacitance, so the sampled noise does not change with the gain. A 6-bit trim DAC in the OTA's first stage is set by a successive-approximation search that runs on the sample clock after reset release.
+Filsa is a fully differential switched-capacitor sample-and-hold with gains of 1, 2 and 4 on IHP SG13G2. It drives the 12-bit SAR converter of a data-acquisition chip at 2 MS/s, with 2 pF per side in place of the SAR's array, and calibrates its own offset after every reset. The input is sampled on a fixed 6 pF per side, sized once from the sqrt(kT/C) budget at 125 C, and each gain is made by switching feedback capacitance, so the sampled noise does not change with the gain. A 6-bit trim DAC in the OTA's first stage is set by a successive-approximation search that runs on the sample clock after reset release.
 
-Everything in the signal path is hand-written SPICE on the kit's sg13_lv transistors, cap_cmim capacitors and rppd resistors. The clock generator uses the kit's sg13g2_stdcell cells by instance. The search is synthesisable SystemVerilog, and it runs inside the same ngspice transient through d_cosim and Verilator.
+Everything in the signal path is hand-written SPICE on the kit's sg13_lv transistors, cap_cmim capacitors and rppd resistors. The clock generator uses the kit's sg13g2_stdcell cells by instance. The search is synthesisable SystemVerilog, and it runs inside the same ngspice transient through d_cosim and Verilator. The OTA, its CMFB and the trim DAC are drawn by klayout.db scripts, and every whole-circuit bench simulates their extracted layout.
 
 ## Block diagram
 
@@ -29,7 +29,7 @@ Everything in the signal path is hand-written SPICE on the kit's sg13_lv transis
                                    +------+
 ```
 
-CLK high is the track phase and CLK low the amplify phase. The top-plate switches open first, on an early phase, so the sampling instant does not depend on the input. The output and the OTA's first stage are reset in every track phase. During calibration the inputs are disconnected, the OTA integrates its own offset for 250 ns while CLK is high, and the comparator decides at the falling edge.
+CLK high is the track phase and CLK low the amplify phase. The top-plate switches open first, on an early phase, so the sampling instant does not depend on the input. The input transmission gates are 1300/1300 um, and the wells of their PMOS follow the input while tracking and return to VDD in the amplify phase. In the amplify phase the bottom plates of Cs are shorted and held at a half-supply tap of the array's own, so X cannot follow the output common mode. The output and the OTA's first stage are reset in every track phase. During calibration the inputs are disconnected, the OTA integrates its own offset for 250 ns while CLK is high, and the comparator decides at the falling edge.
 
 ## Ports
 
@@ -85,18 +85,31 @@ Rows that are missed or not measured stand on the list of open items with their 
 
 ## Getting started
 
-You need the machine image with ngspice 45, Verilator, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command `signoff`. Two commands do all the set-up on a fresh machine:
+You need the machine image with ngspice 45, Verilator, KLayout, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command `signoff`. Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make demo` | installs the Python packages, builds the calibration logic, and runs the whole circuit at typical: start-up, calibration, then a 16-step full-scale ramp at gains 1, 2 and 4, printing every held sample |
-| `make test` | installs and builds the same, runs the measurement tests with pytest, then `signoff run` on every configuration in `signoff/` |
+| `make demo` | installs the Python packages, builds the calibration logic and the drawn cells, and runs the whole circuit at typical: start-up, calibration, then a 16-step full-scale ramp at gains 1, 2 and 4, printing every held sample |
+| `make test` | installs and builds the same, runs the measurement and layout tests with pytest, then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs the system packages and calls `make test`.
+`.ci/run` installs the system packages and calls `make test`. Three more targets are run by hand and are not part of CI:
+
+| Command | What it does |
+|---|---|
+| `make thd` | the whole circuit on a coherent tone near Nyquist at tt and ss_cold |
+| `make crossings` | each block's short benches at the crossings of the corner ranges |
+| `make pictures` | redraws the layout pictures in `doc/` with `layout/picture.py` |
 
 ## Sign-off
 
-`signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. It runs the benches of `signoff/filsa.toml` at the three corners below, with a fixed-seed mismatch run of 10 samples where the specification asks for one, and holds each figure to the specification's limits in `signoff/filsa.limits.toml`, a locked copy that is never edited here. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`.
+`signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`.
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `signoff/filsa.toml` | models | every row of the specification on the whole circuit, from `signoff/filsa.limits.toml`, a locked copy that is never edited here, and the project's own rows (memory, the input switch's third harmonic, the first-stage common-mode margin) |
+| `signoff/core.toml` | analog | DRC, LVS and extraction of the drawn OTA, CMFB and trim DAC, one row on each block alone, and the project's own measure of LU.b and the wide-metal spacing rules |
+
+Both run their benches at the three corners below, with a fixed-seed mismatch run of 10 samples where the specification asks for one.
 
 | Corner | Process | VDD | Temperature | Resistors, capacitors |
 |---|---|---|---|---|
@@ -139,9 +152,23 @@ Cs was sized first, from the sampled term at 125 C with bcs capacitors. In the r
 
 The amplify phase has nodes that only capacitors and gates reach (X, the shorted bottom plates and the CMFB node), so the noise and stability benches run ngspice twice. A transient ends in a long amplify phase and writes every node voltage. The second run holds those nodes through 1 GH inductors at their transient values, X against its output and the CMFB node against the output common mode, starts the operating point from the transient's node voltages, and runs .noise or the loop-gain sweeps. A run whose operating point differs from the transient by more than 5 mV is void.
 
+## Drawn core
+
+`layout/core.py` draws the OTA, the CMFB and the trim DAC with the kit's PCells, one cell per script in `layout/`, into `build/gds`. Each script reads its device sizes from the cell's file in `circuit/`, so a resize needs no edit of the layout. The OTA's input pair is a two-row common-centroid array (ABBA over BAAB) with a dummy at each row end, the other pairs are interleaved, and Cc, Rz and the common-mode sense parts are mirrored about the axis. The trim DAC's 63 unit sources form a common-centroid array with a ring of dummies.
+
+| Cell | Area | Picture |
+|---|---|---|
+| ota | 33,674 um2 (133.9 x 251.4 um) | `doc/ota_layout.png` |
+| cmfb | 2,805 um2 | `doc/cmfb_layout.png` |
+| trim_dac | 4,598 um2 | `doc/trim_dac_layout.png` |
+
+The areas are the figures of the `signoff/core.toml` run of the results above. The pictures are generated by `make pictures` (`layout/picture.py`) from the same GDS.
+
+`signoff/core.toml` extracts each cell with Magic, and `layout/merge.py` then merges the parallel fingers of that netlist into one device per group, keeping every extracted capacitor. Magic writes one transistor per finger (393 for the OTA), which made every whole-circuit bench about 2.9 times slower. The merged netlist is the one that signoff checks against the schematic and simulates. `layout/rules.py` measures LU.b and the wide-metal spacing rules on each drawn cell, and the `rules` bench of `signoff/core.toml` holds their violation counts at zero.
+
 ## Open items
 
-`signoff/pending` lists every row that is not met or not built yet, with its reason and best figure. Two transistor rows are missed. The noise estimate is 160 uV at ff_hot against 150 uV, and the memory row, a check of the project's own, is 199 uV at ss_cold against 122 uV. The behavioural model, the drift bench, the logic bench and its hardening, the layouts of the OTA, the CMFB and the trim DAC, and the faults that belong to them are not built yet. The noise and settling rows are specified with the extracted core, and until the core is drawn they are measured on the schematic.
+`signoff/pending` lists every row that is not met or not built yet, with its reason and best figure. Every locked transistor row is met with the extracted core. Open are the rows of the behavioural model, the logic bench and its hardening, the drift bench, the datasheet, and the model and logic faults. The project's own open items are the noise aim of 135 uV at ff_hot, the settling miss at the fast, hot, low-supply crossing, the whole-circuit THD record at ss_cold against its aim of -74 dBc, and the unequal route capacitances of the drawn OTA.
 
 ## Repository
 
@@ -149,8 +176,9 @@ The amplify phase has nodes that only capacitors and gates reach (X, the shorted
 |---|---|
 | `circuit/` | one SPICE subcircuit per block, and the top level `filsa.spice` |
 | `rtl/` | the calibration search and its d_cosim wrapper |
-| `bench/` | sign-off benches; `bench/blocks/` has block decks for hand runs |
+| `layout/` | the layout scripts of the drawn cells, the finger merge, the rule script and the picture script |
+| `bench/` | sign-off benches; `bench/core/` the benches of the drawn cells; `bench/records/` the configurations of `make thd` and `make crossings`; `bench/blocks/` block decks for hand runs |
 | `measure/` | measurement code that the benches call |
-| `tests/` | pytest tests of the measurement code; `tests/cases/` their inputs; `tests/faults/` planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | the design review table and design notes |
+| `tests/` | pytest tests of the measurement and layout code; `tests/cases/` their inputs; `tests/faults/` planted faults |
+| `signoff/` | the sign-off configurations, the locked limits and the open items |
+| `doc/` | the design review table, the design notes, the records and the layout pictures |
