@@ -42,29 +42,31 @@ CLK high is the track phase and CLK low the amplify phase. The top-plate switche
 | RSTN | input | active low; its release starts the calibration |
 | GAIN0, GAIN1 | input | static; 00 gain 1, 01 gain 2, 10 gain 4, 11 reserved for gain 8 |
 | IBIAS | input | 10 uA bias current, sunk to VSS by the bench |
-| DONE | output | calibration done; rises on the 29th clock edge after RSTN is released (two synchroniser edges and 27 logic cycles) |
+| DONE | output | calibration done; rises on the 23rd clock edge after RSTN is released (two synchroniser edges and 21 logic cycles) |
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/filsa.toml` on the schematic (no block is drawn yet), with every analog block as transistors and the calibration logic running through d_cosim. The table is spec/table.md of that run, copied as signoff wrote it. The run is `.ci/run` on a clean clone of commit b32eea9 (2026-12-25), which ended in SIGNOFF OPEN after 23.6 minutes on 8 cores. The same figures came from a run of commit 604e344, whose circuits and benches are the same.
+Every figure below comes from one clean-clone run of `.ci/run` on commit 23b98cf (2026-12-25), which ended in SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/filsa.toml` after 29.6 minutes on 8 cores. The tables are the two runs' spec/table.md, copied as signoff wrote them. Later commits change only documents and the list of open items.
+
+In the whole-circuit table the OTA, the CMFB and the trim DAC are simulated from their extracted layout, and the capacitor array, the comparator, the clock generator and the bias block from their schematic, which is why signoff marks the rows "on the schematic". The calibration logic runs through d_cosim. Rows that are not measured belong to the behavioural model and the logic, which are not built yet, and stand on the list of open items.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Input-referred noise at gain 1, estimate from .noise plus sampled kT/C | at most 150 | 160.17 | uV | ff_hot | 137.23 | 160.17 | missed on the schematic |
-| Input-referred noise at gain 1, stretch goal | at most 110 | 160.17 | uV | ff_hot | 137.23 | 160.17 | missed on the schematic (stretch) |
-| Output error 200 ns into amplification, gain 4, full-scale step | at most 122 | 50.104 | uV | ss_cold | 0.96641 | 50.104 | met on the schematic |
-| Input-referred offset after start-up calibration, magnitude | at most 1000 | 529.51 | uV | ss_cold sample 7 | 32.849 | 529.51 | met on the schematic |
-| Input-referred offset before trim, printed | no limit | 620.87 | uV | tt sample 1 | -1489.3 | 2834.8 | measured on the schematic (stretch) |
-| Clock cycles from reset release to the done flag | at most 40 | 28.505 | cycles | ss_cold sample 1 | 28.505 | 28.505 | met on the schematic |
-| Gain 1 error from nominal, magnitude | at most 1 | 0.12374 | % | ff_hot sample 5 | 0.0025835 | 0.12374 | met on the schematic |
-| Gain 2 error from nominal, magnitude | at most 1 | 0.18042 | % | ff_hot sample 6 | 0.027113 | 0.18042 | met on the schematic |
-| Gain 4 error from nominal, magnitude | at most 1 | 0.31752 | % | ff_hot sample 5 | 0.075247 | 0.31752 | met on the schematic |
-| Phase margin of the differential loop at gain 1 | at least 60 | 63.159 | deg | ff_hot | 63.159 | 73.929 | met on the schematic |
-| Phase margin of the common-mode feedback loop | at least 45 | 74.493 | deg | ff_hot | 74.493 | 78.918 | met on the schematic |
-| OTA and CMFB start from zero supply: output common mode within 10 mV of target | at most 10 | 4.3925 | us | ff_hot | 3.7368 | 4.3925 | met on the schematic |
-| Supply power at 2 MS/s | at most 2 | 0.98048 | mW | tt | 0.98048 | 0.98048 | met on the schematic |
-| Held output against gain times input, typical, whole circuit | at most 0.5 | 0.10463 | %FS | tt | 0.10463 | 0.10463 | met on the schematic |
-| Held output against gain times input, every corner, whole circuit | at most 1 | 0.17809 | %FS | ff_hot | 0.10165 | 0.17809 | met on the schematic |
+| Input-referred noise at gain 1, estimate from .noise plus sampled kT/C | at most 150 | 146.69 | uV | ff_hot | 121.88 | 146.69 | met on the schematic |
+| Input-referred noise at gain 1, stretch goal | at most 110 | 146.69 | uV | ff_hot | 121.88 | 146.69 | missed on the schematic (stretch) |
+| Output error 200 ns into amplification, gain 4, full-scale step | at most 122 | 85.562 | uV | ss_cold | 25.714 | 85.562 | met on the schematic |
+| Input-referred offset after start-up calibration, magnitude | at most 1000 | 392.98 | uV | ff_hot sample 5 | 2.6431 | 392.98 | met on the schematic |
+| Input-referred offset before trim, printed | no limit | -1481.6 | uV | tt sample 1 | -1739.7 | 879.53 | measured on the schematic (stretch) |
+| Clock cycles from reset release to the done flag | at most 40 | 22.505 | cycles | ss_cold sample 1 | 22.505 | 22.505 | met on the schematic |
+| Gain 1 error from nominal, magnitude | at most 1 | 0.056912 | % | ff_hot sample 5 | 0.017672 | 0.056912 | met on the schematic |
+| Gain 2 error from nominal, magnitude | at most 1 | 0.096317 | % | ff_hot sample 9 | 0.016486 | 0.096317 | met on the schematic |
+| Gain 4 error from nominal, magnitude | at most 1 | 0.1585 | % | ff_hot sample 10 | 0.028447 | 0.1585 | met on the schematic |
+| Phase margin of the differential loop at gain 1 | at least 60 | 62.075 | deg | ff_hot | 62.075 | 75.745 | met on the schematic |
+| Phase margin of the common-mode feedback loop | at least 45 | 87.349 | deg | ff_hot | 87.349 | 89.758 | met on the schematic |
+| OTA and CMFB start from zero supply: output common mode within 10 mV of target | at most 10 | 4.8226 | us | ss_cold | 3.7461 | 4.8226 | met on the schematic |
+| Supply power at 2 MS/s | at most 2 | 1.2522 | mW | tt | 1.2522 | 1.2522 | met on the schematic |
+| Held output against gain times input, typical, whole circuit | at most 0.5 | 0.08069 | %FS | tt | 0.08069 | 0.08069 | met on the schematic |
+| Held output against gain times input, every corner, whole circuit | at most 1 | 0.11689 | %FS | ff_hot | 0.071809 | 0.11689 | met on the schematic |
 | THD at gain 1, 0.8 Vpp differential, coherent tone at 970.7 kHz (model) | at most -70 |  | dBc |  |  |  | not measured |
 | THD at gain 1, stretch goal (model) | at most -76 |  | dBc |  |  |  | not measured (stretch) |
 | SNDR at gain 1, recorded (model) | no limit |  | dB |  |  |  | not measured (stretch) |
@@ -78,10 +80,23 @@ Every figure below comes from one `signoff run signoff/filsa.toml` on the schema
 | Worst setup slack, fast corner | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, fast corner | at least 0 |  | ns |  |  |  | not measured |
 | Detailed-route violations of the hardened logic | at most 0 |  | violations |  |  |  | not measured |
-| Held output change with the sign of the previous sample, half an LSB of 12 bits on 1 V | at most 122 | 198.67 | uV | ss_cold | 0.52967 | 198.67 | missed on the schematic |
+| Phase margin of the OTA's first-stage common-mode loop, amplify phase at gain 1 | at least 45 | 53.607 | deg | ff_hot | 53.607 | 59.863 | met on the schematic |
+| Held output change with the sign of the previous sample, half an LSB of 12 bits on 1 V | at most 122 | 4.6635 | uV | ss_cold | 1.1228 | 4.6635 | met on the schematic |
+| Third-harmonic share of the input switch's tracking error, 0.8 Vpp differential at 970.7 kHz | at most -76 | -76.178 | dBc | ss_cold | -117.49 | -76.178 | met on the schematic |
 
-Rows that are missed or not measured stand on the list of open items with their reasons. The figures of the model rows will come from the behavioural model, which is not built yet.
+The drawn cells alone, extracted, with the project's own rule script:
 
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| OTA open-loop differential gain, least over VCMO plus or minus 0.25 V per side | at least 66 | 69.599 | dB | ff_hot | 69.599 | 75.58 | met |
+| Output common mode against vcmo after settling, drawn CMFB, magnitude | at most 10 | 8.5386 | mV | ss_cold | 1.0614 | 8.5386 | met |
+| Trim DAC step between adjacent codes against the mean step, drawn trim DAC, worst of 63 | at most 0.5 | 0.063708 | LSB | ss_cold | 0.0044848 | 0.063708 | met |
+| N+ active outside NWell farther than 20 um from a substrate tie (LU.b), every drawn cell | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Metal1 space under 0.22 um beside a line wider than 0.3 um over a run above 1 um (M1.e), every drawn cell | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Metal1 space under 0.6 um beside a line wider than 10 um over a run above 10 um (M1.f), every drawn cell | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Metal2 to Metal5 space under 0.24 um beside a line wider than 0.39 um over a run above 1 um (Mn.e), every drawn cell | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Metal2 to Metal5 space under 0.6 um beside a line wider than 10 um over a run above 10 um (Mn.f), every drawn cell | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| TopMetal2 space under 5 um beside a line wider than 5 um over a run above 50 um (TM2.bR), every drawn cell | at most 0 | 0 | violations | tt | 0 | 0 | met |
 
 ## Getting started
 
@@ -125,32 +140,32 @@ signoff sim signoff/filsa.toml settling --corner tt
 
 ## Benches
 
-Every bench is a plain ngspice deck in `bench/` that includes the whole circuit, `circuit/filsa.spice`, ramps the supply from zero, feeds the clock through 100 ohm with 1 ns edges, the inputs through 50 ohm, and IBIAS from a current source with 10 Mohm and 1 pF. A Python script in `measure/` reads the waveforms that the deck writes and prints the figures.
+Every bench is a plain ngspice deck in `bench/` that includes the whole circuit, `circuit/filsa.spice`, ramps the supply from zero, feeds the clock through 100 ohm with 1 ns edges, the inputs through 50 ohm, and IBIAS from a current source with 10 Mohm and 1 pF. A Python script in `measure/` reads the waveforms that the deck writes and prints the figures. The drawn cells' own benches are in `bench/core/`.
 
-The measured cost of each bench, from the sign-off run that made the results above (up to 8 runs in parallel on 8 cores):
+The measured cost of each bench in the run above (up to 8 runs in parallel on 8 cores), each run's minutes taken from the times of the files in its run folder:
 
 | Bench | Runs | Simulated | Minutes each | CPU minutes |
 |---|---|---|---|---|
-| calibration | 30 | supply ramp, 29 cycles to DONE, two samples, 16.3 us | 2.8 | 85 |
-| gain | 30 | start-up, two levels at each gain, 5.8 us | 1.0 | 30 |
-| ramp | 3 | start-up, calibration, 48 held samples, 40.8 us | 6.5 | 19 |
-| startup | 3 | supply ramp and 22 cycles, 12 us | 1.8 | 6 |
-| power | 3 | start-up and ten cycles of alternating input, 9.1 us | 1.5 | 5 |
-| noise | 3 | transient 6.1 us, then .noise to 1 THz | 1.1 | 3 |
-| settling | 3 | start-up, three samples, 4.5 us | 1.0 | 3 |
-| stability | 3 | transient 6.1 us, then four AC sweeps | 0.6 | 2 |
-| planted fault | 3 | the settling bench with the fault | 1.0 | 3 |
+| calibration | 30 | supply ramp, 23 cycles to DONE, two offset samples, two levels at each gain, 16.3 us | 4.10 | 122.9 |
+| agreement | 3 | start-up, calibration, 48 held samples, 37.8 us | 8.75 | 26.2 |
+| startup | 3 | supply ramp and 22 cycles, 12 us | 3.01 | 9.0 |
+| power | 3 | start-up and ten cycles of alternating input, 9.1 us | 2.48 | 7.4 |
+| noise | 3 | transient 6.1 us, then .noise to 1 THz | 1.63 | 4.9 |
+| settling | 3 | start-up, three samples, 4.5 us | 1.41 | 4.2 |
+| stability | 3 | transient 6.1 us, then six AC sweeps | 0.90 | 2.7 |
+| switch | 3 | DC and AC of the input switch | 0.02 | 0.1 |
+| planted circuit fault | 3 | the settling bench with the fault | 1.21 | 3.6 |
+| core benches | 9 | OTA gain, CMFB common mode and trim steps of the drawn cells | 0.20 | 1.8 |
 
-The whole run took 23.6 minutes of wall-clock time and 155 CPU minutes on 8 cores. On 2 cores it would take more than an hour.
-
+The simulations total 182.8 CPU minutes. The whole run, with the builds, extraction, DRC, LVS and pytest, took 183.3 minutes of user CPU time and 29.6 minutes of wall-clock time on 8 cores, so a 2-core machine needs about 95 minutes.
 
 ## Noise
 
-The noise figure is an estimate, and the bench labels it so. ngspice has no periodic noise analysis and its devices are silent in a transient, so the bench adds two parts in power. The sampled part is the kT/C of the array, 2 kT (Cs + Cf + Cp) / Cs^2, with the unit capacitor measured at the corner and Cp = 0.5 pF taken from the noise budget. The amplify-phase part comes from .noise, integrated from 1 kHz, at the output as the SAR samples it (a noiseless 50 ohm and 2 pF probe, 1.6 GHz).
+The noise figure is an estimate, and the bench labels it so. ngspice has no periodic noise analysis and its devices are silent in a transient, so the bench adds two parts in power. The sampled part is the kT/C of the array, 2 kT (Cs + Cf + Cp) / Cs^2, with the unit capacitor measured at the corner and Cp = 0.75 pF taken from the noise budget. The amplify-phase part comes from .noise, integrated from 1 kHz, at the output as the SAR samples it (a noiseless 50 ohm and 2 pF probe, 1.6 GHz).
 
-Cs was sized first, from the sampled term at 125 C with bcs capacitors. In the run above the sampled kT/C at ff_hot is 80.8 uV, which takes 29 percent of the power of the 150 uV budget (55.6 uV and 14 percent at ss_cold). The amplify phase takes 138.3 uV at ff_hot, more than the plan's 106 uV, and the total misses the limit there.
+Cs was sized first, from the sampled term at 125 C with bcs capacitors. In the run above the sampled kT/C at ff_hot is 66.0 uV, which takes 19 percent of the power of the 150 uV budget (45.4 uV and 9 percent at ss_cold). The amplify phase takes 131.0 uV at ff_hot, and the total is 146.7 uV against the specification's 150 uV.
 
-The amplify phase has nodes that only capacitors and gates reach (X, the shorted bottom plates and the CMFB node), so the noise and stability benches run ngspice twice. A transient ends in a long amplify phase and writes every node voltage. The second run holds those nodes through 1 GH inductors at their transient values, X against its output and the CMFB node against the output common mode, starts the operating point from the transient's node voltages, and runs .noise or the loop-gain sweeps. A run whose operating point differs from the transient by more than 5 mV is void.
+The amplify phase has nodes that only capacitors and gates reach (X and the CMFB node), so the noise and stability benches run ngspice twice. A transient ends in a long amplify phase and writes every node voltage. The second run holds those nodes through 1 GH inductors at their transient values, X against its output and the CMFB node against the output common mode, replaces the calibration logic with sources at the levels that the transient left on its outputs, starts the operating point from the transient's node voltages, and runs .noise or the loop-gain sweeps. Both passes print their trim code, and a run fails when the codes differ or when its operating point differs from the transient by more than 5 mV. The stability bench also opens the OTA's first-stage common-mode loop at the load gates, in its own copy of the OTA netlist.
 
 ## Drawn core
 
@@ -164,7 +179,7 @@ The amplify phase has nodes that only capacitors and gates reach (X, the shorted
 
 The areas are the figures of the `signoff/core.toml` run of the results above. The pictures are generated by `make pictures` (`layout/picture.py`) from the same GDS.
 
-`signoff/core.toml` extracts each cell with Magic, and `layout/merge.py` then merges the parallel fingers of that netlist into one device per group, keeping every extracted capacitor. Magic writes one transistor per finger (393 for the OTA), which made every whole-circuit bench about 2.9 times slower. The merged netlist is the one that signoff checks against the schematic and simulates. `layout/rules.py` measures LU.b and the wide-metal spacing rules on each drawn cell, and the `rules` bench of `signoff/core.toml` holds their violation counts at zero.
+The build extracts each cell with `signoff extract` (Magic), and `layout/merge.py` then merges the parallel fingers of that netlist into one device per group, keeping every extracted capacitor. Magic writes one transistor per finger (393 for the OTA), which made the start-up bench at tt 2.9 times slower (638 s against 223 s with the fingers merged, and the same figure). The merged netlist is the one that signoff checks against the schematic and simulates in both configurations. `layout/rules.py` measures LU.b and the wide-metal spacing rules on each drawn cell, and the `rules` bench of `signoff/core.toml` holds their violation counts at zero.
 
 ## Open items
 

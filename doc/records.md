@@ -1,0 +1,38 @@
+# Records outside CI
+
+These runs are too long for CI or lie outside the three sign-off corners. Every figure below was made on commit da38374 (2026-12-25), whose circuits and layouts are those of the sign-off run in the README. The OTA, the CMFB and the trim DAC are simulated from their extracted layout with the fingers merged, and the other blocks from their schematic. `make thd` and `make crossings` run them again and leave each run's table in `build/records`.
+
+## Whole-circuit THD
+
+`make thd` runs the whole circuit on a coherent tone at gain 1, 0.8 Vpp differential, 31 cycles in 64 samples at 2 MS/s (968.75 kHz), with reset held and the trim at mid-scale (`bench/thd.spice`). A 1024-sample record of the whole circuit would take about 512 us of transistor transient, so the spectrum uses 64 held samples, and the harmonics up to the seventh fall on separate bins. The row is the specification's -70 dBc, which the specification judges on the model; the plan aims at -74 dBc.
+
+| Corner | THD | SNDR | HD2 | HD3 | HD4 | HD5 | HD6 | HD7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | -81.8 dBc | 74.4 dB | -96.4 | -102.4 | -95.3 | -84.7 | -95.0 | -86.4 |
+| ss_cold | -66.8 dBc | 60.2 dB | -82.1 | -71.9 | -81.8 | -71.2 | -81.6 | -73.1 |
+
+At ss_cold the fifth and seventh harmonics stand near the third. The switch deck puts the input switch's own third harmonic at -76.2 dBc there (it prints no fifth), so most of the third and the higher harmonics come from elsewhere in the signal path. The source is not found yet, and the record stays on the list of open items. The review of the first cut recorded -53.6 dBc at ss_cold for a coherent tone near Nyquist with the same swing.
+
+## Crossings
+
+`make crossings` runs each block's short benches once at the crossings that the specification's ranges allow: slow transistors, -40 C and 1.14 V with bcs passives (ss_cold_bcs), fast transistors, 125 C and 1.14 V with wcs passives (ff_hot_low), and slow transistors, 125 C and 1.26 V with typical passives (ss_hot_high). The calibration runs the nominal sample only.
+
+| Row | Limit | ss_cold_bcs | ff_hot_low | ss_hot_high |
+|---|---|---|---|---|
+| Input switch third harmonic | at most -76 dBc | -77.3 | -108.3 | -128.8 |
+| Start-up | at most 10 us | 3.72 | 5.16 | 3.57 |
+| Settling, gain 4, 200 ns | at most 122 uV | 30.7 | 264.5, missed | 6.4 |
+| Differential phase margin, gain 1 | at least 60 deg | 81.6 | 72.2 | 67.0 |
+| CMFB phase margin | at least 45 deg | 86.5 | 90.5 | 86.8 |
+| First-stage common-mode margin | at least 45 deg | 53.9 | 59.2 | 54.8 |
+| Offset after calibration, nominal | at most 1000 uV | 144 | 199 | 156 |
+| Cycles to DONE | at most 40 | 22.5 | 22.5 | 22.5 |
+| OTA gain over VCMO plus or minus 0.25 V | at least 66 dB | 75.1 | 64.3, missed | 71.0 |
+| CMFB common-mode error | at most 10 mV | 8.57 | 3.41 | 10.004, missed |
+| Trim DAC step error | at most 0.5 LSB | 0.064 | 0.007 | 0.008 |
+
+Three cases miss, and each stands on the list of open items:
+
+- ff_hot_low, settling: the gain-4 step overshoots, because the rppd Rz follows the resistor corner and 1/gm2 the transistor corner (Design notes, "Settling at the fast, hot, low-supply crossing").
+- ff_hot_low, OTA gain: at 1.14 V and 125 C the low output at VCMO - 0.25 V leaves the second-stage NMOS little headroom, and the gain there is 64.3 dB.
+- ss_hot_high, CMFB common-mode error: 10.004 mV against 10 mV in the CMFB block bench, whose fixture holds the OTA inputs at VCMI. The whole circuit's start-up bench settles within its 10 mV band there (3.57 us).
