@@ -36,7 +36,7 @@ xfilsa vdd 0 inp inn outp outn clk rstn gain0 gain1 ibias done filsa
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) i(vsupply) v(vdd) v(inp) v(inn) v(outp) v(outn) v(gain0) v(gain1)
+save v(clk) i(vsupply) v(vdd) v(inp) v(inn) v(outp) v(outn) v(gain0) v(gain1) v(xfilsa.o1p) v(xfilsa.o1n)
 
 * Run start-up, then average over ten cycles
 echo "power: ten cycles after start-up, with alternating samples"
@@ -48,7 +48,8 @@ let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
 let g0 = v(gain0)
 let g1 = v(gain1)
-wrdata power.txt supply_current supply vclk vid vod g0 g1
+let o1d = v(xfilsa.o1p) - v(xfilsa.o1n)
+wrdata power.txt supply_current supply vclk vid vod g0 g1 o1d
 .endc
 
 .end

@@ -104,6 +104,15 @@ def power(folder):
     found = samples.held_samples(time, clock, vid, vod, gain0, gain1, vdd, after=3.9e-6)
     print(f"memory_uv = {1e6 * abs(samples.memory_error(found)):.6g}")
 
+    # first-stage difference left at the end of each track phase
+    first_stage = wrdata.need(data, "o1d")
+    falls = clocked.crossings(time, clock, vdd / 2, rising=False)
+    ends = falls[falls > 3.9e-6] - 2e-9
+    if ends.size < 8:
+        raise SystemExit(f"power: {ends.size} track phases after start-up, 8 needed")
+    left = clocked.value_at(time, first_stage, ends)
+    print(f"o1_track_uv = {1e6 * clocked.worst(left):.6g}")
+
 
 def settling(folder):
     data = wrdata.read(folder / "settling.txt")

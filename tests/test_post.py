@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import post, twopass
+from measure import post, twopass, wrdata
 
 BOLTZMANN = 1.380649e-23
 
@@ -137,13 +137,24 @@ def test_power_is_average_supply_current_times_vdd(tmp_path, monkeypatch, capsys
     index = np.floor((time - 100e-9) / 500e-9).astype(int) % 10
     held = np.floor((time - 300e-9) / 500e-9).astype(int) % 10
     vod = pattern[held] + 15e-6 * np.sign(pattern[held - 1])
-    columns |= {"vid": pattern[index], "vod": vod, "g0": np.zeros_like(time), "g1": np.zeros_like(time)}
+    # first stage: 50 uV left in track phases, -80 uV in one, 5 mV in the amplify phases
+    track = (time % 500e-9) >= 250e-9
+    o1d = np.where(track, 50e-6, 5e-3)
+    o1d[(time > 6.3e-6) & (time < 6.5e-6)] = -80e-6
+    columns |= {"vid": pattern[index], "vod": vod, "g0": np.zeros_like(time), "g1": np.zeros_like(time), "o1d": o1d}
     write_wrdata(tmp_path / "power.txt", columns)
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     post.power(tmp_path)
     found = figures(capsys)
     assert found["supply_mw"] == pytest.approx(0.6, rel=1e-3)
     assert found["memory_uv"] == pytest.approx(30, rel=1e-3)
+    assert found["o1_track_uv"] == pytest.approx(-80, rel=1e-3)
+
+    # a record without the first-stage column fails
+    del columns["o1d"]
+    write_wrdata(tmp_path / "power.txt", columns)
+    with pytest.raises(wrdata.WrdataError, match="o1d"):
+        post.power(tmp_path)
 
 
 def test_twopass_body_strips_kit_lines_and_splits_control(tmp_path):
