@@ -153,8 +153,10 @@ covers it. No limit of the specification was eased to close a finding.
      - The 2/0.13 um first-stage reset left o1p - o1n at -0.4 to +1.6 mV at
        the end of the track phase, and the memory row read 199 uV at ss_cold.
      - serious
-     - Reset of 20/0.13 um, about 0.6 kohm at ss_cold.
-     - memory row at every corner
+     - Reset of 20/0.13 um, about 0.6 kohm at ss_cold. o1p - o1n at the
+       end of the track phase is 9.3, 38.8 and 5.8 uV at tt, ss_cold and
+       ff_hot (power bench, signoff sim on commit 12d4b5a).
+     - memory row at every corner; o1_track_uv printed by the power bench
    * - F4
      - The two-pass noise bench ran without the logic because $ROOT was left
        in the included top level, and the error scan passed it.
