@@ -46,7 +46,7 @@ CLK high is the track phase and CLK low the amplify phase. The top-plate switche
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 23b98cf (2026-12-25), which ended in SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/filsa.toml` after 29.6 minutes on 8 cores. The tables are the two runs' spec/table.md, copied as signoff wrote them. Later commits change only documents and the list of open items.
+Every figure below comes from one clean-clone run of `.ci/run` on commit c93ac7d (2026-12-25), which ended in SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/filsa.toml` after 25.6 minutes on 8 cores. The tables are the two runs' spec/table.md, copied as signoff wrote them. An earlier clean-clone run of commit 23b98cf, whose circuits and benches differ only by one printed figure of the power bench, gave the same figures. Later commits change only documents and the list of open items.
 
 In the whole-circuit table the OTA, the CMFB and the trim DAC are simulated from their extracted layout, and the capacitor array, the comparator, the clock generator and the bias block from their schematic, which is why signoff marks the rows "on the schematic". The calibration logic runs through d_cosim. Rows that are not measured belong to the behavioural model and the logic, which are not built yet, and stand on the list of open items.
 
@@ -146,18 +146,18 @@ The measured cost of each bench in the run above (up to 8 runs in parallel on 8 
 
 | Bench | Runs | Simulated | Minutes each | CPU minutes |
 |---|---|---|---|---|
-| calibration | 30 | supply ramp, 23 cycles to DONE, two offset samples, two levels at each gain, 16.3 us | 4.10 | 122.9 |
-| agreement | 3 | start-up, calibration, 48 held samples, 37.8 us | 8.75 | 26.2 |
-| startup | 3 | supply ramp and 22 cycles, 12 us | 3.01 | 9.0 |
-| power | 3 | start-up and ten cycles of alternating input, 9.1 us | 2.48 | 7.4 |
-| noise | 3 | transient 6.1 us, then .noise to 1 THz | 1.63 | 4.9 |
-| settling | 3 | start-up, three samples, 4.5 us | 1.41 | 4.2 |
-| stability | 3 | transient 6.1 us, then six AC sweeps | 0.90 | 2.7 |
+| calibration | 30 | supply ramp, 23 cycles to DONE, two offset samples, two levels at each gain, 16.3 us | 3.46 | 103.7 |
+| agreement | 3 | start-up, calibration, 48 held samples, 37.8 us | 7.82 | 23.5 |
+| startup | 3 | supply ramp and 22 cycles, 12 us | 2.28 | 6.8 |
+| power | 3 | start-up and ten cycles of alternating input, 9.1 us | 1.92 | 5.8 |
+| noise | 3 | transient 6.1 us, then .noise to 1 THz | 1.30 | 3.9 |
+| settling | 3 | start-up, three samples, 4.5 us | 1.25 | 3.7 |
+| stability | 3 | transient 6.1 us, then six AC sweeps | 0.78 | 2.3 |
 | switch | 3 | DC and AC of the input switch | 0.02 | 0.1 |
-| planted circuit fault | 3 | the settling bench with the fault | 1.21 | 3.6 |
-| core benches | 9 | OTA gain, CMFB common mode and trim steps of the drawn cells | 0.20 | 1.8 |
+| planted circuit fault | 3 | the settling bench with the fault | 1.06 | 3.2 |
+| core benches | 9 | OTA gain, CMFB common mode and trim steps of the drawn cells | 0.18 | 1.6 |
 
-The simulations total 182.8 CPU minutes. The whole run, with the builds, extraction, DRC, LVS and pytest, took 183.3 minutes of user CPU time and 29.6 minutes of wall-clock time on 8 cores, so a 2-core machine needs about 95 minutes.
+The simulations total 154.6 CPU minutes. The whole run, with the builds, extraction, DRC, LVS and pytest, took 155.2 minutes of user CPU time and 25.6 minutes of wall-clock time on 8 cores, so a 2-core machine needs about 80 minutes. The power bench also prints o1p - o1n at the end of each track phase, at most 38.8 uV (ss_cold).
 
 ## Noise
 
