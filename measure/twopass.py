@@ -103,30 +103,27 @@ def hold_logic(circuit, nodes, prefix):
     start from its power-on state; its analog outputs are held where the
     transient left them instead, and the bench states the trim code of both passes.
     """
-    lines, held, skipping = [], 0, False
+    # join continuation lines, so each statement is one line
+    statements = []
     for line in circuit.splitlines():
-        if skipping and line.lstrip().startswith("+"):
+        if line.lstrip().startswith("+") and statements:
+            statements[-1] += " " + line.lstrip()[1:]
+        else:
+            statements.append(line)
+
+    lines, held = [], 0
+    for statement in statements:
+        name = statement.split()[0].lower() if statement.split() else ""
+        if not name.startswith("alogic"):
+            lines.append(statement)
             continue
-        skipping = False
-        name = line.split()[0].lower() if line.split() else ""
-        if name.startswith("alogic"):
-            statement = [line]
-            skipping = True
-            if name == "alogic_out":
-                index = circuit.splitlines().index(line)
-                for following in circuit.splitlines()[index + 1:]:
-                    if not following.lstrip().startswith("+"):
-                        break
-                    statement.append(following)
-                outputs = re.findall(r"\[([^\]]*)\]", " ".join(statement))[-1].split()
-                for node in outputs:
-                    value = nodes.get(f"{prefix}{node}".lower())
-                    if value is None:
-                        raise SystemExit(f"twopass: no transient voltage for the logic output {prefix}{node}")
-                    lines.append(f"vhold_{node} {node} vss dc {value!r}")
-                    held += 1
-            continue
-        lines.append(line)
+        if name == "alogic_out":
+            for node in re.findall(r"\[([^\]]*)\]", statement)[-1].split():
+                value = nodes.get(f"{prefix}{node}".lower())
+                if value is None:
+                    raise SystemExit(f"twopass: no transient voltage for the logic output {prefix}{node}")
+                lines.append(f"vhold_{node} {node} vss dc {value!r}")
+                held += 1
     if held == 0:
         raise SystemExit("twopass: the circuit has no logic outputs to hold")
     return "\n".join(lines)

@@ -161,3 +161,7 @@ No rppd value meets both. A zero resistor that tracks 1/gm2, such as a triode MO
 The first clean-clone run with the drawn cells projected about 450 CPU minutes, against the 200 that let a 2-core machine finish CI in 120 minutes. Magic writes one transistor per finger, 393 for the OTA and 124 for the trim DAC, against 27 and 31 devices in their schematics. About 95 percent of the time points fall in the 25 ns after each clock edge, so the cost is set by the work of one time step. With the fingers of each extracted cell merged into one device a group (`layout/merge.py`, every extracted capacitor kept), the start-up bench at tt took 223 s against 638 s, and gave the same figure (3.75 us against 3.78 us).
 
 The next run measured 5.2 minutes for each of the 30 calibration runs (19.3 us) and came to about 220 CPU minutes in all. The search's 19 wait cycles were set when start-up was not yet known. The start-up bench now reaches its band 3.8 to 4.9 us after the supply starts, at most 3.9 us after reset release, so 13 wait cycles (7.5 us after release to the priming trial) keep twice that. DONE rises on the 23rd edge after release, and every calibration and agreement run is 3 us shorter. The solver settings are unchanged.
+
+## OTA gain and CMFB error at the other crossings
+
+At fast transistors, 125 C and 1.14 V with wcs passives, the OTA's gain at VCMO plus or minus 0.25 V is 64.3 dB against 66 dB (`make crossings`, core bench on the extracted OTA). The low output at 0.32 V leaves the second-stage NMOS little room above saturation at the low supply. At slow transistors, 125 C and 1.26 V, the CMFB block bench reads 10.004 mV against 10 mV, the offset from vbp that the second stage needs on vcmfb. No attempt has been made yet on either. A wider second-stage NMOS at the same current would lower its saturation voltage, and the second stage's PMOS-to-NMOS ratio sets the CMFB error (see "OTA gain at the swing ends at ff_hot"). Both trade against the three sign-off corners, which now pass, so both cases stay open in signoff/pending.
