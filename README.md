@@ -46,7 +46,7 @@ CLK high is the track phase and CLK low the amplify phase. The top-plate switche
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit c93ac7d (2026-12-25), which ended in SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/filsa.toml` after 25.6 minutes on 8 cores. The tables are the two runs' spec/table.md, copied as signoff wrote them. An earlier clean-clone run of commit 23b98cf, whose circuits and benches differ only by one printed figure of the power bench, gave the same figures. Later commits change only documents and the list of open items.
+Every figure below comes from one clean-clone run of `.ci/run` on commit c93ac7d (2026-12-25), which ended in SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/filsa.toml` after 25.6 minutes on 8 cores. The tables are the two runs' spec/table.md, copied as signoff wrote them. An earlier clean-clone run of commit 23b98cf, whose circuits and benches differ only by one printed figure of the power bench, gave the same figures. Later commits change documents and the list of open items, and simplify how the two-pass runner holds the logic, which gave the same noise figure at tt (127.498 uV).
 
 In the whole-circuit table the OTA, the CMFB and the trim DAC are simulated from their extracted layout, and the capacitor array, the comparator, the clock generator and the bias block from their schematic, which is why signoff marks the rows "on the schematic". The calibration logic runs through d_cosim. Rows that are not measured belong to the behavioural model and the logic, which are not built yet, and stand on the list of open items.
 
