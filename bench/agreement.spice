@@ -6,6 +6,7 @@
 .include sg13g2_stdcell.spice
 .include ../circuit/filsa.spice
 .include board.spice
+.include test_port.spice
 .include ramp_stimulus.spice
 
 .param vdd=1.2
@@ -18,7 +19,8 @@
 vclock clock_source 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)
 rclock clock_source clk 100
 
-xfilsa vdd 0 inp inn outp outn clk rstn gain0 gain1 ibias done filsa
+xfilsa vdd 0 inp inn outp outn clk rstn gain0 gain1 ibias done
++ tload tcode5 tcode4 tcode3 tcode2 tcode1 tcode0 tread5 tread4 tread3 tread2 tread1 tread0 filsa
 
 .control
 set num_threads=1

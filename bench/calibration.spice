@@ -6,6 +6,7 @@
 .include sg13g2_stdcell.spice
 .include ../circuit/filsa.spice
 .include board.spice
+.include test_port.spice
 
 .param vdd=1.2
 * Trapezoidal integration, reltol 1e-4 and a 1 Tohm shunt on every node: with
@@ -38,7 +39,8 @@ rgain1 gain1_source gain1 1k
 cgain0 gain0 0 1p
 cgain1 gain1 0 1p
 
-xfilsa vdd 0 inp inn outp outn clk rstn gain0 gain1 ibias done filsa
+xfilsa vdd 0 inp inn outp outn clk rstn gain0 gain1 ibias done
++ tload tcode5 tcode4 tcode3 tcode2 tcode1 tcode0 tread5 tread4 tread3 tread2 tread1 tread0 filsa
 
 .control
 set num_threads=1

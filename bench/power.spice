@@ -6,6 +6,7 @@
 .include sg13g2_stdcell.spice
 .include ../circuit/filsa.spice
 .include board.spice
+.include test_port.spice
 
 .param vdd=1.2
 * Trapezoidal integration, reltol 1e-4 and a 1 Tohm shunt on every node: with
@@ -30,7 +31,8 @@ vinn inn_source 0 pwl(0 0.6 3625n 0.6 3626n 0.4 4625n 0.4 4626n 0.8 5125n 0.8 51
 rinp inp_source inp 50
 rinn inn_source inn 50
 
-xfilsa vdd 0 inp inn outp outn clk rstn gain0 gain1 ibias done filsa
+xfilsa vdd 0 inp inn outp outn clk rstn gain0 gain1 ibias done
++ tload tcode5 tcode4 tcode3 tcode2 tcode1 tcode0 tread5 tread4 tread3 tread2 tread1 tread0 filsa
 
 .control
 set num_threads=1

@@ -6,6 +6,7 @@
 .include sg13g2_stdcell.spice
 .include ../circuit/filsa.spice
 .include board.spice
+.include test_port.spice
 
 .param vdd=1.2
 * Trapezoidal integration, reltol 1e-4 and a 1 Tohm shunt on every node: with
@@ -25,7 +26,8 @@ rinn input_source inn 50
 rgain0 gain0 0 1k
 rgain1 gain1 0 1k
 
-xfilsa vdd 0 inp inn outp outn clk rstn gain0 gain1 ibias done filsa
+xfilsa vdd 0 inp inn outp outn clk rstn gain0 gain1 ibias done
++ tload tcode5 tcode4 tcode3 tcode2 tcode1 tcode0 tread5 tread4 tread3 tread2 tread1 tread0 filsa
 
 .control
 set num_threads=1

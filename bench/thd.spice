@@ -6,6 +6,7 @@
 .include sg13g2_stdcell.spice
 .include ../circuit/filsa.spice
 .include board.spice
+.include test_port.spice
 
 .param vdd=1.2
 * Trapezoidal integration, reltol 1e-4 and a 1 Tohm shunt on every node: with
@@ -28,7 +29,8 @@ vinn inn_source 0 sin(0.6 -0.2 968.75k 3u)
 rinp inp_source inp 50
 rinn inn_source inn 50
 
-xfilsa vdd 0 inp inn outp outn clk rstn gain0 gain1 ibias done filsa
+xfilsa vdd 0 inp inn outp outn clk rstn gain0 gain1 ibias done
++ tload tcode5 tcode4 tcode3 tcode2 tcode1 tcode0 tread5 tread4 tread3 tread2 tread1 tread0 filsa
 
 .control
 set num_threads=1

@@ -6,6 +6,8 @@ module calibration #(
     input  logic       clk,
     input  logic       rstn,
     input  logic       cmp,
+    input  logic       trim_load,
+    input  logic [5:0] trim_code,
     output logic [5:0] trim,
     output logic       cal,
     output logic       done
@@ -16,6 +18,8 @@ module calibration #(
 
   logic [1:0] reset_sync;
   logic reset_n;
+  logic [1:0] load_sync;
+  logic load;
   logic [COUNT_WIDTH-1:0] count;
   logic [5:0] probe;
 
@@ -27,6 +31,14 @@ module calibration #(
 
   assign reset_n = reset_sync[1];
 
+  // Synchronise the override request
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) load_sync <= 2'b00;
+    else load_sync <= {load_sync[0], trim_load};
+  end
+
+  assign load = load_sync[1];
+
   // Count wait cycles, then step through the bits
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -35,6 +47,13 @@ module calibration #(
       trim  <= 6'd32;
       cal   <= 1'b0;
       done  <= 1'b0;
+    end else if (load) begin
+      // Hold the loaded code and end any search. The code lines are static
+      // while trim_load is high, so they are sampled without a synchroniser.
+      probe <= 6'b000000;
+      trim  <= trim_code;
+      cal   <= 1'b0;
+      done  <= 1'b1;
     end else if (!done) begin
       if (count != COUNT_WIDTH'(COUNT_LAST)) count <= count + 1'b1;
 
