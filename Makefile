@@ -10,10 +10,11 @@ all: logic layout bench/ramp_stimulus.spice
 
 include rtl/logic.mk
 include layout/layout.mk
+include flow/flow.mk
 
 # Python packages that the measurements import
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest klayout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest klayout cocotb==2.1.0
 
 bench/ramp_stimulus.spice: bench/stimulus.py
 	$(PYTHON) bench/stimulus.py $@
