@@ -48,8 +48,9 @@ module calibration #(
       cal   <= 1'b0;
       done  <= 1'b0;
     end else if (load) begin
-      // Hold the loaded code and end any search. The code lines are static
-      // while trim_load is high, so they are sampled without a synchroniser.
+      // Hold the loaded code and end any search. The code lines must be
+      // static from trim_load rising until two clock cycles after it falls,
+      // while the synchronised request is high, so they need no synchroniser.
       probe <= 6'b000000;
       trim  <= trim_code;
       cal   <= 1'b0;

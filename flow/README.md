@@ -27,7 +27,7 @@ The script needs `$FLOW_HOME`, yosys, openroad and klayout. It runs the flow in 
 | Global route | layer adjustment 0.3 |
 | Fill | `sg13g2_fill_1` and `sg13g2_fill_2` only |
 
-`rstn`, `trim_load` and `trim_code` are false paths. The first two enter two-flop synchronisers, and the code is static while `trim_load` is high.
+`rstn`, `trim_load` and `trim_code` are false paths. The first two enter two-flop synchronisers, and the code must be static from `trim_load` rising until two clock cycles after it falls.
 
 ## Figures
 
