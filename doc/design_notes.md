@@ -165,3 +165,7 @@ The next run measured 5.2 minutes for each of the 30 calibration runs (19.3 us) 
 ## OTA gain and CMFB error at the other crossings
 
 At fast transistors, 125 C and 1.14 V with wcs passives, the OTA's gain at VCMO plus or minus 0.25 V is 64.3 dB against 66 dB (`make crossings`, core bench on the extracted OTA). The low output at 0.32 V leaves the second-stage NMOS little room above saturation at the low supply. At slow transistors, 125 C and 1.26 V, the CMFB block bench reads 10.004 mV against 10 mV, the offset from vbp that the second stage needs on vcmfb. No attempt has been made yet on either. A wider second-stage NMOS at the same current would lower its saturation voltage, and the second stage's PMOS-to-NMOS ratio sets the CMFB error (see "OTA gain at the swing ends at ff_hot"). Both trade against the three sign-off corners, which now pass, so both cases stay open in signoff/pending.
+
+## Unequal route capacitances in the drawn OTA
+
+The extracted OTA has more route capacitance on one side of each differential pair of nets: 141.8 fF on o1p against 115.2 fF on o1n, 140.3 fF on outp against 105.6 fF on outn, 94.3 fF on dp against 76.1 fF on dn and 37.8 fF on inp against 30.6 fF on inn (signoff extract of the OTA). The difference on o1 is 0.5 percent of Cc and the one on the outputs is 1.7 percent of the 2 pF load, so it was measured before any route was redrawn. In the drift bench at tt with no mismatch (`signoff sim signoff/filsa.toml drift --corner tt --samples 0`, commit 79330ca), the held input-referred offset is -156.65 uV at trim code 32 and +156.62 uV at code 31, one step of 313 uV apart, so the offset that the asymmetry adds at mid-code is about 0.1 uV. Gain, settling, noise and both loop margins are measured on the same extracted OTA and meet their rows, so the routes are kept.
