@@ -1,5 +1,6 @@
 # Figures of each bench from its waveform files
 
+import math
 import os
 import re
 import sys
@@ -180,6 +181,25 @@ def noise_figures(folder):
     print(f"sampled_share_pct = {100 * (sampled / BUDGET) ** 2:.6g}")
     print(f"input_uv = {total * 1e6:.6g}")
 
+    # split the amplify phase with each OTA stage made noiseless in turn
+    shares = {}
+    for stage in ("first", "second"):
+        quiet_data = wrdata.read(folder / f"noise_{stage}_quiet.txt")
+        quiet_frequency, quiet_density = wrdata.need(quiet_data, "frequency", "onoise_spectrum")
+        if not np.array_equal(quiet_frequency, frequency):
+            raise SystemExit(f"post: the {stage}-stage noiseless sweep differs from the full one")
+        quiet = noise.integrate(quiet_frequency, quiet_density) / NOISE_GAIN
+        shares[stage] = amplify ** 2 - quiet ** 2
+        if shares[stage] < -SPLIT_TOLERANCE * amplify ** 2:
+            raise SystemExit(f"post: {quiet * 1e6:.3f} uV with the {stage} stage noiseless, "
+                             f"above the {amplify * 1e6:.3f} uV of the full run")
+    rest = amplify ** 2 - shares["first"] - shares["second"]
+    if rest < -SPLIT_TOLERANCE * amplify ** 2:
+        raise SystemExit("post: the two stages add up to more than the amplify phase")
+    print(f"first_stage_uv = {math.sqrt(max(shares['first'], 0.0)) * 1e6:.6g}")
+    print(f"second_stage_uv = {math.sqrt(max(shares['second'], 0.0)) * 1e6:.6g}")
+    print(f"other_uv = {math.sqrt(max(rest, 0.0)) * 1e6:.6g}")
+
 
 def loop_margin(folder, prefix):
     voltage = wrdata.read(folder / f"{prefix}_voltage.txt")
@@ -203,6 +223,7 @@ BUDGET = 150e-6
 HOLD_LIMIT_MV = 5.0
 SHORTED = 1e-3
 NOISE_GAIN = 1.0
+SPLIT_TOLERANCE = 1e-3
 PARASITIC = 0.75e-12
 
 

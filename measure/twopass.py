@@ -129,6 +129,87 @@ def hold_logic(circuit, nodes, prefix):
     return "\n".join(lines)
 
 
+# Noise parameters of the kit's PSP and r3_cmc cards, zeroed in the quiet copies
+QUIET_MOS = re.compile(r"(?i)\b(fnto|fntedgeo|fntexcl|nfalw|nfblw|nfclw|nfaedgelw|nfbedgelw|nfcedgelw)(\s*=\s*)([-+0-9.eE]+)")
+QUIET_CELLS = {"sg13_lv_nmos": "sg13_lv_nmos_quiet", "sg13_lv_pmos": "sg13_lv_pmos_quiet", "rppd": "rppd_quiet"}
+SECOND_STAGE_NETS = {"outp", "outn", "zp", "zn"}
+
+
+def block(text, kind, name, path):
+    """One .subckt or .model statement of a library, continuation lines included."""
+    if kind == "subckt":
+        pattern = rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*"
+    else:
+        pattern = rf"(?im)^\.model\s+{name}\b[^\n]*(?:\n\+[^\n]*)*"
+    match = re.search(pattern, text)
+    if not match:
+        raise SystemExit(f"twopass: no .{kind} {name} in {path}")
+    return match[0]
+
+
+def quiet_library(models, folder):
+    """Noiseless copies of the kit's sg13_lv_nmos, sg13_lv_pmos and rppd, written into the run folder.
+
+    The copies differ from the kit's cells only in their noise parameters, so
+    a deck that moves some devices onto them reads the others' noise alone.
+    """
+    parameters = models / "sg13g2_moslv_parm.lib"
+    quiet_parameters, count = QUIET_MOS.subn(lambda match: match[1] + match[2] + "0", parameters.read_text())
+    if count < 20:
+        raise SystemExit(f"twopass: {count} noise parameters found in {parameters}, 20 or more expected")
+    (folder / "quiet_moslv_parm.lib").write_text(quiet_parameters)
+
+    lines = ["* Noiseless copies of the kit's cells, made by measure/twopass.py"]
+    transistors = models / "sg13g2_moslv_mod.lib"
+    for name in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        text = block(transistors.read_text(), "subckt", name, transistors)
+        text = re.sub(rf"(?im)^(\.subckt\s+){name}\b", rf"\g<1>{QUIET_CELLS[name]}", text)
+        text, found = re.subn(r"(?im)^\.include\s+sg13g2_moslv_parm\.lib\s*$",
+                              f".include {folder / 'quiet_moslv_parm.lib'}", text)
+        if found != 1:
+            raise SystemExit(f"twopass: {name} in {transistors} does not include its parameter file once")
+        lines.append(text)
+    resistors = models / "resistors_mod.lib"
+    text = block(resistors.read_text(), "subckt", "rppd", resistors)
+    text = re.sub(r"(?im)^(\.subckt\s+)rppd\b", r"\g<1>rppd_quiet", text)
+    text, cards = re.subn(r"(?im)^\.model\s+res_rppd\s+r3_cmc\s*$", ".model res_rppd_quiet r3_cmc\n+ sw_noise=0", text)
+    text, uses = re.subn(r"\bres_rppd\b", "res_rppd_quiet", text)
+    if cards != 1 or uses != 1:
+        raise SystemExit(f"twopass: rppd in {resistors} does not hold one res_rppd card and one use of it")
+    lines.append(text)
+    return "\n".join(lines) + "\n"
+
+
+def quiet_stage(netlist, stage):
+    """The cells with one OTA stage on the noiseless copies.
+
+    The second stage is every transistor with its drain or source on an output
+    and the zero resistors on zp and zn; the first stage is the rest of the OTA.
+    """
+    lines, inside, moved = [], False, 0
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1].lower() == "ota"
+        elif words and words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words and words[0][0] in "xX":
+            cell = next((word for word in words[1:] if "=" not in word and word.lower() in QUIET_CELLS), None)
+            if cell:
+                nets = [word.lower() for word in words[1:words.index(cell)]]
+                terminals = nets[0:3:2] if cell.lower() != "rppd" else nets[0:2]
+                second = bool(set(terminals) & SECOND_STAGE_NETS)
+                if second == (stage == "second"):
+                    words[words.index(cell)] = QUIET_CELLS[cell.lower()]
+                    line = " ".join(words)
+                    moved += 1
+        lines.append(line)
+    if moved == 0:
+        raise SystemExit(f"twopass: no device of the OTA's {stage} stage found")
+    print(f"twopass: {moved} devices of the {stage} stage made noiseless")
+    return "\n".join(lines)
+
+
 def trim_code(nodes, supply):
     """The trim code from the six trim lines; every line must sit at a rail."""
     bits = {}
@@ -226,6 +307,21 @@ def main(argv):
     if not difference * 1e3 <= post.HOLD_LIMIT_MV:
         raise SystemExit(f"twopass: operating point differs from the transient by {difference * 1e3:.3f} mV, "
                          f"over {post.HOLD_LIMIT_MV} mV, so the run is void")
+
+    # run the noise again with each OTA stage noiseless, for the budget's split
+    if bench == "noise":
+        models = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/models"
+        library = folder / "quiet_cells.spice"
+        library.write_text(quiet_library(models, folder))
+        for stage in ("first", "second"):
+            quiet = folder / f"cells_{stage}_quiet.spice"
+            quiet.write_text(quiet_stage(Path(netlist).read_text(), stage))
+            renamed = second.replace("noise.txt", f"noise_{stage}_quiet.txt").replace(
+                "op_nodes.txt", f"op_nodes_{stage}_quiet.txt")
+            start_quiet = [f"* Filsa {bench}, {stage} stage noiseless", f".include {quiet}", f".include {library}",
+                           f".include {cells}"]
+            run(folder, f"small_signal_{stage}_quiet",
+                "\n".join(start_quiet + [circuit, *nodeset, *overrides, f".include {header}", renamed, ".end", ""]))
     FIGURES[bench](folder)
 
 

@@ -34,9 +34,16 @@ def rc_density(frequency, resistance=10e3, capacitance=1e-12, celsius=27.0):
     return np.sqrt(4 * BOLTZMANN * kelvin * resistance) / np.sqrt(1 + (2 * np.pi * frequency * resistance * capacitance) ** 2)
 
 
-def test_noise_adds_sampled_and_amplify_terms(tmp_path, monkeypatch, capsys):
+def write_noise(folder, total=1.0, first_quiet=0.6, second_quiet=0.8):
+    """Full and stage-noiseless sweeps, each an RC density scaled in power."""
     frequency = np.logspace(0, 12, 1201)
-    write_wrdata(tmp_path / "noise.txt", {"frequency": frequency, "onoise_spectrum": rc_density(frequency)})
+    for name, power in (("noise", total), ("noise_first_quiet", first_quiet), ("noise_second_quiet", second_quiet)):
+        write_wrdata(folder / f"{name}.txt",
+                     {"frequency": frequency, "onoise_spectrum": np.sqrt(power) * rc_density(frequency)})
+
+
+def test_noise_adds_sampled_and_amplify_terms(tmp_path, monkeypatch, capsys):
+    write_noise(tmp_path)
     (tmp_path / "small_signal.log").write_text("unit_ff = 5.0000000000e+02\n")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     post.noise_figures(tmp_path)
@@ -48,9 +55,44 @@ def test_noise_adds_sampled_and_amplify_terms(tmp_path, monkeypatch, capsys):
     assert found["sampled_share_pct"] == pytest.approx(100 * (sampled / 150e-6) ** 2, rel=1e-4)
 
 
+def test_noise_splits_the_stages(tmp_path, monkeypatch, capsys):
+    # first stage 40 percent of the power, second 20 percent, the rest 40 percent
+    write_noise(tmp_path, total=1.0, first_quiet=0.6, second_quiet=0.8)
+    (tmp_path / "small_signal.log").write_text("unit_ff = 5.0000000000e+02\n")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    post.noise_figures(tmp_path)
+    found = figures(capsys)
+    assert found["first_stage_uv"] == pytest.approx(64.37 * math.sqrt(0.4), abs=0.02)
+    assert found["second_stage_uv"] == pytest.approx(64.37 * math.sqrt(0.2), abs=0.02)
+    assert found["other_uv"] == pytest.approx(64.37 * math.sqrt(0.4), abs=0.02)
+
+    # the same split with the stages the other way round
+    write_noise(tmp_path, total=1.0, first_quiet=0.8, second_quiet=0.6)
+    post.noise_figures(tmp_path)
+    found = figures(capsys)
+    assert found["first_stage_uv"] == pytest.approx(64.37 * math.sqrt(0.2), abs=0.02)
+    assert found["second_stage_uv"] == pytest.approx(64.37 * math.sqrt(0.4), abs=0.02)
+
+
+def test_noise_refuses_a_quiet_run_above_the_full_one(tmp_path, monkeypatch):
+    write_noise(tmp_path, total=1.0, first_quiet=1.2, second_quiet=0.8)
+    (tmp_path / "small_signal.log").write_text("unit_ff = 5.0000000000e+02\n")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(SystemExit, match="first stage noiseless"):
+        post.noise_figures(tmp_path)
+
+
+def test_noise_refuses_a_missing_quiet_run(tmp_path, monkeypatch):
+    write_noise(tmp_path)
+    (tmp_path / "noise_second_quiet.txt").unlink()
+    (tmp_path / "small_signal.log").write_text("unit_ff = 5.0000000000e+02\n")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(wrdata.WrdataError, match="no such file"):
+        post.noise_figures(tmp_path)
+
+
 def test_noise_refuses_missing_inputs(tmp_path, monkeypatch):
-    frequency = np.logspace(0, 12, 1201)
-    write_wrdata(tmp_path / "noise.txt", {"frequency": frequency, "onoise_spectrum": rc_density(frequency)})
+    write_noise(tmp_path)
     (tmp_path / "small_signal.log").write_text("no capacitor here\n")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     with pytest.raises(SystemExit, match="unit_ff"):
@@ -333,3 +375,68 @@ def test_thd_reads_the_tone_from_the_held_samples(tmp_path, monkeypatch, capsys)
                                         "g0": np.zeros(keep.sum()), "g1": np.zeros(keep.sum())})
     with pytest.raises(SystemExit, match="samples of the tone"):
         post.thd(tmp_path)
+
+
+OTA_CELLS = """* cells
+.subckt ota vdd vss inp inn outp outn o1p o1n vbp vcmfb rst
+X0 tail vbt vdd vdd sg13_lv_pmos w=544u l=2u ng=136
+X4 outp o1p vss vss sg13_lv_nmos w=56u l=2u ng=28
+X16 outn vcmfb vdd vdd sg13_lv_pmos w=113.1u l=1u ng=30
+X14 dp inp tail tail sg13_lv_pmos w=160u l=0.5u ng=16
+X181 o1n zn vss rppd l=10.7u w=2u b=0
+X78 o1n cmg vss rppd l=32.83u w=0.5u b=16
+C1 outp vss 10f
+.ends
+.subckt cmfb vdd vss outp outn
+X1 outp vcm vdd vdd sg13_lv_pmos w=1u l=1u
+.ends
+"""
+
+
+def test_quiet_stage_moves_only_that_stage():
+    second = twopass.quiet_stage(OTA_CELLS, "second")
+    assert "X4 outp o1p vss vss sg13_lv_nmos_quiet" in second
+    assert "X16 outn vcmfb vdd vdd sg13_lv_pmos_quiet" in second
+    assert "X181 o1n zn vss rppd_quiet" in second
+    assert "X0 tail vbt vdd vdd sg13_lv_pmos w=544u" in second
+    assert "X1 outp vcm vdd vdd sg13_lv_pmos w=1u" in second
+    first = twopass.quiet_stage(OTA_CELLS, "first")
+    assert "X0 tail vbt vdd vdd sg13_lv_pmos_quiet" in first
+    assert "X14 dp inp tail tail sg13_lv_pmos_quiet" in first
+    assert "X78 o1n cmg vss rppd_quiet" in first
+    assert "X4 outp o1p vss vss sg13_lv_nmos w=56u" in first
+    assert "X1 outp vcm vdd vdd sg13_lv_pmos w=1u" in first
+
+
+def test_quiet_stage_needs_an_ota():
+    with pytest.raises(SystemExit, match="first stage"):
+        twopass.quiet_stage(".subckt cmfb a b\nX1 a b sg13_lv_nmos w=1u\n.ends\n", "first")
+
+
+def test_quiet_library_zeroes_the_noise_parameters(tmp_path):
+    models = tmp_path / "models"
+    models.mkdir()
+    card = "".join(f"+ fnto = 1.0 nfalw = 7.6e+25 nfblw = 1.0e9 nfclw = -5e-08 vfbo = -0.9\n" for _ in range(6))
+    (models / "sg13g2_moslv_parm.lib").write_text(".model sg13g2_lv_nmos_psp psp103va type = +1\n" + card)
+    (models / "sg13g2_moslv_mod.lib").write_text(
+        ".subckt sg13_lv_nmos d g s b\n.include sg13g2_moslv_parm.lib\nN1 d g s b sg13g2_lv_nmos_psp\n.ends\n"
+        ".subckt sg13_lv_pmos d g s b\n.include sg13g2_moslv_parm.lib\nN1 d g s b sg13g2_lv_pmos_psp\n.ends\n")
+    (models / "resistors_mod.lib").write_text(
+        ".subckt rppd 1 2 bn\nNR1 1 bn 2 dt res_rppd L=1u W=1u\n.model res_rppd r3_cmc\n+rsh=260\n.ends rppd\n")
+    text = twopass.quiet_library(models, tmp_path)
+    assert ".subckt sg13_lv_nmos_quiet d g s b" in text
+    assert ".subckt sg13_lv_pmos_quiet d g s b" in text
+    assert f".include {tmp_path / 'quiet_moslv_parm.lib'}" in text
+    assert "NR1 1 bn 2 dt res_rppd_quiet" in text
+    assert ".model res_rppd_quiet r3_cmc\n+ sw_noise=0\n+rsh=260" in text
+    quiet = (tmp_path / "quiet_moslv_parm.lib").read_text()
+    assert "fnto = 0" in quiet and "nfalw = 0" in quiet and "nfclw = 0" in quiet
+    assert "vfbo = -0.9" in quiet
+
+
+def test_quiet_library_refuses_a_card_without_noise_parameters(tmp_path):
+    models = tmp_path / "models"
+    models.mkdir()
+    (models / "sg13g2_moslv_parm.lib").write_text(".model sg13g2_lv_nmos_psp psp103va type = +1\n+ vfbo = -0.9\n")
+    with pytest.raises(SystemExit, match="noise parameters"):
+        twopass.quiet_library(models, tmp_path)
