@@ -19,10 +19,10 @@ setup:
 bench/ramp_stimulus.spice: bench/stimulus.py
 	$(PYTHON) bench/stimulus.py $@
 
-# Main job: the whole circuit at typical, calibration then the held ramp
+# Main job: the whole circuit at typical, calibration then the held ramp, and the model on the same ramp
 demo: setup all
 	signoff sim signoff/filsa.toml agreement --corner tt --out build/demo
-	cat build/demo/spec/agreement/tt/post.log
+	cat build/demo/spec/agreement/tt/command.log
 
 pytest: setup
 	$(PYTHON) -m pytest

@@ -27,6 +27,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(inp) v(inn) v(outp) v(outn) v(gain0) v(gain1) v(done) v(rstn)
+save v(tread5) v(tread4) v(tread3) v(tread2) v(tread1) v(tread0)
 
 * Run calibration, then 48 samples
 echo "ramp: calibration and 48 held samples"
@@ -37,7 +38,17 @@ let vclk = v(clk)
 let g0 = v(gain0)
 let g1 = v(gain1)
 let vdone = v(done)
-wrdata ramp.txt vclk vid vod g0 g1 vdone
+
+* Keep the trim code read back on the test port
+let code5 = v(tread5)
+let code4 = v(tread4)
+let code3 = v(tread3)
+let code2 = v(tread2)
+let code1 = v(tread1)
+let code0 = v(tread0)
+
+* Write the record for measure.agreement
+wrdata ramp.txt vclk vid vod g0 g1 vdone code5 code4 code3 code2 code1 code0
 .endc
 
 .end

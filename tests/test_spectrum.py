@@ -50,3 +50,22 @@ def test_a_short_garbled_or_pure_record_fails():
         spectrum.figures(garbled, CYCLES)
     with pytest.raises(ValueError, match="pure tone|no tone"):
         spectrum.figures(np.zeros(SAMPLES), CYCLES)
+
+
+def test_model_record_known_tone_and_noise():
+    print("spectrum: 497 cycles in 1024 samples with a third harmonic and white noise")
+    index = np.arange(1024)
+    generator = np.random.default_rng(497)
+    record = (0.4 * np.sin(2 * np.pi * 497 * index / 1024) + 4e-5 * np.sin(2 * np.pi * 3 * 497 * index / 1024)
+              + generator.normal(0, 100e-6, 1024))
+    found = spectrum.figures(record, 497)
+    assert found["harmonics_dbc"][3] == pytest.approx(-80.0, abs=1.0)
+    assert found["sndr_db"] == pytest.approx(10 * math.log10(0.08 / (1e-8 + 8e-10)), abs=0.5)
+
+
+def test_a_tone_half_a_bin_off_shows_its_leakage():
+    index = np.arange(1024)
+    clean = 0.4 * np.sin(2 * np.pi * 497 * index / 1024) + 1e-5 * np.sin(2 * np.pi * 2 * 497 * index / 1024)
+    leaking = 0.4 * np.sin(2 * np.pi * 497.5 * index / 1024) + 1e-5 * np.sin(2 * np.pi * 2 * 497 * index / 1024)
+    assert spectrum.figures(clean, 497)["sndr_db"] > 85
+    assert spectrum.figures(leaking, 497)["sndr_db"] < 40
