@@ -169,3 +169,23 @@ At fast transistors, 125 C and 1.14 V with wcs passives, the OTA's gain at VCMO 
 ## Unequal route capacitances in the drawn OTA
 
 The extracted OTA has more route capacitance on one side of each differential pair of nets: 141.8 fF on o1p against 115.2 fF on o1n, 140.3 fF on outp against 105.6 fF on outn, 94.3 fF on dp against 76.1 fF on dn and 37.8 fF on inp against 30.6 fF on inn (signoff extract of the OTA). The difference on o1 is 0.5 percent of Cc and the one on the outputs is 1.7 percent of the 2 pF load, so it was measured before any route was redrawn. In the drift bench at tt with no mismatch (`signoff sim signoff/filsa.toml drift --corner tt --samples 0`, commit 79330ca), the held input-referred offset is -156.65 uV at trim code 32 and +156.62 uV at code 31, one step of 313 uV apart, so the offset that the asymmetry adds at mid-code is about 0.1 uV. Gain, settling, noise and both loop margins are measured on the same extracted OTA and meet their rows, so the routes are kept.
+
+## Readback comparison in the drift deck
+
+The first drift run loaded a wrong code at -40 C. The deck compared each readback pin with half the supply as `let bit = v(tread5)[last] > supply / 2`, and ngspice's control language took `>` as an output redirection, so it wrote a file named `supply` and left the level instead of the bit. The deck now uses the `gt` operator, and measure/drift.py fails when the code read back in a run differs from the one found at 27 C.
+
+## OTA sweep in the model bench latched
+
+The model's OTA transfer was first taken from operating points at each output level with the common-mode servo of the amplifier deck active. At large swing the servo settled in a latched state (vcmfb at 150 V, outputs near VDD). The deck now freezes the servo after the first operating point and sweeps from zero outward, starting from node sets of that first point.
+
+## Trim code sweep latched at ss_cold
+
+With the array connected, the amplifier deck's DC loop at unity feedback has a second equilibrium at ss_cold, with the outputs between 30 and 290 mV. Operating points at each code and DC sweeps from code to code both landed in it. The offset and the trim step are now taken from a transient that steps nine codes, 150 ns each, in which X keeps its charge as in the amplify phase. The offset is the output step divided by the noise gain, and it agrees with the DC values within 1 uV near mid-code and 30 uV at code 0.
+
+## Step deck with the input moving in the amplify phase
+
+With the input gate's PMOS on in the amplify phase (the planted input-gate fault), an input that was still changing in that phase drove the bottom plate, and the step deck rejected the drifting output. The deck now sets each input 10 ns into the track phase and returns it to the common mode 5 ns after the sampling edge, so only the track phase sees it.
+
+## Synthesis period in the stock flow
+
+The kit's stock flow takes the synthesis target period from a line `set clk_period ...` in the constraint file. Under another variable name it silently used zero (`abc -D 0`). The constraint file now sets `clk_period`, and the slacks did not change.
