@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all setup demo test pytest signoff thd crossings clean
+.PHONY: all setup demo test pytest signoff thd crossings figures clean
 
 all: logic layout bench/ramp_stimulus.spice
 
@@ -54,6 +54,12 @@ crossings: setup all
 		signoff sim bench/records/core.toml $(CORE_BENCHES) --corner $$corner -j 2 --out $(RECORDS)/core_$$corner; \
 		cat $(RECORDS)/cross_$$corner/spec/table.md $(RECORDS)/core_$$corner/spec/table.md; \
 	done
+
+# Datasheet curves from the sign-off run in build/signoff, named by RUN
+figures: setup
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	test -n "$(RUN)" || { echo "figures: name the sign-off run, as in make figures RUN='commit 1234abc'"; exit 1; }
+	$(PYTHON) doc/figures.py build/signoff/filsa/spec doc "$(RUN)"
 
 clean: clean-logic
 	rm -rf build
