@@ -43,6 +43,9 @@ CLK high is the track phase and CLK low the amplify phase. The top-plate switche
 | GAIN0, GAIN1 | input | static; 00 gain 1, 01 gain 2, 10 gain 4, 11 reserved for gain 8 |
 | IBIAS | input | 10 uA bias current, sunk to VSS by the bench |
 | DONE | output | calibration done; rises on the 23rd clock edge after RSTN is released (two synchroniser edges and 21 logic cycles) |
+| TLOAD | input | trim override, active high; while it is high, the code on TCODE is loaded, any search ends and DONE is high |
+| TCODE[5:0] | input | trim code to load; hold it from TLOAD rising until two clock cycles after TLOAD falls |
+| TREAD[5:0] | output | trim code in use, read back |
 
 ## Results
 
@@ -100,11 +103,11 @@ The drawn cells alone, extracted, with the project's own rule script:
 
 ## Getting started
 
-You need the machine image with ngspice 45, Verilator, KLayout, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command `signoff`. Two commands do all the set-up on a fresh machine:
+You need the machine image with ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD, KLayout, OpenROAD-flow-scripts under `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command `signoff`. The Python packages (numpy, scipy, pytest, klayout and cocotb) are installed by the make targets. Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make demo` | installs the Python packages, builds the calibration logic and the drawn cells, and runs the whole circuit at typical: start-up, calibration, then a 16-step full-scale ramp at gains 1, 2 and 4, printing every held sample |
+| `make demo` | installs the Python packages, builds the calibration logic and the drawn cells, and runs the whole circuit at typical: start-up, calibration, then a 16-step full-scale ramp at gains 1, 2 and 4, printing every held sample, and then the model on the same ramp |
 | `make test` | installs and builds the same, runs the measurement and layout tests with pytest, then `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs the system packages and calls `make test`. Three more targets are run by hand and are not part of CI:
@@ -114,6 +117,8 @@ You need the machine image with ngspice 45, Verilator, KLayout, the IHP SG13G2 k
 | `make thd` | the whole circuit on a coherent tone near Nyquist at tt and ss_cold |
 | `make crossings` | each block's short benches at the crossings of the corner ranges |
 | `make pictures` | redraws the layout pictures in `doc/` with `layout/picture.py` |
+| `make figures RUN='...'` | redraws the datasheet's curves in `doc/` with `doc/figures.py` from the sign-off run in `build/signoff`, named by RUN |
+| `make logic-bench`, `make flow` | the logic testbench and the hardening flow alone, outside signoff |
 
 ## Sign-off
 
@@ -191,9 +196,11 @@ The build extracts each cell with `signoff extract` (Magic), and `layout/merge.p
 |---|---|
 | `circuit/` | one SPICE subcircuit per block, and the top level `filsa.spice` |
 | `rtl/` | the calibration search and its d_cosim wrapper |
+| `model/` | the real-number SystemVerilog model and the calibration's offset loop |
+| `flow/` | the hardening script of the calibration logic, its flow settings and its figure reader |
 | `layout/` | the layout scripts of the drawn cells, the finger merge, the rule script and the picture script |
-| `bench/` | sign-off benches; `bench/core/` the benches of the drawn cells; `bench/records/` the configurations of `make thd` and `make crossings`; `bench/blocks/` block decks for hand runs |
+| `bench/` | sign-off benches; `bench/core/` the benches of the drawn cells; `bench/model/` the block decks of the model's parameters; `bench/logic/` the logic testbench and reset test; `bench/records/` the configurations of `make thd` and `make crossings`; `bench/blocks/` block decks for hand runs |
 | `measure/` | measurement code that the benches call |
 | `tests/` | pytest tests of the measurement and layout code; `tests/cases/` their inputs; `tests/faults/` planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
-| `doc/` | the design review table, the design notes, the records and the layout pictures |
+| `doc/` | the datasheet, the design review table, the design notes, the records, the curves and their script, and the layout pictures |
