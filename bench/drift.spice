@@ -42,10 +42,10 @@ set wr_vecnames
 save v(clk) v(inp) v(inn) v(outp) v(outn) v(done) v(rstn) v(vdd)
 + v(tread5) v(tread4) v(tread3) v(tread2) v(tread1) v(tread0)
 
-* Calibrate at 27 C and take two samples with the found code
+* Calibrate at 27 C and take three samples with the found code
 echo "drift: calibration at 27 C"
 option temp=27
-tran 1n 13.3u 0 10n
+tran 1n 16.3u 0 10n
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
 let vclk = v(clk)
@@ -87,7 +87,7 @@ alter vtcode0 dc = $&level0
 * Start again from zero supply at each temperature end with the code loaded
 echo "drift: code held at -40 C"
 option temp=-40
-tran 1n 5.8u 0 10n
+tran 1n 7.3u 0 10n
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
 let vclk = v(clk)
@@ -102,7 +102,7 @@ wrdata drift_cold.txt vclk vid vod vdone code5 code4 code3 code2 code1 code0
 
 echo "drift: code held at 125 C"
 option temp=125
-tran 1n 5.8u 0 10n
+tran 1n 7.3u 0 10n
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
 let vclk = v(clk)

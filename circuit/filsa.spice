@@ -31,6 +31,16 @@ xtrim vdd vss vbp trim0 trim1 trim2 trim3 trim4 trim5
 * Offset comparator on the OTA output
 xcomparator vdd vss outp outn vbn cal cmpclk cmp comparator
 
+* Test-port pull-downs
+* Open test pins must leave the search in charge, so each pin is pulled low.
+xpdload tload vss vss rppd w=0.5u l=400u b=0                      ; 210 kohm, 6 uA from a driven pin
+xpdcode5 tcode5 vss vss rppd w=0.5u l=400u b=0                    ; matches xpdload
+xpdcode4 tcode4 vss vss rppd w=0.5u l=400u b=0                    ; matches xpdload
+xpdcode3 tcode3 vss vss rppd w=0.5u l=400u b=0                    ; matches xpdload
+xpdcode2 tcode2 vss vss rppd w=0.5u l=400u b=0                    ; matches xpdload
+xpdcode1 tcode1 vss vss rppd w=0.5u l=400u b=0                    ; matches xpdload
+xpdcode0 tcode0 vss vss rppd w=0.5u l=400u b=0                    ; matches xpdload
+
 * Reset and test-port input buffers
 xrstbuf rstn_in rstn vdd vss sg13g2_buf_1
 xloadbuf tload_in tload vdd vss sg13g2_buf_1
@@ -101,5 +111,18 @@ cwphi2 phi2 vss 20f
 cwphi2b phi2b vss 20f
 cwcmp cmp vss 5f
 cwcal cal vss 20f
+cwtload tload vss 20f
+cwtcode5 tcode5 vss 20f
+cwtcode4 tcode4 vss 20f
+cwtcode3 tcode3 vss 20f
+cwtcode2 tcode2 vss 20f
+cwtcode1 tcode1 vss 20f
+cwtcode0 tcode0 vss 20f
+cwtread5 tread5 vss 20f
+cwtread4 tread4 vss 20f
+cwtread3 tread3 vss 20f
+cwtread2 tread2 vss 20f
+cwtread1 tread1 vss 20f
+cwtread0 tread0 vss 20f
 
 .ends filsa

@@ -8,7 +8,8 @@ import numpy as np
 from . import post, samples, twopass, wrdata
 
 CELLS = "sg13g2_stdcell.spice"
-SETTLED_AFTER = 4.4e-6
+# Samples count from 2.7 us after the code lands, 5.5 cycles, in every run
+SETTLED_AFTER = 2.7e-6
 RUNS = {"room": 27, "cold": -40, "hot": 125}
 
 
@@ -38,12 +39,20 @@ def figures(folder, vdd):
         time, clock, vid, vod, done, *bits = wrdata.need(
             data, "time", "vclk", "vid", "vod", "vdone", *(f"code{bit}" for bit in range(6)))
         zero = np.zeros_like(time)
-        start = samples.first_rise(time, done, vdd / 2, "done") if name == "room" else SETTLED_AFTER
-        taken = samples.held_samples(time, clock, vid, vod, zero, zero, vdd, after=start)
+        landed = samples.first_rise(time, done, vdd / 2, "done")
+        taken = samples.held_samples(time, clock, vid, vod, zero, zero, vdd, after=landed + SETTLED_AFTER)
         for instant, _, vin, held in taken:
             print(f"drift: {name} {instant * 1e6:.3f} us, input {vin * 1e6:.1f} uV, held {held * 1e6:.1f} uV")
-        found[name] = (read_code(time, bits, vdd, time[-1]), offset_uv(taken))
+        found[name] = (read_code(time, bits, vdd, time[-1]), offset_uv(taken), trend_uv(taken))
     return found
+
+
+def trend_uv(found):
+    """Change of the input-referred offset from the first sample to the last, in uV."""
+    if len(found) < 2:
+        raise ValueError(f"{len(found)} shorted samples, 2 needed")
+    first, last = found[0], found[-1]
+    return 1e6 * ((last[3] / last[1] - last[2]) - (first[3] / first[1] - first[2]))
 
 
 def main(argv):
@@ -63,13 +72,15 @@ def main(argv):
 
     found = figures(folder, post.supply())
     code = found["room"][0]
-    for name, (held, _) in found.items():
+    for name, (held, _, _) in found.items():
         if held != code:
             raise SystemExit(f"drift: code {held} read back in the {name} run, {code} found at 27 C")
     print(f"trim_code = {code}")
     print(f"offset_room_uv = {found['room'][1]:.6g}")
     print(f"offset_cold_uv = {found['cold'][1]:.6g}")
     print(f"offset_hot_uv = {found['hot'][1]:.6g}")
+    for name in RUNS:
+        print(f"trend_{name}_uv = {found[name][2]:.6g}")
 
 
 if __name__ == "__main__":

@@ -15,13 +15,13 @@ def clock(time):
     return np.where((time % PERIOD) >= 250e-9, VDD, 0.0)
 
 
-def run_file(path, code, offsets, done_at=None, stop=6e-6):
+def run_file(path, code, offsets, done_at=1.6e-6, stop=6e-6):
     """A drift waveform file whose held output steps to each offset in turn, one a period."""
     time = np.arange(0, stop, 1e-9)
     held = np.zeros_like(time)
     for index, value in enumerate(offsets):
         held[time >= 4.3e-6 + index * PERIOD] = value
-    done = np.where(time >= (done_at if done_at is not None else 0.0), VDD, 0.0)
+    done = np.where(time >= done_at, VDD, 0.0)
     columns = {"time": time, "vclk": clock(time), "vid": np.zeros_like(time), "vod": held, "vdone": done}
     for bit in range(6):
         columns[f"code{bit}"] = np.full_like(time, VDD if code >> bit & 1 else 0.0)
@@ -56,24 +56,40 @@ def test_offset_needs_two_samples():
 
 
 def test_figures_take_code_and_offset_of_each_run(tmp_path):
-    run_file(tmp_path / "drift_room.txt", 31, [150e-6] * 4, done_at=4.0e-6)
+    run_file(tmp_path / "drift_room.txt", 31, [150e-6] * 4)
     run_file(tmp_path / "drift_cold.txt", 31, [140e-6, 142e-6, 144e-6, 146e-6])
     run_file(tmp_path / "drift_hot.txt", 31, [-40e-6] * 4)
     found = drift.figures(tmp_path, VDD)
-    assert found["room"] == (31, pytest.approx(150.0, abs=0.1))
+    assert found["room"][:2] == (31, pytest.approx(150.0, abs=0.1))
     assert found["cold"][1] == pytest.approx(142.0, abs=0.1)
-    assert found["hot"] == (31, pytest.approx(-40.0, abs=0.1))
+    assert found["cold"][2] == pytest.approx(4.0, abs=0.1)
+    assert found["hot"] == (31, pytest.approx(-40.0, abs=0.1), pytest.approx(0.0, abs=0.1))
+
+
+def test_samples_start_after_the_code_lands(tmp_path):
+    # done at 2.1 us leaves only the samples from 4.8 us, the last two offsets
+    run_file(tmp_path / "drift_room.txt", 31, [150e-6] * 4)
+    run_file(tmp_path / "drift_cold.txt", 31, [140e-6, 144e-6, 146e-6, 146e-6], done_at=2.1e-6)
+    run_file(tmp_path / "drift_hot.txt", 31, [-40e-6] * 4)
+    found = drift.figures(tmp_path, VDD)
+    assert found["cold"][1] == pytest.approx(145.0, abs=0.1)
+
+
+def test_trend_has_the_sign_of_the_change():
+    rising = [(0.0, 1, 0.0, 100e-6), (0.5e-6, 1, 0.0, 103e-6)]
+    assert drift.trend_uv(rising) == pytest.approx(3.0)
+    assert drift.trend_uv(rising[::-1]) == pytest.approx(-3.0)
 
 
 def test_figures_fail_on_a_missing_run(tmp_path):
-    run_file(tmp_path / "drift_room.txt", 31, [150e-6] * 4, done_at=4.0e-6)
+    run_file(tmp_path / "drift_room.txt", 31, [150e-6] * 4)
     run_file(tmp_path / "drift_cold.txt", 31, [140e-6] * 4)
     with pytest.raises(wrdata.WrdataError, match="no such file"):
         drift.figures(tmp_path, VDD)
 
 
 def test_figures_fail_on_a_garbled_run(tmp_path):
-    run_file(tmp_path / "drift_room.txt", 31, [150e-6] * 4, done_at=4.0e-6)
+    run_file(tmp_path / "drift_room.txt", 31, [150e-6] * 4)
     run_file(tmp_path / "drift_cold.txt", 31, [140e-6] * 4)
     run_file(tmp_path / "drift_hot.txt", 31, [140e-6] * 4)
     text = (tmp_path / "drift_hot.txt").read_text().splitlines()

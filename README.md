@@ -43,9 +43,9 @@ CLK high is the track phase and CLK low the amplify phase. The top-plate switche
 | GAIN0, GAIN1 | input | static; 00 gain 1, 01 gain 2, 10 gain 4, 11 reserved for gain 8 |
 | IBIAS | input | 10 uA bias current, sunk to VSS by the bench |
 | DONE | output | calibration done; rises on the 23rd clock edge after RSTN is released (two synchroniser edges and 21 logic cycles) |
-| TLOAD | input | trim override, active high; while it is high, the code on TCODE is loaded, any search ends and DONE is high |
-| TCODE[5:0] | input | trim code to load; hold it from TLOAD rising until two clock cycles after TLOAD falls |
-| TREAD[5:0] | output | trim code in use, read back |
+| TLOAD | input | trim override, active high, with a 200 kohm pull-down; hold it high over at least two rising CLK edges. The code on TCODE lands on the third rising edge after TLOAD rises (the fifth after RSTN is released, if TLOAD is already high), any search ends and DONE rises. The code is then held until the next reset. |
+| TCODE[5:0] | input | trim code to load, with 200 kohm pull-downs; hold it from TLOAD rising until two clock cycles after TLOAD falls |
+| TREAD[5:0] | output | trim code in use, read back, including each trial code of a search |
 
 ## Results
 
