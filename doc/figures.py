@@ -115,7 +115,7 @@ def model_spectrum(spec, out, run):
     axes.set_ylim(-140, 5)
     axes.set_xlabel("Frequency (kHz)")
     axes.set_ylabel("Power against the tone (dB)")
-    axes.set_title("Model, 970.7 kHz tone at gain 1, 0.8 Vpp, 1024 samples")
+    axes.set_title("Model without noise, 970.7 kHz tone at gain 1, 0.8 Vpp, 1024 samples")
     axes.grid(True, alpha=0.3)
     axes.legend()
     save(figure, out / "model_spectrum.png", run)

@@ -67,14 +67,18 @@ def compare(corner):
     print(f"trim_code_transistor = {code}")
 
     # run the model on the same inputs, parameterised at this corner, without noise
+    # The model searches once for its own code and then holds the transistors'
+    # code, loaded through the logic's override port, so one code step of the
+    # two searches does not enter the difference.
     print("agreement: block runs for the model")
     parameters = model.block_runs(corner)
     model.print_parameters(parameters)
     stimulus = [(gain, model.COMMON_MODE + vin / 2, model.COMMON_MODE - vin / 2, 0.0, 0.0)
                 for _, gain, vin, _ in found]
-    model_code, rows = model.run_model(corner.folder, corner.root, parameters, stimulus,
-                                       corner.name, noise_on=False)
+    held_code, model_code, rows = model.run_model(corner.folder, corner.root, parameters, stimulus,
+                                                  corner.name, noise_on=False, trim_code=code)
     print(f"trim_code_model = {model_code}")
+    print(f"agreement: model held at trim code {held_code}, its own search ended on {model_code}")
 
     # compare the held outputs
     print(f"{'gain':>4} {'input_mv':>9} {'circuit_mv':>10} {'model_mv':>9} {'diff_uv':>8}")
@@ -83,8 +87,6 @@ def compare(corner):
               f"{(model_row[2] - row[3]) * 1e6:8.1f}")
     worst, index = largest_difference_pct(found, rows)
     print(f"agreement: largest difference at sample {index}, gain {found[index][1]}")
-    if code != model_code:
-        print(f"agreement: the model's trim code {model_code} differs from the transistors' {code}")
     print(f"ramp_pct = {worst:.6g}")
 
 

@@ -144,7 +144,8 @@ def step_figures(time, output, start, stop, low=STEP_LOW, high=STEP_HIGH):
 
     The final value is the output at the end of the phase. The time constant is
     taken between the errors `high` and `low` of the final value, where the
-    response is linear, and the slew rate is the steepest slope of the phase.
+    response is linear. The slew rate is the steepest slope toward the final
+    value once the output has turned and come back across its reset level.
     """
     time = np.asarray(time, dtype=float)
     output = np.asarray(output, dtype=float)
@@ -168,8 +169,20 @@ def step_figures(time, output, start, stop, low=STEP_LOW, high=STEP_HIGH):
         fraction = (error[index] - level) / (error[index] - error[index + 1])
         crossings.append(phase_time[index] + fraction * (phase_time[index + 1] - phase_time[index]))
     tau = (crossings[1] - crossings[0]) / math.log(high / low)
-    slope = np.diff(phase_output) / np.diff(phase_time)
-    slew = float(np.max(np.abs(slope)))
+
+    # Skip the feedthrough kick at the start of the phase
+    # The switching charge first drives the output the wrong way, faster than
+    # the OTA can slew, and its recovery need not be slew-limited either, so
+    # the search starts once the output is back across zero, its reset level,
+    # or across its starting level if that is higher.
+    toward = math.copysign(1.0, final) * phase_output
+    if toward[0] >= 0.5 * abs(final):
+        raise ModelError(f"the step starts at {phase_output[0]:g} V, not near zero")
+    halfway = int(np.flatnonzero(toward >= 0.5 * abs(final))[0])
+    turn = int(np.argmin(toward[:halfway + 1]))
+    back = turn + int(np.flatnonzero(toward[turn:] >= max(toward[0], 0.0))[0])
+    slope = np.diff(toward[back:]) / np.diff(phase_time[back:])
+    slew = float(np.max(slope))
     if not tau > 0 or not slew > 0:
         raise ModelError(f"time constant {tau:g} s and slew rate {slew:g} V/s are not positive")
     return slew, tau, final
@@ -321,11 +334,14 @@ def tone_samples(samples=TONE_SAMPLES, cycles=TONE_CYCLES, amplitude=TONE_AMPLIT
 
 
 def read_output(path, expected):
-    """Trim code and (gain, input, held) of each sample that the model wrote."""
+    """Trim code in use, the code that the model's own search found, and (gain, input, held) of each sample."""
     lines = path.read_text().splitlines() if path.is_file() else []
     if not lines or not lines[0].startswith("trim_code "):
         raise ModelError(f"{path} holds no trim code")
-    code = int(lines[0].split()[1])
+    words = lines[0].split()
+    if len(words) != 4 or words[2] != "search" or not (words[1].isdigit() and words[3].isdigit()):
+        raise ModelError(f"{path}:1: '{lines[0]}' is not 'trim_code CODE search CODE'")
+    code, searched = int(words[1]), int(words[3])
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
@@ -337,18 +353,26 @@ def read_output(path, expected):
         rows.append(({0: 1, 1: 2, 2: 4}[int(values[1])], values[2], values[3]))
     if len(rows) != expected:
         raise ModelError(f"{path}: {len(rows)} samples, {expected} expected")
-    return code, rows
+    return code, searched, rows
 
 
-def run_model(folder, root, found, samples, corner_name, noise_on):
-    """Compile and run the model on the samples; the trim code and each held output."""
+def run_model(folder, root, found, samples, corner_name, noise_on, trim_code=None):
+    """Compile and run the model on the samples; the trim code in use, the searched one, and each held output.
+
+    The model always runs its own search after reset release. A given
+    `trim_code` is then loaded through the logic's override port and held for
+    every sample.
+    """
+    if trim_code is not None and not 0 <= trim_code <= 63:
+        raise ModelError(f"trim code {trim_code} is outside 0 to 63")
     parameters = dict(found, **derived(found, noise_on))
     write_parameters(folder / PARAMETER_FILE, parameters, corner_name)
     write_stimulus(folder / "model_stimulus.txt", samples)
     (folder / "model_output.txt").unlink(missing_ok=True)
     sources = [str(root / name) for name in MODEL_SOURCES]
+    load = [] if trim_code is None else [f"+trim_code={trim_code}"]
     for command, log in ((["iverilog", "-g2012", "-I", str(folder), "-o", "model.vvp", *sources], "model_build.log"),
-                         (["vvp", "-n", "model.vvp"], "model_run.log")):
+                         (["vvp", "-n", "model.vvp", *load], "model_run.log")):
         with open(folder / log, "w") as stream:
             done = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
         text = (folder / log).read_text(errors="replace")
@@ -358,7 +382,12 @@ def run_model(folder, root, found, samples, corner_name, noise_on):
             raise SystemExit(f"model: {command[0]} failed ({errors[:2] or ['exit code %d' % done.returncode]}); "
                              f"see {folder / log}")
     print((folder / "model_run.log").read_text().strip())
-    return read_output(folder / "model_output.txt", len(samples))
+    code, searched, rows = read_output(folder / "model_output.txt", len(samples))
+    if trim_code is not None and code != trim_code:
+        raise ModelError(f"the model holds trim code {code}, not the loaded {trim_code}")
+    if trim_code is None and code != searched:
+        raise ModelError(f"the model holds trim code {code}, not its searched {searched}")
+    return code, searched, rows
 
 
 def print_parameters(found):
@@ -367,18 +396,28 @@ def print_parameters(found):
 
 
 def tone(corner):
-    """THD and SNDR of the model on a coherent tone at gain 1."""
+    """THD of the model on a coherent tone at gain 1 without noise, SNDR with it."""
     found = block_runs(corner)
     print_parameters(found)
-    code, rows = run_model(corner.folder, corner.root, found, tone_samples(), corner.name, True)
+
+    # Run the tone with noise, then keep the record without it in model_output.txt
+    print("model: tone with noise")
+    _, _, noisy_rows = run_model(corner.folder, corner.root, found, tone_samples(), corner.name, True)
+    (corner.folder / "model_output.txt").replace(corner.folder / "model_output_noisy.txt")
+    print("model: tone without noise")
+    code, _, quiet_rows = run_model(corner.folder, corner.root, found, tone_samples(), corner.name, False)
     print(f"trim_code_model = {code}")
-    held = [row[2] for row in rows]
-    result = spectrum.figures(held, TONE_CYCLES)
+
+    # Take distortion from the quiet record and SNDR from the noisy one
+    quiet = [row[2] for row in quiet_rows]
+    noisy = [row[2] for row in noisy_rows]
+    result = spectrum.tone_figures(quiet, noisy, TONE_CYCLES)
     print(f"model: {TONE_CYCLES} cycles in {TONE_SAMPLES} samples, held amplitude "
-          f"{(max(held) - min(held)) / 2 * 1e3:.2f} mV")
+          f"{(max(quiet) - min(quiet)) / 2 * 1e3:.2f} mV")
     for order, level in result["harmonics_dbc"].items():
         print(f"hd{order}_dbc = {level:.6g}")
     print(f"thd_dbc = {result['thd_dbc']:.6g}")
+    print(f"thd_noisy_dbc = {result['thd_noisy_dbc']:.6g}")
     print(f"sndr_db = {result['sndr_db']:.6g}")
 
 

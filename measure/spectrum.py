@@ -58,3 +58,30 @@ def figures(record, cycles, harmonics=7):
         "sndr_db": 10 * math.log10(tone / rest),
         "harmonics_dbc": {order: 10 * math.log10(max(power[index], 1e-300) / tone) for order, index in bins.items()},
     }
+
+
+def tone_figures(quiet, noisy, cycles, harmonics=7):
+    """THD and harmonics of the record without noise, SNDR and THD of the record with it.
+
+    The harmonics of a clean sample-and-hold lie near the noise floor, so a THD
+    taken with noise reads the floor in its bins and moves either way with the seed.
+    """
+    if len(quiet) != len(noisy):
+        raise ValueError(f"the records hold {len(quiet)} and {len(noisy)} samples")
+    clean = figures(quiet, cycles, harmonics)
+    rough = figures(noisy, cycles, harmonics)
+
+    # Check that both records hold one tone and that the noisy one is noisier
+    quiet_power, noisy_power = power_spectrum(quiet, cycles), power_spectrum(noisy, cycles)
+    tone_ratio = noisy_power[cycles] / quiet_power[cycles]
+    if abs(10 * math.log10(tone_ratio)) > 0.1:
+        raise ValueError(f"the tones of the two records differ by {10 * math.log10(tone_ratio):.3f} dB")
+    if noisy_power.sum() - noisy_power[cycles] < quiet_power.sum() - quiet_power[cycles]:
+        raise ValueError("the record with noise holds less noise and distortion than the one without")
+
+    return {
+        "thd_dbc": clean["thd_dbc"],
+        "harmonics_dbc": clean["harmonics_dbc"],
+        "sndr_db": rough["sndr_db"],
+        "thd_noisy_dbc": rough["thd_dbc"],
+    }

@@ -10,6 +10,8 @@ module filsa (
     input  real        vin_n,
     input  real        slope_p,
     input  real        slope_n,
+    input  logic       trim_load,
+    input  logic [5:0] trim_code,
     output real        vout,
     output logic [5:0] trim,
     output logic       done
@@ -28,8 +30,8 @@ module filsa (
       .clk      (clk),
       .rstn     (rstn),
       .cmp      (cmp),
-      .trim_load(1'b0),
-      .trim_code(6'd0),
+      .trim_load(trim_load),
+      .trim_code(trim_code),
       .trim     (trim),
       .cal      (cal),
       .done     (done)

@@ -8,9 +8,13 @@ module testbench;
   logic rstn = 1'b0;
   logic [1:0] gain = 2'b00;
   real vin_p = 0.6, vin_n = 0.6, slope_p = 0.0, slope_n = 0.0;
+  logic trim_load = 1'b0;
+  logic [5:0] trim_code = 6'd0;
   real vout;
   logic [5:0] trim;
   logic done;
+  logic [5:0] searched;
+  integer requested;
 
   integer stimulus, results, count, sample, found;
   integer setting;
@@ -43,7 +47,24 @@ module testbench;
       $finish;
     end
     $display("model: done after %0d cycles, trim code %0d", cycles, trim);
-    $fdisplay(results, "trim_code %0d", trim);
+    searched = trim;
+
+    // Load a given code through the override port
+    // The request passes two synchroniser flops, and the code must stay on the
+    // port for two cycles after the request falls.
+    if ($value$plusargs("trim_code=%d", requested)) begin
+      trim_code = requested[5:0];
+      trim_load = 1'b1;
+      repeat (4) @(posedge clk);
+      #10 trim_load = 1'b0;
+      repeat (3) @(posedge clk);
+      if (trim !== requested[5:0] || !done) begin
+        $display("model: ERROR trim code %0d in use after loading %0d", trim, requested);
+        $finish;
+      end
+      $display("model: trim code %0d loaded", trim);
+    end
+    $fdisplay(results, "trim_code %0d search %0d", trim, searched);
 
     // Apply one sample a cycle in the track phase, read it at the next rising edge
     sample = 0;

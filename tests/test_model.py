@@ -114,6 +114,33 @@ def test_step_figures_of_a_slewing_step():
     assert tau == pytest.approx(10e-9, rel=0.02)
 
 
+def kicked_step(final, kick, ramp, tau, start=100e-9, stop=500e-9, points=8000):
+    """A step whose output is first kicked away from its final value at 500 V/us, then recovers, slews and settles."""
+    sign = math.copysign(1.0, final)
+    time = np.linspace(0, stop, points)
+    elapsed = np.clip(time - start, 0, None)
+
+    # kick away, return to zero at 100 V/us, then slew and settle
+    peak = kick / 500e6
+    recovered = peak + kick / 100e6
+    away = np.where(elapsed < peak, 500e6 * elapsed, kick - 100e6 * (elapsed - peak))
+    slewing = abs(final) / ramp - tau
+    moving = elapsed - recovered
+    toward = np.where(moving < slewing, ramp * moving, abs(final) - ramp * tau * np.exp(-(moving - slewing) / tau))
+    return time, sign * np.where(moving < 0, -away, toward)
+
+
+def test_step_figures_skip_a_wrong_way_kick_in_both_signs():
+    for final in (0.5, -0.5):
+        print(f"model: step to {final} V, a 0.2 V kick the wrong way at 500 V/us, then a 60 V/us ramp")
+        time, output = kicked_step(final, 0.2, 60e6, 5e-9)
+        assert np.max(np.abs(np.diff(output) / np.diff(time))) == pytest.approx(500e6, rel=0.01)
+        slew, tau, found = model.step_figures(time, output, 100e-9, 500e-9)
+        assert slew == pytest.approx(60e6, rel=0.01)
+        assert tau == pytest.approx(5e-9, rel=0.02)
+        assert found == pytest.approx(final, abs=1e-6)
+
+
 def test_step_figures_reject_a_missing_or_unsettled_step():
     time, output = exponential_step(0.5, 10e-9)
     with pytest.raises(model.ModelError, match="points between"):
@@ -143,8 +170,8 @@ def test_switch_fit_recovers_each_side():
 
 
 def test_read_output_good_short_garbled_and_missing():
-    code, rows = model.read_output(CASES / "model_output.txt", 2)
-    assert code == 38
+    code, searched, rows = model.read_output(CASES / "model_output.txt", 2)
+    assert (code, searched) == (20, 38)
     assert rows == [(1, 0.1, 0.10001), (4, -0.1, -0.40002)]
     with pytest.raises(model.ModelError, match="3 expected"):
         model.read_output(CASES / "model_output.txt", 3)
@@ -152,6 +179,8 @@ def test_read_output_good_short_garbled_and_missing():
         model.read_output(CASES / "model_output_short.txt", 1)
     with pytest.raises(model.ModelError, match="non-finite"):
         model.read_output(CASES / "model_output_garbled.txt", 2)
+    with pytest.raises(model.ModelError, match="search CODE"):
+        model.read_output(CASES / "model_output_one_code.txt", 1)
     with pytest.raises(model.ModelError, match="no trim code"):
         model.read_output(CASES / "nokit_output.txt", 2)
 
@@ -178,10 +207,10 @@ def test_model_reaches_the_trim_code_and_the_charge_balance(tmp_path):
     print("model: 1 mV offset in 150 uV steps, then one sample at gains 1, 2 and 4")
     found = ideal_parameters(switch_tau_positive_0=1e-9, switch_tau_negative_0=1e-9)
     samples = [(1, 0.65, 0.55, 0.0, 0.0), (2, 0.55, 0.65, 0.0, 0.0), (4, 0.6, 0.6, 1e6, -1e6)]
-    code, rows = model.run_model(tmp_path, ROOT, found, samples, "tt", noise_on=False)
+    code, searched, rows = model.run_model(tmp_path, ROOT, found, samples, "tt", noise_on=False)
 
     # The offset crosses zero between codes 38 and 39, and the search keeps the positive side
-    assert code == 38
+    assert code == searched == 38
     net = 1.0e-3 - 150e-6 * (38 - 31.5)
     unit, parasitic = 750e-15, 750e-15
     for (gain, vin, held), units, sampled in zip(rows, (8, 4, 2), (0.1, -0.1, -2e-3)):
@@ -195,8 +224,8 @@ def test_model_reaches_the_trim_code_and_the_charge_balance(tmp_path):
 def test_model_noise_is_seeded_and_of_the_stated_size(tmp_path):
     found = ideal_parameters(offset=0.0)
     samples = [(1, 0.6, 0.6, 0.0, 0.0)] * 400
-    first = [row[2] for row in model.run_model(tmp_path, ROOT, found, samples, "tt", noise_on=True)[1]]
-    second = [row[2] for row in model.run_model(tmp_path, ROOT, found, samples, "tt", noise_on=True)[1]]
+    first = [row[2] for row in model.run_model(tmp_path, ROOT, found, samples, "tt", noise_on=True)[2]]
+    second = [row[2] for row in model.run_model(tmp_path, ROOT, found, samples, "tt", noise_on=True)[2]]
     assert first == second
     # output rms: the sampled part through the gain of 1 and the amplify part
     assert np.std(first) == pytest.approx(math.hypot(50e-6, 100e-6), rel=0.12)
@@ -208,9 +237,29 @@ def test_model_slews_then_settles_in_both_signs(tmp_path):
     found = ideal_parameters(offset=0.0, trim_step=1e-12, ota_input_1=1e-12, parasitic_capacitance=1e-18,
                              slew_rate_4=5e6, time_constant_4=20e-9)
     samples = [(4, 0.65, 0.55, 0.0, 0.0), (4, 0.55, 0.65, 0.0, 0.0)]
-    _, rows = model.run_model(tmp_path, ROOT, found, samples, "tt", noise_on=False)
+    _, _, rows = model.run_model(tmp_path, ROOT, found, samples, "tt", noise_on=False)
 
     # slewing for 0.4 V / 5 V/us - 20 ns = 60 ns leaves 0.1 V exp(-140 / 20) at 200 ns
     left = 5e6 * 20e-9 * math.exp(-140 / 20)
     assert rows[0][2] == pytest.approx(0.4 - left, abs=2e-7)
     assert rows[1][2] == pytest.approx(-0.4 + left, abs=2e-7)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+def test_model_holds_a_loaded_trim_code_after_its_own_search(tmp_path):
+    print("model: 1 mV offset, search to code 38, then codes 20 and 45 loaded")
+    found = ideal_parameters()
+    samples = [(1, 0.6, 0.6, 0.0, 0.0), (4, 0.6, 0.6, 0.0, 0.0)]
+    unit, parasitic = 750e-15, 750e-15
+    for loaded in (20, 45):
+        code, searched, rows = model.run_model(tmp_path, ROOT, found, samples, "tt", noise_on=False,
+                                               trim_code=loaded)
+        assert (code, searched) == (loaded, 38)
+
+        # Zero input holds the net offset at the loaded code times the noise gain
+        net = 1.0e-3 - 150e-6 * (loaded - 31.5)
+        for (gain, _, held), units in zip(rows, (8, 2)):
+            total = 8 * unit + units * unit + parasitic
+            assert held == pytest.approx(total * net / (units * unit), abs=1e-9)
+    with pytest.raises(model.ModelError, match="outside"):
+        model.run_model(tmp_path, ROOT, found, samples, "tt", noise_on=False, trim_code=64)

@@ -69,3 +69,52 @@ def test_a_tone_half_a_bin_off_shows_its_leakage():
     leaking = 0.4 * np.sin(2 * np.pi * 497.5 * index / 1024) + 1e-5 * np.sin(2 * np.pi * 2 * 497 * index / 1024)
     assert spectrum.figures(clean, 497)["sndr_db"] > 85
     assert spectrum.figures(leaking, 497)["sndr_db"] < 40
+
+
+def test_white_noise_fills_the_harmonic_bins():
+    print("spectrum: pure tone with 100 uV rms of white noise, 64 records of 1024 samples")
+    index = np.arange(1024)
+    generator = np.random.default_rng(1848)
+    pure = 0.4 * np.sin(2 * np.pi * 497 * index / 1024 + 0.1)
+    distortion, sndr = [], []
+    for _ in range(64):
+        found = spectrum.figures(pure + generator.normal(0, 100e-6, index.size), 497)
+        distortion.append(10 ** (found["thd_dbc"] / 10))
+        sndr.append(found["sndr_db"])
+
+    # Six harmonic bins of noise, each 2 sigma^2 / N against the tone's A^2 / 2
+    floor = 6 * 2 * 100e-6 ** 2 / 1024 / (0.4 ** 2 / 2)
+    assert 10 * math.log10(np.mean(distortion)) == pytest.approx(10 * math.log10(floor), abs=0.5)
+    assert np.mean(sndr) == pytest.approx(10 * math.log10(0.08 / 100e-6 ** 2), abs=0.2)
+
+
+def quiet_and_noisy(third=10 ** (-98 / 20) * 0.4, sigma=100e-6, seed=497):
+    index = np.arange(1024)
+    quiet = 0.4 * np.sin(2 * np.pi * 497 * index / 1024 + 0.1) + third * np.sin(2 * np.pi * 3 * 497 * index / 1024)
+    return quiet, quiet + np.random.default_rng(seed).normal(0, sigma, index.size)
+
+
+def test_tone_figures_take_distortion_without_noise_and_sndr_with_it():
+    print("spectrum: third harmonic at -98 dBc, once quiet and once with 100 uV rms of noise")
+    quiet, noisy = quiet_and_noisy()
+    found = spectrum.tone_figures(quiet, noisy, 497)
+    assert found["thd_dbc"] == pytest.approx(-98.0, abs=0.01)
+    assert found["harmonics_dbc"][3] == pytest.approx(-98.0, abs=0.01)
+    assert found["harmonics_dbc"][2] < -200
+    assert found["thd_noisy_dbc"] > -93
+    assert found["sndr_db"] == pytest.approx(spectrum.figures(noisy, 497)["sndr_db"], abs=1e-9)
+    assert found["sndr_db"] == pytest.approx(10 * math.log10(0.08 / 100e-6 ** 2), abs=0.5)
+
+
+def test_tone_figures_reject_swapped_unequal_or_garbled_records():
+    quiet, noisy = quiet_and_noisy()
+    with pytest.raises(ValueError, match="less noise"):
+        spectrum.tone_figures(noisy, quiet, 497)
+    with pytest.raises(ValueError, match="tones of the two records differ"):
+        spectrum.tone_figures(quiet, 0.9 * noisy, 497)
+    with pytest.raises(ValueError, match="samples"):
+        spectrum.tone_figures(quiet, np.concatenate((noisy, noisy[:3])), 497)
+    garbled = noisy.copy()
+    garbled[100] = np.inf
+    with pytest.raises(ValueError, match="non-finite"):
+        spectrum.tone_figures(quiet, garbled, 497)
