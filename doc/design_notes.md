@@ -189,3 +189,15 @@ With the input gate's PMOS on in the amplify phase (the planted input-gate fault
 ## Synthesis period in the stock flow
 
 The kit's stock flow takes the synthesis target period from a line `set clk_period ...` in the constraint file. Under another variable name it silently used zero (`abc -D 0`). The constraint file now sets `clk_period`, and the slacks did not change.
+
+## THD of the model without noise
+
+The model's harmonics at tt lie near its noise floor, so a THD taken from a noisy record measured the noise in the six harmonic bins. At tt that record read -86.9 dBc against -98.1 dBc without noise, and at ss_cold the noise moved it the other way (-75.66 against -75.39 dBc). The model bench therefore runs the tone twice. THD and each harmonic come from the run with noise switched off, and SNDR from the run with noise on. The noisy THD is printed as `thd_noisy_dbc` and gates nothing.
+
+## Slew rate of the closed-loop steps
+
+At the start of each amplify phase the switching charge kicks the output away from its final value. At gain 1, tt, it falls by about 0.2 V at up to -548 V/us within a nanosecond, and the steepest slope of the phase was this kick, not the OTA's slew. The slew rate is now the steepest slope toward the final value, taken once the output is back across zero, which gives 80.6, 67.1 and 41.3 V/us at gains 1, 2 and 4 at tt. The kick has decayed long before the SAR samples the output, so the model does not carry it.
+
+## Trim code in the agreement bench
+
+One trim code is 148.9 uV at the OTA input at tt, and with the noise gain of 5.45 at gain 4 it is 0.81 mV at the output. A difference of one code between the two searches alone would give 0.088 %FS against the 0.05 %FS limit, so the row would test the quantisation of the trim rather than the model. The agreement bench therefore loads the code that the transistors read back into the model through the calibration logic's override port. The model still runs its own search after reset release, and the bench prints its code as `trim_code_model` beside `trim_code_transistor`.
