@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was read against the requirements before any circuit was drawn, and
-again afterwards with the cases below. Each finding was worked through by hand
+again afterwards with the cases below. The trim test port, the drift bench,
+the real-number model and the logic's testbench and flow were read the same
+way once they were built (G1 to G6). Each finding was worked through by hand
 on a concrete case, and the plan was changed where it failed. The table keeps
 the failing case, its severity, the change, and the bench or run that now
 covers it. No limit of the specification was eased to close a finding.
@@ -222,3 +224,43 @@ covers it. No limit of the specification was eased to close a finding.
        and the bench prints the trim code of both passes and fails when they
        differ.
      - noise bench log (trim_code_transient, trim_code_op); pytest case
+   * - G2
+     - The model's THD was taken from its tone record with noise on, so at tt
+       every harmonic bin sat at the noise floor (-86.9 dBc against -98.1 dBc
+       without noise) and at ss_cold the noise moved it by 0.27 dB.
+     - moderate
+     - The model bench runs the tone twice, noise off for THD and the
+       harmonics, noise on for SNDR.
+     - model bench (thd_dbc, thd_noisy_dbc); pytest cases of tone_figures
+   * - G3
+     - The model's slew rate was the wrong-way kick of switching charge at
+       the start of the amplify phase (548 V/us at gain 1, tt) rather than
+       the OTA's slew (about 80 V/us).
+     - moderate
+     - The slew is taken toward the final value once the output has turned.
+     - model bench (slew_rate_1, _2, _4); pytest case of a step with a kick
+   * - G4
+     - A one-code difference between the transistors' and the model's
+       searches alone gives 0.088 %FS at gain 4, against the 0.05 %FS
+       agreement limit.
+     - moderate
+     - The agreement bench loads the transistors' read-back code into the
+       model through the logic's override port, and prints both searches'
+       codes.
+     - agreement bench (trim_code_transistor, trim_code_model); pytest case
+       of a loaded code
+   * - G5
+     - The drift bench read the cold and hot offsets 1.25 to 2.25 us after
+       the code landed, while the output still settled by a factor of about
+       0.66 a cycle, 5 uV high at 125 C in one sample.
+     - minor
+     - Every run of the drift bench is sampled from 5.5 cycles after its code
+       lands, and the bench prints the trend over its samples.
+     - drift bench (trend_room_uv, trend_cold_uv, trend_hot_uv); pytest cases
+   * - G6
+     - A TLOAD pulse between two clock edges is lost, DONE rises only when
+       the code lands, and open test pins floated.
+     - minor
+     - The port's timing is stated in the README and the datasheet, and each
+       test pin has a 210 kohm pull-down and a wire load.
+     - logic testbench (override cases); review of circuit/filsa.spice

@@ -332,6 +332,46 @@ async def override(dut):
 
 
 @cocotb.test()
+async def override_timing(dut):
+    """A request held through reset release lands on the fifth edge; one between edges is lost."""
+    checks = Checks(dut, "override_timing")
+    await start(dut)
+
+    # Hold the request through reset release
+    await reset(dut)
+    dut.rstn.value = 0
+    dut.offset_v.value = centre_offset(50)
+    dut.trim_code.value = 11
+    dut.trim_load.value = 1
+    await FallingEdge(dut.clk)
+    await Timer(10, unit="ns")
+    dut.rstn.value = 1
+    seen = []
+    for _ in range(5):
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        seen.append(outputs(dut))
+    checks.equal("request through release: before the code lands", seen[:4], [(MID_CODE, 0, 0)] * 4)
+    checks.equal("request through release: fifth edge", seen[4], (11, 0, 1))
+    await FallingEdge(dut.clk)
+    dut.trim_load.value = 0
+    await hold(dut, checks, "request through release, dropped", (11, 0, 1), cycles=40, seed=SEED + 11)
+
+    # Pulse the request between two rising edges after a search
+    await reset(dut)
+    code = await search(dut, checks, "search before a short pulse", centre_offset(50))
+    await FallingEdge(dut.clk)
+    await Timer(50, unit="ns")
+    dut.trim_code.value = 7
+    dut.trim_load.value = 1
+    await Timer(100, unit="ns")
+    dut.trim_load.value = 0
+    await hold(dut, checks, "pulse between edges", (code, 0, 1), cycles=20, seed=SEED + 7)
+    dut._log.info("pulse between edges ignored, code %d held", code)
+    checks.record()
+
+
+@cocotb.test()
 async def reset_mid_search(dut):
     """Reset at every stage of a search returns every output to its reset state."""
     checks = Checks(dut, "reset_mid_search")

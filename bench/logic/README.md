@@ -33,6 +33,7 @@ The comparator keeps the bit under test while the trimmed offset is still positi
 | `done_after_release` | done on the 23rd rising edge for six release instants across the clock cycle |
 | `code_held_after_done` | code, cal and done hold for 200 cycles while the comparator output toggles at random |
 | `override` | a code loaded through `trim_load` and `trim_code` is read back on `trim` on the third rising edge, with cal low and done high, and holds after `trim_load` falls, also when it is loaded during a search |
+| `override_timing` | a request held through reset release lands on the fifth rising edge after release, and a request pulsed between two rising edges after a search is ignored while the code holds |
 | `reset_mid_search` | reset at every stage of a search returns trim to 32 and cal and done to 0 at once, and a new search then reaches its own code on time |
 
 The comparator is cut off while cal is low, so the testbench drives the comparator output directly (`cmp_forced` in `calibration_top.sv`) to check that the code holds. Every random draw uses a fixed seed.
