@@ -23,9 +23,12 @@ rreset rstn 0 1k
 rgain0 gain0 0 1k
 rgain1 gain1 0 1k
 
-* 0.8 Vpp differential, 31 cycles in 64 samples (968.75 kHz), from 3 us
-vinp inp_source 0 sin(0.6 0.2 968.75k 3u)
-vinn inn_source 0 sin(0.6 -0.2 968.75k 3u)
+* 0.8 Vpp differential, 31 cycles in 64 samples (968.75 kHz), from 10 us
+* Start the tone after the 10 us that the start-up row allows. At ss_cold the
+* common-mode nodes close in by only 0.7 per cycle, and a record taken from
+* 3.5 us read their tail as distortion.
+vinp inp_source 0 sin(0.6 0.2 968.75k 10u)
+vinn inn_source 0 sin(0.6 -0.2 968.75k 10u)
 rinp inp_source inp 50
 rinn inn_source inn 50
 
@@ -40,7 +43,7 @@ save v(clk) v(inp) v(inn) v(outp) v(outn) v(gain0) v(gain1)
 
 * Run start-up and 64 samples of the tone
 echo "thd: 64 samples of a coherent tone at gain 1"
-tran 1n 35.8u 0 10n
+tran 1n 42.8u 0 10n
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
 let vclk = v(clk)

@@ -229,7 +229,7 @@ PARASITIC = 0.75e-12
 
 PERIOD = 500e-9
 SETTLED = 2.9e-6
-TONE_START = 3.4e-6
+TONE_START = 10.4e-6
 TONE_SAMPLES = 64
 TONE_CYCLES = 31
 BENCHES = {"agreement": agreement, "calibration": calibration, "startup": startup, "power": power,

@@ -350,14 +350,14 @@ def test_twopass_opens_the_inner_loop_only_at_the_load_gates():
 
 
 def test_thd_reads_the_tone_from_the_held_samples(tmp_path, monkeypatch, capsys):
-    time = np.arange(0, 35.8e-6, 2e-9)
+    time = np.arange(0, 42.8e-6, 2e-9)
     clock = np.where(((time - 250e-9) % 500e-9) < 250e-9, 1.2, 0.0) * (time >= 250e-9)
-    phase = 2 * np.pi * 968.75e3 * (time - 3e-6) * (time > 3e-6)
+    phase = 2 * np.pi * 968.75e3 * (time - 10e-6) * (time > 10e-6)
     vid = 0.4 * np.sin(phase)
     vod = np.zeros_like(time)
-    falls = 500e-9 * np.arange(1, 72)
+    falls = 500e-9 * np.arange(1, 86)
     for fall in falls:
-        angle = 2 * np.pi * 968.75e3 * (fall - 3e-6) * (fall > 3e-6)
+        angle = 2 * np.pi * 968.75e3 * (fall - 10e-6) * (fall > 10e-6)
         held = 0.4 * np.sin(angle) + 4e-4 * np.sin(3 * angle)
         vod[(time > fall + 10e-9) & (time <= fall + 500e-9)] = held
     write_wrdata(tmp_path / "thd.txt", {"time": time, "vclk": clock, "vid": vid, "vod": vod,
@@ -370,7 +370,7 @@ def test_thd_reads_the_tone_from_the_held_samples(tmp_path, monkeypatch, capsys)
     assert found["hd2_dbc"] < -150
 
     # a record that ends before 64 samples fails
-    keep = time < 20e-6
+    keep = time < 30e-6
     write_wrdata(tmp_path / "thd.txt", {"time": time[keep], "vclk": clock[keep], "vid": vid[keep], "vod": vod[keep],
                                         "g0": np.zeros(keep.sum()), "g1": np.zeros(keep.sum())})
     with pytest.raises(SystemExit, match="samples of the tone"):

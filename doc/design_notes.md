@@ -201,3 +201,22 @@ At the start of each amplify phase the switching charge kicks the output away fr
 ## Trim code in the agreement bench
 
 One trim code is 148.9 uV at the OTA input at tt, and with the noise gain of 5.45 at gain 4 it is 0.81 mV at the output. A difference of one code between the two searches alone would give 0.088 %FS against the 0.05 %FS limit, so the row would test the quantisation of the trim rather than the model. The agreement bench therefore loads the code that the transistors read back into the model through the calibration logic's override port. The model still runs its own search after reset release, and the bench prints its code as `trim_code_model` beside `trim_code_transistor`.
+
+## Whole-circuit THD read during start-up
+
+The whole-circuit THD record at ss_cold gave -66.8 dBc, with the third, fifth and seventh harmonics between -73 and -71 dBc and the bins of the 26th to 32nd even harmonics between -72 and -68 dBc (`bench/thd.spice`, record from 3.5 us). The signal path was not the cause. The common mode was still settling when the record began, since the start-up row allows 10 us and the output common mode reaches its 10 mV band only at 4.8 us at ss_cold. Until then vcmi, X and the output common mode close in by only 0.7 per clock cycle, and vcmi was 31 mV low at 3.5 us.
+
+The top-plate switches are NMOS at VCMI with little overdrive at ss_cold, and in the track phase their resistance sets most of the tracking lag of the array (about 3 ns on the 12.75 pF of each X). With vcmi low that lag was 0.7 ns shorter, so the first held samples, which fell on the tone's steep zero crossings, moved by 1.77, 1.28, 0.91 and 0.62 mV. The tone repeats every 64 samples, so each early sample can be compared with the same input 32 us later. At the falling clock edge the bottom plates tracked within 0.3 uV of their later values, while X differed by 0.75 mV. The error decays with vcmi and falls below 1 uV by 10 us. It is a lag that changes with time, not a distortion, but a 64-sample record spreads it over every bin. A DC input of 0.3 V showed only 8 uV of error at 3.5 us, so the static transfer had settled by then.
+
+The tone now starts at 10 us and the record at 10.4 us. The runs below locate what remains at ss_cold.
+
+| Run at ss_cold | THD | HD2 | HD3 | HD4 | HD5 | HD6 | HD7 |
+|---|---|---|---|---|---|---|---|
+| record from 3.5 us | -66.8 | -82.1 | -71.9 | -81.8 | -71.2 | -81.6 | -73.1 |
+| tone from 3 us, record from 10.4 us | -76.5 | -104.6 | -77.5 | -127.1 | -84.0 | -128.3 | -92.2 |
+| tone from 10 us, record from 10.4 us | -76.6 | -105.2 | -77.5 | -127.8 | -84.1 | -119.8 | -92.3 |
+| the same at 156.25 kHz (5 cycles in 64) | -90.6 | -107.2 | -91.7 | -138.3 | -98.4 | -143.1 | -103.7 |
+| input switch 2600/2600 um, diagnostic only | -79.5 | -105.7 | -80.5 | -128.5 | -87.0 | -123.0 | -95.6 |
+| bench source 5 ohm instead of 50 ohm, diagnostic only | -76.7 | -106.0 | -77.7 | -127.3 | -84.3 | -121.2 | -91.8 |
+
+The third and fifth harmonics fall by 14 dB at the lower tone frequency, close to the 15.9 dB of an error in proportion to dv/dt, so the distortion that does not scale with frequency stays below -91 dBc. The source impedance does not move it. The switch deck's model of the input switch (tau(v) dv/dt from its resistance and bottom-plate capacitance) predicts -76.2, -83.8 and -91.2 dBc for the third, fifth and seventh harmonics, against -77.5, -84.1 and -92.3 dBc from the whole circuit. The settled distortion at ss_cold is therefore the input switch's own, and it meets the aim of -74 dBc. A switch twice as wide gains only 3 dB. Its junctions make the bottom-plate capacitance vary by 0.66 pF over the input at ss_cold (switch deck), and that part grows with the width. At tt the record gives -83.7 dBc, while the switch deck predicts -98.2 dBc of third harmonic there, so the third harmonic at tt comes from elsewhere. It was not traced further.

@@ -4,14 +4,14 @@ These runs are too long for CI or lie outside the three sign-off corners. Every 
 
 ## Whole-circuit THD
 
-`make thd` runs the whole circuit on a coherent tone at gain 1, 0.8 Vpp differential, 31 cycles in 64 samples at 2 MS/s (968.75 kHz), with reset held and the trim at mid-scale (`bench/thd.spice`). A 1024-sample record of the whole circuit would take about 512 us of transistor transient, so the spectrum uses 64 held samples, and the harmonics up to the seventh fall on separate bins. The row is the specification's -70 dBc, which the specification judges on the model; the plan aims at -74 dBc.
+`make thd` runs the whole circuit on a coherent tone at gain 1, 0.8 Vpp differential, 31 cycles in 64 samples at 2 MS/s (968.75 kHz), with reset held and the trim at mid-scale (`bench/thd.spice`). The tone starts at 10 us, the time that the start-up row allows, and the record at 10.4 us. A 1024-sample record of the whole circuit would take about 512 us of transistor transient, so the spectrum uses 64 held samples, and the harmonics up to the seventh fall on separate bins. The row is the specification's -70 dBc, which the specification judges on the model; the plan aims at -74 dBc.
 
 | Corner | THD | SNDR | HD2 | HD3 | HD4 | HD5 | HD6 | HD7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | -81.8 dBc | 74.4 dB | -96.4 | -102.4 | -95.3 | -84.7 | -95.0 | -86.4 |
-| ss_cold | -66.8 dBc | 60.2 dB | -82.1 | -71.9 | -81.8 | -71.2 | -81.6 | -73.1 |
+| tt | -83.7 dBc | 83.7 dB | -113.1 | -83.7 | -139.3 | -104.5 | -133.8 | -107.8 |
+| ss_cold | -76.6 dBc | 76.5 dB | -105.2 | -77.5 | -127.8 | -84.1 | -119.8 | -92.3 |
 
-At ss_cold the fifth and seventh harmonics stand near the third. The switch deck puts the input switch's own third harmonic at -76.2 dBc there (it prints no fifth), so most of the third and the higher harmonics come from elsewhere in the signal path. The source is not found yet, and the record stays on the list of open items. The review of the first cut recorded -53.6 dBc at ss_cold for a coherent tone near Nyquist with the same swing.
+At ss_cold the harmonics are the input switch's tracking error. From its resistance and bottom-plate capacitance against input, the switch deck predicts -76.2, -83.8 and -91.2 dBc for the third, fifth and seventh harmonics, and the same tone at 156.25 kHz lowers the whole circuit's third and fifth harmonics by 14 dB. A record that starts at 3.5 us, as the first version of the deck took it, reads -66.8 dBc at ss_cold and -81.8 dBc at tt, because the common mode is still settling (Design notes, "Whole-circuit THD read during start-up"). The review of the first cut recorded -53.6 dBc at ss_cold for a coherent tone near Nyquist with the same swing.
 
 ## Crossings
 
