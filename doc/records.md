@@ -4,12 +4,12 @@ These runs are too long for CI or lie outside the three sign-off corners. Every 
 
 ## Whole-circuit THD
 
-`make thd` runs the whole circuit on a coherent tone at gain 1, 0.8 Vpp differential, 31 cycles in 64 samples at 2 MS/s (968.75 kHz), with reset held and the trim at mid-scale (`bench/thd.spice`). The tone starts at 10 us, the time that the start-up row allows, and the record at 10.4 us. A 1024-sample record of the whole circuit would take about 512 us of transistor transient, so the spectrum uses 64 held samples, and the harmonics up to the seventh fall on separate bins. The row is the specification's -70 dBc, which the specification judges on the model; the plan aims at -74 dBc.
+`make thd` runs the whole circuit on a coherent tone at gain 1, 0.8 Vpp differential, 31 cycles in 64 samples at 2 MS/s (968.75 kHz), with reset held and the trim at mid-scale (`bench/thd.spice`). The table below comes from `make thd` on commit 5717b33, whose circuits differ from those of the crossings below only by the trim test port. The tone starts at 10 us, the time that the start-up row allows, and the record at 10.4 us. A 1024-sample record of the whole circuit would take about 512 us of transistor transient, so the spectrum uses 64 held samples, and the harmonics up to the seventh fall on separate bins. The row is the specification's -70 dBc, which the specification judges on the model; the plan aims at -74 dBc.
 
 | Corner | THD | SNDR | HD2 | HD3 | HD4 | HD5 | HD6 | HD7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | -83.7 dBc | 83.7 dB | -113.1 | -83.7 | -139.3 | -104.5 | -133.8 | -107.8 |
-| ss_cold | -76.6 dBc | 76.5 dB | -105.2 | -77.5 | -127.8 | -84.1 | -119.8 | -92.3 |
+| tt | -83.7 dBc | 83.7 dB | -113.0 | -83.7 | -138.8 | -104.4 | -133.4 | -107.8 |
+| ss_cold | -76.6 dBc | 76.5 dB | -105.2 | -77.5 | -134.2 | -84.1 | -126.3 | -92.3 |
 
 At ss_cold the harmonics are the input switch's tracking error. From its resistance and bottom-plate capacitance against input, the switch deck predicts -76.2, -83.8 and -91.2 dBc for the third, fifth and seventh harmonics, and the same tone at 156.25 kHz lowers the whole circuit's third and fifth harmonics by 14 dB. A record that starts at 3.5 us, as the first version of the deck took it, reads -66.8 dBc at ss_cold and -81.8 dBc at tt, because the common mode is still settling (Design notes, "Whole-circuit THD read during start-up"). The review of the first cut recorded -53.6 dBc at ss_cold for a coherent tone near Nyquist with the same swing.
 
