@@ -1,10 +1,10 @@
 # Records outside CI
 
-These runs are too long for CI or lie outside the three sign-off corners. Every figure below was made on commit da38374 (2026-12-25), whose circuits and layouts are those of the sign-off run in the README. The OTA, the CMFB and the trim DAC are simulated from their extracted layout with the fingers merged, and the other blocks from their schematic. `make thd` and `make crossings` run them again and leave each run's table in `build/records`.
+These runs are too long for CI or lie outside the three sign-off corners. The crossings below were made on commit da38374 (2026-12-25) and the THD record on commit 5717b33; the trim test port, added between the two, is the only circuit change. The OTA, the CMFB and the trim DAC are simulated from their extracted layout with the fingers merged, and the other blocks from their schematic. `make thd` and `make crossings` run them again and leave each run's table in `build/records`.
 
 ## Whole-circuit THD
 
-`make thd` runs the whole circuit on a coherent tone at gain 1, 0.8 Vpp differential, 31 cycles in 64 samples at 2 MS/s (968.75 kHz), with reset held and the trim at mid-scale (`bench/thd.spice`). The table below comes from `make thd` on commit 5717b33, whose circuits differ from those of the crossings below only by the trim test port. The tone starts at 10 us, the time that the start-up row allows, and the record at 10.4 us. A 1024-sample record of the whole circuit would take about 512 us of transistor transient, so the spectrum uses 64 held samples, and the harmonics up to the seventh fall on separate bins. The row is the specification's -70 dBc, which the specification judges on the model; the plan aims at -74 dBc.
+`make thd` runs the whole circuit on a coherent tone at gain 1, 0.8 Vpp differential, 31 cycles in 64 samples at 2 MS/s (968.75 kHz), with reset held and the trim at mid-scale (`bench/thd.spice`). The table below comes from `make thd` on commit 5717b33. The tone starts at 10 us, the time that the start-up row allows, and the record at 10.4 us. A 1024-sample record of the whole circuit would take about 512 us of transistor transient, so the spectrum uses 64 held samples, and the harmonics up to the seventh fall on separate bins. The row is the specification's -70 dBc, which the specification judges on the model; the plan aims at -74 dBc.
 
 | Corner | THD | SNDR | HD2 | HD3 | HD4 | HD5 | HD6 | HD7 |
 |---|---|---|---|---|---|---|---|---|
