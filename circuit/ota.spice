@@ -55,8 +55,8 @@ xrst o1p rst o1n vss sg13_lv_nmos w=20u l=0.13u ng=4             ; 0.6 kohm at s
 * drive the outputs
 xdrp outp o1p vss vss sg13_lv_nmos w=56u l=2u ng=28              ; 28 replica fingers, 280 uA, gm2 up with the load
 xdrn outn o1n vss vss sg13_lv_nmos w=56u l=2u ng=28              ; matches xdrp
-xsrp outp vcmfb vdd vdd sg13_lv_pmos w=113u l=1u ng=30           ; 1 percent above the NMOS, centres the output common mode over the corners
-xsrn outn vcmfb vdd vdd sg13_lv_pmos w=113u l=1u ng=30           ; matches xsrp
+xsrp outp vcmfb vdd vdd sg13_lv_pmos w=111u l=1u ng=30           ; holds the CMFB offset from vbp inside 10 mV at every corner and crossing
+xsrn outn vcmfb vdd vdd sg13_lv_pmos w=111u l=1u ng=30           ; matches xsrp
 
 * compensate
 xrzp o1p zp vss rppd w=2u l=10.7u b=0                            ; 1.45 kohm, balances the margin of ss_cold against ff_hot

@@ -164,7 +164,29 @@ The next run measured 5.2 minutes for each of the 30 calibration runs (19.3 us) 
 
 ## OTA gain and CMFB error at the other crossings
 
-At fast transistors, 125 C and 1.14 V with wcs passives, the OTA's gain at VCMO plus or minus 0.25 V is 64.3 dB against 66 dB (`make crossings`, core bench on the extracted OTA). The low output at 0.32 V leaves the second-stage NMOS little room above saturation at the low supply. At slow transistors, 125 C and 1.26 V, the CMFB block bench reads 10.004 mV against 10 mV, the offset from vbp that the second stage needs on vcmfb. No attempt has been made yet on either. A wider second-stage NMOS at the same current would lower its saturation voltage, and the second stage's PMOS-to-NMOS ratio sets the CMFB error (see "OTA gain at the swing ends at ff_hot"). Both trade against the three sign-off corners, which now pass, so both cases stay open in signoff/pending.
+At fast transistors, 125 C and 1.14 V with wcs passives, the OTA's gain at VCMO plus or minus 0.25 V is 64.3 dB against 66 dB, and 69.0 dB at mid-swing (core bench on the extracted OTA). The output common mode there is 0.57 V, so the low output sits at 0.32 V. The second-stage NMOS needs 0.30 V to stay saturated at 2 um a finger, and its output conductance rises from 37 to 106 uS at that end. The PMOS of the high output has 0.32 V against 0.27 V and rises from 11 to 67 uS, so both devices lose gain together.
+
+Three changes were tried, each on the extracted OTA (scratch copies, `signoff sim bench/records/core.toml ota_gain cmfb_cm --corner ff_hot_low` and the sign-off benches at tt, ss_cold and ff_hot):
+
+| Change | Gain at the crossing | Gain at tt, ss_cold, ff_hot | Noise at ff_hot |
+|---|---|---|---|
+| none | 64.3 dB | 74.6, 75.6, 69.6 dB | 146.7 uV |
+| first-stage sense resistors at 580 kohm | 65.1 dB | 76.3, 77.0, 70.9 dB | not run |
+| second-stage NMOS at 3 um a finger | 67.5 dB | 75.1, 76.1, 70.0 dB | 151.2 uV |
+| second-stage NMOS at 2.5 um a finger, xcmd at 5.55 um | 67.3 dB | 74.9, 75.8, 70.7 dB | 149.0 uV |
+
+The NMOS was widened at the same current, with xrpn and xtbs widened by the same amount. Note that xtbs must follow xrpn. With xrpn alone at 2.5 um, the tail ran at 80 percent of its current and the gain-4 step at ss_cold settled to 237 uV. A wider NMOS lowers its saturation voltage only by moving toward weak inversion, which raises gm2 at the same current, and the noise rises with it. The 2.5 um NMOS meets every row at the three corners, but it leaves 1.0 uV of the noise row at ff_hot and moves away from the 135 uV aim, so it was not kept. The sense resistors add little because the loads and the cascode set the first stage's output resistance at this crossing. The case stays open.
+
+At slow transistors, 125 C and 1.26 V, the CMFB block bench read 10.004 mV against 10 mV. The switched-capacitor CMFB is a level shift with no gain, so its error is the offset from vbp that the second stage needs on vcmfb. That offset was positive at every corner and crossing, from 1.1 mV at ff_hot to 10.0 mV here, so the PMOS was slightly strong everywhere.
+
+| Change | Error at the crossing | Error at tt, ss_cold, ff_hot | OTA gain, fast, hot, low supply |
+|---|---|---|---|
+| none | 10.0 mV | 8.4, 8.5, 1.1 mV | 64.3 dB |
+| xcmd at 5.7 um | 6.5 mV | 5.2, 5.6, -2.5 mV | 63.6 dB |
+| second-stage NMOS at 2.5 um, as above | 7.2 mV | 6.1, 8.4, -3.2 mV | 67.3 dB |
+| second-stage PMOS at 111 um | 7.3 mV | 6.2, 6.6, -1.5 mV | 64.2 dB |
+
+A larger xcmd raises the o1 common mode, which costs gain at the swing end. The PMOS at 111 um was kept. In the scratch runs it gave 146.6 uV of noise at ff_hot, 85.2 uV of settling at ss_cold and 62.1 degrees of gain-1 margin at ff_hot, and the drawn core passed DRC and LVS. The start-up bench settled 3.0, 1.9 and -6.6 mV off VDD/2 at tt, ss_cold and ff_hot. Note that the output common mode in the whole circuit sits about 4.5 mV below the block bench's at every corner, so any later change to the second stage's current ratio must hold both benches inside 10 mV.
 
 ## Unequal route capacitances in the drawn OTA
 
