@@ -1,6 +1,6 @@
 # Records outside CI
 
-These runs are too long for CI or lie outside the three sign-off corners. The crossings below were made on commit da38374 (2026-12-25) and the THD record on commit 5717b33; the trim test port, added between the two, is the only circuit change. The OTA, the CMFB and the trim DAC are simulated from their extracted layout with the fingers merged, and the other blocks from their schematic. `make thd` and `make crossings` run them again and leave each run's table in `build/records`.
+These runs are too long for CI or lie outside the three sign-off corners. The THD record was made on commit 5717b33. The crossings were made on commit da38374, and the rows that the second-stage PMOS of 111 um can move (the OTA's gain, the CMFB error, the trim step and the settling at ff_hot_low) again on commit fcdbd66, which has that PMOS. The trim test port, added between the two, is the only other circuit change. The OTA, the CMFB and the trim DAC are simulated from their extracted layout with the fingers merged, and the other blocks from their schematic. `make thd` and `make crossings` run them again and leave each run's table in `build/records`.
 
 ## Whole-circuit THD
 
@@ -21,18 +21,19 @@ At ss_cold the harmonics are the input switch's tracking error. From its resista
 |---|---|---|---|---|
 | Input switch third harmonic | at most -76 dBc | -77.3 | -108.3 | -128.8 |
 | Start-up | at most 10 us | 3.72 | 5.16 | 3.57 |
-| Settling, gain 4, 200 ns | at most 122 uV | 30.7 | 264.5, missed | 6.4 |
+| Settling, gain 4, 200 ns | at most 122 uV | 30.7 | 271.0, missed | 6.4 |
 | Differential phase margin, gain 1 | at least 60 deg | 81.6 | 72.2 | 67.0 |
 | CMFB phase margin | at least 45 deg | 86.5 | 90.5 | 86.8 |
 | First-stage common-mode margin | at least 45 deg | 53.9 | 59.2 | 54.8 |
 | Offset after calibration, nominal | at most 1000 uV | 144 | 199 | 156 |
 | Cycles to DONE | at most 40 | 22.5 | 22.5 | 22.5 |
-| OTA gain over VCMO plus or minus 0.25 V | at least 66 dB | 75.1 | 64.3, missed | 71.0 |
-| CMFB common-mode error | at most 10 mV | 8.57 | 3.41 | 10.004, missed |
+| OTA gain over VCMO plus or minus 0.25 V | at least 66 dB | 75.1 | 64.2, missed | 71.0 |
+| CMFB common-mode error | at most 10 mV | 6.64 | 0.83 | 7.35 |
 | Trim DAC step error | at most 0.5 LSB | 0.064 | 0.007 | 0.008 |
 
-Three cases miss, and each stands on the list of open items:
+Two cases miss, and each stands on the list of open items:
 
 - ff_hot_low, settling: the gain-4 step overshoots, because the rppd Rz follows the resistor corner and 1/gm2 the transistor corner (Design notes, "Settling at the fast, hot, low-supply crossing").
-- ff_hot_low, OTA gain: at 1.14 V and 125 C the low output at VCMO - 0.25 V leaves the second-stage NMOS little headroom, and the gain there is 64.3 dB.
-- ss_hot_high, CMFB common-mode error: 10.004 mV against 10 mV in the CMFB block bench, whose fixture holds the OTA inputs at VCMI. The whole circuit's start-up bench settles within its 10 mV band there (3.57 us).
+- ff_hot_low, OTA gain: at 1.14 V and 125 C the low output at VCMO - 0.25 V leaves the second-stage NMOS little headroom, and the gain there is 64.2 dB (Design notes, "OTA gain and CMFB error at the other crossings").
+
+With the second-stage PMOS at 113 um the CMFB error at ss_hot_high was 10.004 mV, against 7.35 mV at 111 um.
