@@ -224,6 +224,20 @@ covers it. No limit of the specification was eased to close a finding.
        and the bench prints the trim code of both passes and fails when they
        differ.
      - noise bench log (trim_code_transient, trim_code_op); pytest case
+   * - G1
+     - The model's THD met the row at ss_cold (-75.7 dBc) while the
+       whole-circuit record there read -66.8 dBc, so a mechanism seemed to
+       be missing from the model.
+     - serious
+     - The record was read during start-up. Taken after the 10 us that the
+       start-up row allows, the whole circuit gives -76.6 dBc at ss_cold
+       (HD3 -77.5, HD5 -84.1 dBc), the input switch's own tracking error,
+       against the model's -75.4 dBc (HD3 -75.9, HD5 -84.9 dBc). At tt the
+       whole circuit gives -83.7 dBc and the model -98.1 dBc, so a third
+       harmonic near -84 dBc at tt is not in the model. Its source is not
+       traced, and both figures are far inside -70 dBc.
+     - ``make thd`` record beside the model bench at tt and ss_cold, in the
+       datasheet
    * - G2
      - The model's THD was taken from its tone record with noise on, so at tt
        every harmonic bin sat at the noise floor (-86.9 dBc against -98.1 dBc
