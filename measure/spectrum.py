@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+SWAP_MARGIN_DB = 0.5
+
 
 def harmonic_bin(order, cycles, samples):
     """The bin of a harmonic after folding about Nyquist."""
@@ -71,13 +73,16 @@ def tone_figures(quiet, noisy, cycles, harmonics=7):
     clean = figures(quiet, cycles, harmonics)
     rough = figures(noisy, cycles, harmonics)
 
-    # Check that both records hold one tone and that the noisy one is noisier
+    # Check that both records hold one tone and that the noisy one is not the cleaner
+    # Noise passed through a hard nonlinearity can lower the distortion a little,
+    # so the SNDRs are compared with a margin rather than the powers exactly.
     quiet_power, noisy_power = power_spectrum(quiet, cycles), power_spectrum(noisy, cycles)
     tone_ratio = noisy_power[cycles] / quiet_power[cycles]
     if abs(10 * math.log10(tone_ratio)) > 0.1:
         raise ValueError(f"the tones of the two records differ by {10 * math.log10(tone_ratio):.3f} dB")
-    if noisy_power.sum() - noisy_power[cycles] < quiet_power.sum() - quiet_power[cycles]:
-        raise ValueError("the record with noise holds less noise and distortion than the one without")
+    if clean["sndr_db"] < rough["sndr_db"] - SWAP_MARGIN_DB:
+        raise ValueError(f"the record with noise is the cleaner one ({rough['sndr_db']:.2f} dB SNDR "
+                         f"against {clean['sndr_db']:.2f} dB without noise), so the records are swapped")
 
     return {
         "thd_dbc": clean["thd_dbc"],

@@ -108,7 +108,7 @@ def test_tone_figures_take_distortion_without_noise_and_sndr_with_it():
 
 def test_tone_figures_reject_swapped_unequal_or_garbled_records():
     quiet, noisy = quiet_and_noisy()
-    with pytest.raises(ValueError, match="less noise"):
+    with pytest.raises(ValueError, match="records are swapped"):
         spectrum.tone_figures(noisy, quiet, 497)
     with pytest.raises(ValueError, match="tones of the two records differ"):
         spectrum.tone_figures(quiet, 0.9 * noisy, 497)
@@ -118,3 +118,18 @@ def test_tone_figures_reject_swapped_unequal_or_garbled_records():
     garbled[100] = np.inf
     with pytest.raises(ValueError, match="non-finite"):
         spectrum.tone_figures(quiet, garbled, 497)
+
+
+
+def test_tone_figures_take_a_hard_clip_with_noise():
+    # A clip at 60 percent of the peak; noise through it can lower the distortion slightly
+    print("spectrum: tone clipped at 60 percent, once quiet and once with 100 uV rms of noise")
+    index = np.arange(1024)
+    tone = 0.4 * np.sin(2 * np.pi * 497 * index / 1024 + 0.1)
+    noisy_input = tone + np.random.default_rng(1024).normal(0, 100e-6, index.size)
+    quiet, noisy = np.clip(tone, -0.24, 0.24), np.clip(noisy_input, -0.24, 0.24)
+    found = spectrum.tone_figures(quiet, noisy, 497)
+    assert found["thd_dbc"] == pytest.approx(spectrum.figures(quiet, 497)["thd_dbc"], abs=1e-9)
+    assert -30 < found["thd_dbc"] < -10
+    assert abs(found["sndr_db"] - spectrum.figures(quiet, 497)["sndr_db"]) < 0.5
+
