@@ -28,10 +28,14 @@ pytest: setup
 	$(PYTHON) -m pytest
 
 # Sign-off of every configuration
+# At most four runs share the machine, because eight whole-circuit runs on
+# eight cores slowed each other by a quarter or more.
+SIGNOFF_JOBS ?= $(shell cores=$$(nproc); echo $$(( cores < 4 ? cores : 4 )))
+
 signoff: all
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
-		echo "signoff: $$config"; \
-		signoff run $$config || exit 1; \
+		echo "signoff: $$config on $(SIGNOFF_JOBS) cores"; \
+		signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 test: setup all pytest signoff

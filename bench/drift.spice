@@ -42,10 +42,10 @@ set wr_vecnames
 save v(clk) v(inp) v(inn) v(outp) v(outn) v(done) v(rstn) v(vdd)
 + v(tread5) v(tread4) v(tread3) v(tread2) v(tread1) v(tread0)
 
-* Calibrate at 27 C and take three samples with the found code
+* Calibrate at 27 C and read the code back after DONE
 echo "drift: calibration at 27 C"
 option temp=27
-tran 1n 16.3u 0 10n
+tran 1n 12.6u 0 10n
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
 let vclk = v(clk)

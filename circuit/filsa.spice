@@ -41,19 +41,14 @@ xpdcode2 tcode2 vss vss rppd w=0.5u l=400u b=0                    ; matches xpdl
 xpdcode1 tcode1 vss vss rppd w=0.5u l=400u b=0                    ; matches xpdload
 xpdcode0 tcode0 vss vss rppd w=0.5u l=400u b=0                    ; matches xpdload
 
-* Reset and test-port input buffers
+* Reset input buffer
 xrstbuf rstn_in rstn vdd vss sg13g2_buf_1
-xloadbuf tload_in tload vdd vss sg13g2_buf_1
-xcodebuf5 tcode5_in tcode5 vdd vss sg13g2_buf_1
-xcodebuf4 tcode4_in tcode4 vdd vss sg13g2_buf_1
-xcodebuf3 tcode3_in tcode3 vdd vss sg13g2_buf_1
-xcodebuf2 tcode2_in tcode2 vdd vss sg13g2_buf_1
-xcodebuf1 tcode1_in tcode1 vdd vss sg13g2_buf_1
-xcodebuf0 tcode0_in tcode0 vdd vss sg13g2_buf_1
 
 * Calibration logic through d_cosim
 * The vector order follows rtl/calibration_cosim.sv, first node on the top bit.
-alogic_in [clkd rstn_in cmp tload_in tcode5_in tcode4_in tcode3_in tcode2_in tcode1_in tcode0_in]
+* The test-port pins enter the logic's own input cells, which its hardening
+* places, so they need no buffers here.
+alogic_in [clkd rstn_in cmp tload tcode5 tcode4 tcode3 tcode2 tcode1 tcode0]
 + [clk_d rstn_d cmp_d tload_d tcode5_d tcode4_d tcode3_d tcode2_d tcode1_d tcode0_d] logic_in
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 alogic [clk_d rstn_d cmp_d tload_d tcode5_d tcode4_d tcode3_d tcode2_d tcode1_d tcode0_d]
@@ -79,13 +74,9 @@ xndrive0 ntrim0 trim0_a vdd vss sg13g2_inv_2
 xdrivecal cal cal_a vdd vss sg13g2_buf_2
 xdrivedone done done_a vdd vss sg13g2_buf_4
 
-* Trim code readback
-xread5 tread5 trim5_a vdd vss sg13g2_buf_1
-xread4 tread4 trim4_a vdd vss sg13g2_buf_1
-xread3 tread3 trim3_a vdd vss sg13g2_buf_1
-xread2 tread2 trim2_a vdd vss sg13g2_buf_1
-xread1 tread1 trim1_a vdd vss sg13g2_buf_1
-xread0 tread0 trim0_a vdd vss sg13g2_buf_1
+* Trim code readback from the logic's own output cells
+alogic_read [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
++ [tread5 tread4 tread3 tread2 tread1 tread0] logic_out
 
 * Estimated wire loads
 * 0.2 fF/um over the estimated length of each route

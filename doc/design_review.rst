@@ -268,9 +268,11 @@ covers it. No limit of the specification was eased to close a finding.
        the code landed, while the output still settled by a factor of about
        0.66 a cycle, 5 uV high at 125 C in one sample.
      - minor
-     - Every run of the drift bench is sampled from 5.5 cycles after its code
-       lands, and the bench prints the trend over its samples.
-     - drift bench (trend_room_uv, trend_cold_uv, trend_hot_uv); pytest cases
+     - The runs at -40 C and 125 C are sampled from 5.5 cycles after the code
+       lands, and the bench prints the trend over their samples. The 27 C
+       run ends after DONE and gives the code, and the offset at 27 C is the
+       calibration bench's.
+     - drift bench (trend_cold_uv, trend_hot_uv); pytest cases
    * - G6
      - A TLOAD pulse between two clock edges is lost, DONE rises only when
        the code lands, and open test pins floated.

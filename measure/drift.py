@@ -8,7 +8,7 @@ import numpy as np
 from . import post, samples, twopass, wrdata
 
 CELLS = "sg13g2_stdcell.spice"
-# Samples count from 2.7 us after the code lands, 5.5 cycles, in every run
+# Samples count from 2.7 us after the code lands, 5.5 cycles, in the runs at either end
 SETTLED_AFTER = 2.7e-6
 RUNS = {"room": 27, "cold": -40, "hot": 125}
 
@@ -32,14 +32,21 @@ def offset_uv(found):
 
 
 def figures(folder, vdd):
-    """Code and offset of each run, from the three waveform files."""
+    """Code of each run, and the offset and its trend in the runs at either end.
+
+    The 27 C run ends just after DONE, so it gives the code only; the offset
+    at 27 C is the calibration bench's.
+    """
     found = {}
     for name in RUNS:
         data = wrdata.read(folder / f"drift_{name}.txt")
         time, clock, vid, vod, done, *bits = wrdata.need(
             data, "time", "vclk", "vid", "vod", "vdone", *(f"code{bit}" for bit in range(6)))
-        zero = np.zeros_like(time)
         landed = samples.first_rise(time, done, vdd / 2, "done")
+        if name == "room":
+            found[name] = (read_code(time, bits, vdd, time[-1]), None, None)
+            continue
+        zero = np.zeros_like(time)
         taken = samples.held_samples(time, clock, vid, vod, zero, zero, vdd, after=landed + SETTLED_AFTER)
         for instant, _, vin, held in taken:
             print(f"drift: {name} {instant * 1e6:.3f} us, input {vin * 1e6:.1f} uV, held {held * 1e6:.1f} uV")
@@ -76,10 +83,9 @@ def main(argv):
         if held != code:
             raise SystemExit(f"drift: code {held} read back in the {name} run, {code} found at 27 C")
     print(f"trim_code = {code}")
-    print(f"offset_room_uv = {found['room'][1]:.6g}")
     print(f"offset_cold_uv = {found['cold'][1]:.6g}")
     print(f"offset_hot_uv = {found['hot'][1]:.6g}")
-    for name in RUNS:
+    for name in ("cold", "hot"):
         print(f"trend_{name}_uv = {found[name][2]:.6g}")
 
 

@@ -117,9 +117,10 @@ def hold_logic(circuit, nodes, prefix):
         if not name.startswith("alogic"):
             lines.append(statement)
             continue
-        if name == "alogic_out":
+        if statement.split()[-1].lower() == "logic_out":
             for node in re.findall(r"\[([^\]]*)\]", statement)[-1].split():
-                value = nodes.get(f"{prefix}{node}".lower())
+                # A port of the top cell has the bench's net name, which every bench keeps equal to it
+                value = nodes.get(f"{prefix}{node}".lower(), nodes.get(node.lower()))
                 if value is None:
                     raise SystemExit(f"twopass: no transient voltage for the logic output {prefix}{node}")
                 lines.append(f"vhold_{node} {node} vss dc {value!r}")

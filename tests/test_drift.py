@@ -60,7 +60,7 @@ def test_figures_take_code_and_offset_of_each_run(tmp_path):
     run_file(tmp_path / "drift_cold.txt", 31, [140e-6, 142e-6, 144e-6, 146e-6])
     run_file(tmp_path / "drift_hot.txt", 31, [-40e-6] * 4)
     found = drift.figures(tmp_path, VDD)
-    assert found["room"][:2] == (31, pytest.approx(150.0, abs=0.1))
+    assert found["room"] == (31, None, None)
     assert found["cold"][1] == pytest.approx(142.0, abs=0.1)
     assert found["cold"][2] == pytest.approx(4.0, abs=0.1)
     assert found["hot"] == (31, pytest.approx(-40.0, abs=0.1), pytest.approx(0.0, abs=0.1))

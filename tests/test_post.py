@@ -312,11 +312,13 @@ def test_calibration_fails_without_done_or_samples(tmp_path, monkeypatch):
 def test_twopass_holds_the_logic_at_the_transient_levels():
     circuit = ("* top\nalogic_in [clkd rstn_in cmp] [clk_d rstn_d cmp_d] logic_in\n"
                "alogic [clk_d rstn_d cmp_d] [trim1_d trim0_d] logic_core\n"
-               "alogic_out [trim1_d trim0_d]\n+ [trim1_a trim0_a] logic_out\nxdrive1 trim1 trim1_a vdd vss sg13g2_buf_2\n")
-    nodes = {"xfilsa.trim1_a": 1.2, "xfilsa.trim0_a": 0.0}
+               "alogic_out [trim1_d trim0_d]\n+ [trim1_a trim0_a] logic_out\nxdrive1 trim1 trim1_a vdd vss sg13g2_buf_2\n"
+               "alogic_read [trim1_d trim0_d]\n+ [tread1 tread0] logic_out\n")
+    nodes = {"xfilsa.trim1_a": 1.2, "xfilsa.trim0_a": 0.0, "tread1": 1.2, "tread0": 0.0}
     held = twopass.hold_logic(circuit, nodes, "xfilsa.")
-    assert "alogic" not in held and "+ [trim1_a" not in held
+    assert "alogic" not in held and "+ [trim1_a" not in held and "+ [tread1" not in held
     assert "vhold_trim1_a trim1_a vss dc 1.2" in held and "vhold_trim0_a trim0_a vss dc 0.0" in held
+    assert "vhold_tread1 tread1 vss dc 1.2" in held and "vhold_tread0 tread0 vss dc 0.0" in held
     assert "xdrive1 trim1 trim1_a" in held
     with pytest.raises(SystemExit, match="no transient voltage"):
         twopass.hold_logic(circuit, {"xfilsa.trim1_a": 1.2}, "xfilsa.")

@@ -188,7 +188,7 @@ The build extracts each cell with `signoff extract` (Magic), and `layout/merge.p
 
 ## Open items
 
-`signoff/pending` lists every row that is not met or not built yet, with its reason and best figure. Every locked transistor row is met with the extracted core. Open are the rows of the behavioural model, the logic bench and its hardening, the drift bench, the datasheet, and the model and logic faults. The project's own open items are the noise aim of 135 uV at ff_hot, the settling miss at the fast, hot, low-supply crossing, and the unequal route capacitances of the drawn OTA.
+`signoff/pending` lists every row that is not met or not built yet, with its reason and best figure. Every row of the specification is built, and every binding row is met with the extracted core. The project's own open items are three cases that analysis and at least three recorded attempts each show out of reach with this design: the plan's noise aim of 135 uV at ff_hot, the settling at the crossing of fast transistors, 125 C and 1.14 V with wcs passives, and the OTA's gain at the same crossing. Each is described in the design notes.
 
 ## Repository
 
