@@ -43,56 +43,56 @@ CLK high is the track phase and CLK low the amplify phase. The top-plate switche
 | GAIN0, GAIN1 | input | static; 00 gain 1, 01 gain 2, 10 gain 4, 11 reserved for gain 8 |
 | IBIAS | input | 10 uA bias current, sunk to VSS by the bench |
 | DONE | output | calibration done; rises on the 23rd clock edge after RSTN is released (two synchroniser edges and 21 logic cycles) |
-| TLOAD | input | trim override, active high, with a 200 kohm pull-down; hold it high over at least two rising CLK edges. The code on TCODE lands on the third rising edge after TLOAD rises (the fifth after RSTN is released, if TLOAD is already high), any search ends and DONE rises. The code is then held until the next reset. |
-| TCODE[5:0] | input | trim code to load, with 200 kohm pull-downs; hold it from TLOAD rising until two clock cycles after TLOAD falls |
+| TLOAD | input | trim override, active high, with a 210 kohm pull-down; hold it high over at least two rising CLK edges. The code on TCODE lands on the third rising edge after TLOAD rises (the fifth after RSTN is released, if TLOAD is already high), any search ends and DONE rises. The code is then held until the next reset. |
+| TCODE[5:0] | input | trim code to load, with 210 kohm pull-downs; hold it from TLOAD rising until two clock cycles after TLOAD falls |
 | TREAD[5:0] | output | trim code in use, read back, including each trial code of a search |
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit c93ac7d (2026-12-25), which ended in SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/filsa.toml` after 25.6 minutes on 8 cores. The tables are the two runs' spec/table.md, copied as signoff wrote them. An earlier clean-clone run of commit 23b98cf, whose circuits and benches differ only by one printed figure of the power bench, gave the same figures. Later commits change documents and the list of open items, and simplify how the two-pass runner holds the logic, which gave the same noise figure at tt (127.498 uV).
+Every figure below comes from one clean-clone run of `.ci/run` on commit cbc571c (2026-12-25), which ended in SIGNOFF PASS for both `signoff/core.toml` and `signoff/filsa.toml` after 48.9 minutes on 8 cores, with 259 pytest tests passed. The tables are the two runs' spec/table.md, copied as signoff wrote them. Later commits change only documents (this README, the datasheet, its curves and the layout pictures, drawn from the same run's files, the design notes, the review table and the list of open items).
 
-In the whole-circuit table the OTA, the CMFB and the trim DAC are simulated from their extracted layout, and the capacitor array, the comparator, the clock generator and the bias block from their schematic, which is why signoff marks the rows "on the schematic". The calibration logic runs through d_cosim. Rows that are not measured belong to the behavioural model and the logic, which are not built yet, and stand on the list of open items.
+In the whole-circuit table the OTA, the CMFB and the trim DAC are simulated from their extracted layout, and the capacitor array, the comparator, the clock generator and the bias block from their schematic, which is why signoff marks the rows "on the schematic". The calibration logic runs through d_cosim. The THD, SNDR and agreement rows come from the real-number model, parameterised from block runs on the extracted core at each corner. The logic rows come from Icarus and the slack and route rows from the stock OpenROAD flow. `doc/datasheet.md` sets every row out with its source.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Input-referred noise at gain 1, estimate from .noise plus sampled kT/C | at most 150 | 146.69 | uV | ff_hot | 121.88 | 146.69 | met on the schematic |
-| Input-referred noise at gain 1, stretch goal | at most 110 | 146.69 | uV | ff_hot | 121.88 | 146.69 | missed on the schematic (stretch) |
-| Output error 200 ns into amplification, gain 4, full-scale step | at most 122 | 85.562 | uV | ss_cold | 25.714 | 85.562 | met on the schematic |
-| Input-referred offset after start-up calibration, magnitude | at most 1000 | 392.98 | uV | ff_hot sample 5 | 2.6431 | 392.98 | met on the schematic |
-| Input-referred offset before trim, printed | no limit | -1481.6 | uV | tt sample 1 | -1739.7 | 879.53 | measured on the schematic (stretch) |
+| Input-referred noise at gain 1, estimate from .noise plus sampled kT/C | at most 150 | 146.59 | uV | ff_hot | 121.79 | 146.59 | met on the schematic |
+| Input-referred noise at gain 1, stretch goal | at most 110 | 146.59 | uV | ff_hot | 121.79 | 146.59 | missed on the schematic (stretch) |
+| Output error 200 ns into amplification, gain 4, full-scale step | at most 122 | 85.192 | uV | ss_cold | 25.899 | 85.192 | met on the schematic |
+| Input-referred offset after start-up calibration, magnitude | at most 1000 | 392.99 | uV | ff_hot sample 5 | 7.7985 | 392.99 | met on the schematic |
+| Input-referred offset before trim, printed | no limit | -1481.6 | uV | tt sample 1 | -1739.8 | 879.48 | measured on the schematic (stretch) |
 | Clock cycles from reset release to the done flag | at most 40 | 22.505 | cycles | ss_cold sample 1 | 22.505 | 22.505 | met on the schematic |
-| Gain 1 error from nominal, magnitude | at most 1 | 0.056912 | % | ff_hot sample 5 | 0.017672 | 0.056912 | met on the schematic |
-| Gain 2 error from nominal, magnitude | at most 1 | 0.096317 | % | ff_hot sample 9 | 0.016486 | 0.096317 | met on the schematic |
-| Gain 4 error from nominal, magnitude | at most 1 | 0.1585 | % | ff_hot sample 10 | 0.028447 | 0.1585 | met on the schematic |
-| Phase margin of the differential loop at gain 1 | at least 60 | 62.075 | deg | ff_hot | 62.075 | 75.745 | met on the schematic |
-| Phase margin of the common-mode feedback loop | at least 45 | 87.349 | deg | ff_hot | 87.349 | 89.758 | met on the schematic |
-| OTA and CMFB start from zero supply: output common mode within 10 mV of target | at most 10 | 4.8226 | us | ss_cold | 3.7461 | 4.8226 | met on the schematic |
-| Supply power at 2 MS/s | at most 2 | 1.2522 | mW | tt | 1.2522 | 1.2522 | met on the schematic |
-| Held output against gain times input, typical, whole circuit | at most 0.5 | 0.08069 | %FS | tt | 0.08069 | 0.08069 | met on the schematic |
-| Held output against gain times input, every corner, whole circuit | at most 1 | 0.11689 | %FS | ff_hot | 0.071809 | 0.11689 | met on the schematic |
-| THD at gain 1, 0.8 Vpp differential, coherent tone at 970.7 kHz (model) | at most -70 |  | dBc |  |  |  | not measured |
-| THD at gain 1, stretch goal (model) | at most -76 |  | dBc |  |  |  | not measured (stretch) |
-| SNDR at gain 1, recorded (model) | no limit |  | dB |  |  |  | not measured (stretch) |
-| Model against transistors on a 16-step ramp, largest difference | at most 0.05 |  | %FS |  |  |  | not measured |
-| Residual offset, calibrated at 27 C, moved to -40 C | no limit |  | uV |  |  |  | not measured (stretch) |
-| Residual offset, calibrated at 27 C, moved to 125 C | no limit |  | uV |  |  |  | not measured (stretch) |
-| Self-checking cocotb bench against the model, failed checks | at most 0 |  | failures |  |  |  | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| Worst setup slack, slow corner | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow corner | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup slack, fast corner | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, fast corner | at least 0 |  | ns |  |  |  | not measured |
-| Detailed-route violations of the hardened logic | at most 0 |  | violations |  |  |  | not measured |
-| Phase margin of the OTA's first-stage common-mode loop, amplify phase at gain 1 | at least 45 | 53.607 | deg | ff_hot | 53.607 | 59.863 | met on the schematic |
-| Held output change with the sign of the previous sample, half an LSB of 12 bits on 1 V | at most 122 | 4.6635 | uV | ss_cold | 1.1228 | 4.6635 | met on the schematic |
+| Gain 1 error from nominal, magnitude | at most 1 | 0.05697 | % | ff_hot sample 5 | 0.017572 | 0.05697 | met on the schematic |
+| Gain 2 error from nominal, magnitude | at most 1 | 0.096431 | % | ff_hot sample 9 | 0.016422 | 0.096431 | met on the schematic |
+| Gain 4 error from nominal, magnitude | at most 1 | 0.15866 | % | ff_hot sample 10 | 0.028328 | 0.15866 | met on the schematic |
+| Phase margin of the differential loop at gain 1 | at least 60 | 62.065 | deg | ff_hot | 62.065 | 75.745 | met on the schematic |
+| Phase margin of the common-mode feedback loop | at least 45 | 87.146 | deg | ff_hot | 87.146 | 89.591 | met on the schematic |
+| OTA and CMFB start from zero supply: output common mode within 10 mV of target | at most 10 | 5.0745 | us | ss_cold | 3.9676 | 5.0745 | met on the schematic |
+| Supply power at 2 MS/s | at most 2 | 1.2519 | mW | tt | 1.2519 | 1.2519 | met on the schematic |
+| Held output against gain times input, typical, whole circuit | at most 0.5 | 0.080741 | %FS | tt | 0.080741 | 0.080741 | met on the schematic |
+| Held output against gain times input, every corner, whole circuit | at most 1 | 0.11697 | %FS | ff_hot | 0.071876 | 0.11697 | met on the schematic |
+| THD at gain 1, 0.8 Vpp differential, coherent tone at 970.7 kHz (model) | at most -70 | -75.393 | dBc | ss_cold | -105 | -75.393 | met on the schematic |
+| THD at gain 1, stretch goal (model) | at most -76 | -75.393 | dBc | ss_cold | -105 | -75.393 | missed on the schematic (stretch) |
+| SNDR at gain 1, recorded (model) | no limit | 66.885 | dB | tt | 65.641 | 66.885 | measured on the schematic (stretch) |
+| Model against transistors on a 16-step ramp, largest difference | at most 0.05 | 0.01365 | %FS | ss_cold | 0.0073823 | 0.01365 | met on the schematic |
+| Residual offset, calibrated at 27 C, moved to -40 C | no limit | 44.086 | uV | tt sample 1 | -59.462 | 429.44 | measured on the schematic (stretch) |
+| Residual offset, calibrated at 27 C, moved to 125 C | no limit | 214.36 | uV | tt sample 1 | 42.963 | 375.5 | measured on the schematic (stretch) |
+| Self-checking cocotb bench against the model, failed checks | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| Worst setup slack, slow corner | at least 0 | 198.29 | ns | tt | 198.29 | 198.29 | met |
+| Worst hold slack, slow corner | at least 0 | 0.487 | ns | tt | 0.487 | 0.487 | met |
+| Worst setup slack, fast corner | at least 0 | 198.73 | ns | tt | 198.73 | 198.73 | met |
+| Worst hold slack, fast corner | at least 0 | 0.198 | ns | tt | 0.198 | 0.198 | met |
+| Detailed-route violations of the hardened logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Phase margin of the OTA's first-stage common-mode loop, amplify phase at gain 1 | at least 45 | 53.572 | deg | ff_hot | 53.572 | 59.804 | met on the schematic |
+| Held output change with the sign of the previous sample, half an LSB of 12 bits on 1 V | at most 122 | 4.7309 | uV | ss_cold | 1.1154 | 4.7309 | met on the schematic |
 | Third-harmonic share of the input switch's tracking error, 0.8 Vpp differential at 970.7 kHz | at most -76 | -76.178 | dBc | ss_cold | -117.49 | -76.178 | met on the schematic |
 
 The drawn cells alone, extracted, with the project's own rule script:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| OTA open-loop differential gain, least over VCMO plus or minus 0.25 V per side | at least 66 | 69.599 | dB | ff_hot | 69.599 | 75.58 | met |
-| Output common mode against vcmo after settling, drawn CMFB, magnitude | at most 10 | 8.5386 | mV | ss_cold | 1.0614 | 8.5386 | met |
+| OTA open-loop differential gain, least over VCMO plus or minus 0.25 V per side | at least 66 | 69.578 | dB | ff_hot | 69.578 | 75.567 | met |
+| Output common mode against vcmo after settling, drawn CMFB, magnitude | at most 10 | 6.6207 | mV | ss_cold | 1.5678 | 6.6207 | met |
 | Trim DAC step between adjacent codes against the mean step, drawn trim DAC, worst of 63 | at most 0.5 | 0.063708 | LSB | ss_cold | 0.0044848 | 0.063708 | met |
 | N+ active outside NWell farther than 20 um from a substrate tie (LU.b), every drawn cell | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | Metal1 space under 0.22 um beside a line wider than 0.3 um over a run above 1 um (M1.e), every drawn cell | at most 0 | 0 | violations | tt | 0 | 0 | met |
@@ -126,8 +126,8 @@ You need the machine image with ngspice 45, Verilator, Icarus Verilog, Yosys, Op
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/filsa.toml` | models | every row of the specification on the whole circuit, from `signoff/filsa.limits.toml`, a locked copy that is never edited here, and the project's own rows (memory, the input switch's third harmonic, the first-stage common-mode margin) |
-| `signoff/core.toml` | analog | DRC, LVS and extraction of the drawn OTA, CMFB and trim DAC, one row on each block alone, and the project's own measure of LU.b and the wide-metal spacing rules |
+| `signoff/filsa.toml` | models | every row of the specification, from `signoff/filsa.limits.toml`, a locked copy that is never edited here: the whole circuit's rows, the model's THD, SNDR and agreement, the drift, the logic's testbench and reset test and its hardening, and the project's own rows (memory, the input switch's third harmonic, the first-stage common-mode margin). Three planted faults (a CMFB reference on the wrong tap, an input gate's PMOS on the wrong phase, the search's keep decision inverted) must each fail their row |
+| `signoff/core.toml` | analog | DRC, LVS and extraction of the drawn OTA, CMFB and trim DAC, one row on each block alone, and the project's own measure of LU.b and the wide-metal spacing rules; a planted missing via in the CMFB must fail LVS |
 
 Both run their benches at the three corners below, with a fixed-seed mismatch run of 10 samples where the specification asks for one.
 
@@ -145,30 +145,34 @@ signoff sim signoff/filsa.toml settling --corner tt
 
 ## Benches
 
-Every bench is a plain ngspice deck in `bench/` that includes the whole circuit, `circuit/filsa.spice`, ramps the supply from zero, feeds the clock through 100 ohm with 1 ns edges, the inputs through 50 ohm, and IBIAS from a current source with 10 Mohm and 1 pF. A Python script in `measure/` reads the waveforms that the deck writes and prints the figures. The drawn cells' own benches are in `bench/core/`.
+Most benches are plain ngspice decks in `bench/` that include the whole circuit, `circuit/filsa.spice`, ramp the supply from zero, feed the clock through 100 ohm with 1 ns edges, the inputs through 50 ohm, and IBIAS from a current source with 10 Mohm and 1 pF. A Python script in `measure/` reads the waveforms that the deck writes and prints the figures. The noise, stability, drift, model and agreement benches are commands in `measure/` that write their own decks around the cells that signoff supplies. The model bench simulates block decks (`bench/model/`) and then the real-number model in Icarus. The logic bench (`bench/logic/`) runs cocotb and Icarus, and the flow bench runs `flow/harden.sh`. The drawn cells' own benches are in `bench/core/`.
 
-The measured cost of each bench in the run above (up to 8 runs in parallel on 8 cores), each run's minutes taken from the times of the files in its run folder:
+The measured cost of each bench in the run above (at most 4 runs at once on 8 cores, `make signoff`), each run's minutes taken from the times of the files in its run folder:
 
 | Bench | Runs | Simulated | Minutes each | CPU minutes |
 |---|---|---|---|---|
-| calibration | 30 | supply ramp, 23 cycles to DONE, two offset samples, two levels at each gain, 16.3 us | 3.46 | 103.7 |
-| agreement | 3 | start-up, calibration, 48 held samples, 37.8 us | 7.82 | 23.5 |
-| startup | 3 | supply ramp and 22 cycles, 12 us | 2.28 | 6.8 |
-| power | 3 | start-up and ten cycles of alternating input, 9.1 us | 1.92 | 5.8 |
-| noise | 3 | transient 6.1 us, then .noise to 1 THz | 1.30 | 3.9 |
-| settling | 3 | start-up, three samples, 4.5 us | 1.25 | 3.7 |
-| stability | 3 | transient 6.1 us, then six AC sweeps | 0.78 | 2.3 |
+| calibration | 30 | supply ramp, 23 cycles to DONE, two offset samples, two levels at each gain, 16.3 us | 3.27 | 98.2 |
+| drift | 5 | calibration at 27 C to DONE, 12.6 us, then the code held at -40 C and at 125 C, 7.3 us each | 5.43 | 27.1 |
+| agreement | 3 | start-up, calibration, 48 held samples, 37.8 us, then the model's block runs and the model on the same ramp | 7.91 | 23.7 |
+| startup | 3 | supply ramp and 22 cycles, 12 us | 2.33 | 7.0 |
+| power | 3 | start-up and ten cycles of alternating input, 9.1 us | 2.08 | 6.2 |
+| noise | 3 | transient 6.1 us, then .noise to 1 THz three times (all devices, each OTA stage noiseless) | 1.28 | 3.9 |
+| settling | 3 | start-up, three samples, 4.5 us | 1.21 | 3.6 |
+| stability | 3 | transient 6.1 us, then six AC sweeps | 0.70 | 2.1 |
+| flow | 1 | the stock OpenROAD flow on the calibration logic (not a simulation) | 1.13 | 1.1 |
+| model | 3 | switch, amplifier and step block decks, the model on 1024 samples twice | 0.25 | 0.7 |
 | switch | 3 | DC and AC of the input switch | 0.02 | 0.1 |
-| planted circuit fault | 3 | the settling bench with the fault | 1.06 | 3.2 |
-| core benches | 9 | OTA gain, CMFB common mode and trim steps of the drawn cells | 0.18 | 1.6 |
+| logic | 1 | cocotb testbench and reset test in Icarus | 0.03 | 0.0 |
+| planted faults | 7 | the settling bench, the model bench at three corners each, the logic bench once | 0.97 | 6.8 |
+| core benches | 10 | OTA gain, CMFB common mode and trim steps of the drawn cells, and the rule script | 0.14 | 1.4 |
 
-The simulations total 154.6 CPU minutes. The whole run, with the builds, extraction, DRC, LVS and pytest, took 155.2 minutes of user CPU time and 25.6 minutes of wall-clock time on 8 cores, so a 2-core machine needs about 80 minutes. The power bench also prints o1p - o1n at the end of each track phase, at most 38.8 uV (ss_cold).
+The benches total 181.9 CPU minutes, 180.8 without the flow. The whole run, with the builds, extraction, DRC, LVS and pytest, took 180.1 minutes of user CPU time and 48.9 minutes of wall-clock time on 8 cores, so a 2-core machine needs about 95 minutes. Eight runs at once, as in an earlier run of commit 51b87ff, slowed each run by a quarter or more against the same run alone. The power bench also prints o1p - o1n at the end of each track phase, at most 38.9 uV (ss_cold).
 
 ## Noise
 
 The noise figure is an estimate, and the bench labels it so. ngspice has no periodic noise analysis and its devices are silent in a transient, so the bench adds two parts in power. The sampled part is the kT/C of the array, 2 kT (Cs + Cf + Cp) / Cs^2, with the unit capacitor measured at the corner and Cp = 0.75 pF taken from the noise budget. The amplify-phase part comes from .noise, integrated from 1 kHz, at the output as the SAR samples it (a noiseless 50 ohm and 2 pF probe, 1.6 GHz).
 
-Cs was sized first, from the sampled term at 125 C with bcs capacitors. In the run above the sampled kT/C at ff_hot is 66.0 uV, which takes 19 percent of the power of the 150 uV budget (45.4 uV and 9 percent at ss_cold). The amplify phase takes 131.0 uV at ff_hot, and the total is 146.7 uV against the specification's 150 uV.
+Cs was sized first, from the sampled term at 125 C with bcs capacitors. In the run above the sampled kT/C at ff_hot is 66.0 uV, which takes 19 percent of the power of the 150 uV budget (45.4 uV and 9 percent at ss_cold). The amplify phase takes 130.9 uV at ff_hot, and the total is 146.6 uV against the specification's 150 uV. The bench splits the amplify phase by running .noise again with each OTA stage on noiseless copies of the kit's cells (the PSP noise parameters and the r3_cmc noise switch at zero, copied into the run folder): at ff_hot the first stage gives 93.8 uV, the second stage with its zero resistor 85.6 uV, and the rest (switches, CMFB, bias) 31.6 uV.
 
 The amplify phase has nodes that only capacitors and gates reach (X and the CMFB node), so the noise and stability benches run ngspice twice. A transient ends in a long amplify phase and writes every node voltage. The second run holds those nodes through 1 GH inductors at their transient values, X against its output and the CMFB node against the output common mode, replaces the calibration logic with sources at the levels that the transient left on its outputs, starts the operating point from the transient's node voltages, and runs .noise or the loop-gain sweeps. Both passes print their trim code, and a run fails when the codes differ or when its operating point differs from the transient by more than 5 mV. The stability bench also opens the OTA's first-stage common-mode loop at the load gates, in its own copy of the OTA netlist.
 

@@ -1,0 +1,180 @@
+# Filsa sample-and-hold
+
+Filsa is a fully differential switched-capacitor sample-and-hold with gains of 1, 2 and 4 on IHP SG13G2. It drives the 12-bit SAR converter of a data-acquisition chip at 2 MS/s, with 2 pF per side in place of the SAR's capacitor array. After every reset it calibrates the offset of its own amplifier, and a test port lets you load and read back the trim code.
+
+The input is sampled on a fixed 6 pF per side. That capacitance was sized once, from the sqrt(kT/C) noise budget at 125 C, and each gain is made by switching feedback capacitance, so the sampled noise does not depend on the gain. Acquisition time is paid for with switch width: the input transmission gates are 1300/1300 um.
+
+## Block diagram
+
+```
+            CLK  RSTN  GAIN[1:0]  TLOAD TCODE[5:0]    IBIAS
+             |    |      |          |      |             |
+        +----v----v------v----+     |      |        +----v----+  VCMI, VCMO, bias lines
+        |      clock_gen       |----|------|------->|  bias   |------------------+
+        +----^----------+------+    |      |        +---------+                  |
+             | cal      | phases    |      |                                     |
+        +----+----------v-+<--------+------+  cmp   +------------+               |
+        |  calibration.sv |<----------------------- | comparator |<---------+    |
+        |   (d_cosim)     |---> TREAD[5:0], DONE    +------------+          |    |
+        +--------+--------+                                               |    |
+                 | trim[5:0]   +-----------+                              |    |
+                 +------------>| trim_dac  |                              |    |
+                               +-----+-----+                              |    |
+ INP,INN  +------------+  X+,X-  +--v--+   OUTP,OUTN                      |    |
+ ------->|  sc_array   |-------->| ota |----------------------------------+----> to SAR, 2 pF per side
+          | Cs, Cf, TG  |<--------|     |<--+                                  |
+          +------------+  OUT fb  +-----+   | vcmfb                            |
+                                   +------+ |                                  |
+                                   | cmfb |-+<---------------------------------+
+                                   +------+
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V nominal, 1.14 to 1.26 V |
+| INP, INN | input | differential input, common mode 0.6 V, full scale plus or minus 0.5 V divided by the gain |
+| OUTP, OUTN | output | common mode VDD/2, each side VDD/2 plus or minus 0.25 V at full scale, for a load of 2 pF per side |
+| CLK | input | 2 MHz sample clock, 50 percent duty; high is the track phase |
+| RSTN | input | active low; its release starts the calibration |
+| GAIN0, GAIN1 | input | gain select, changed only in the track phase |
+| IBIAS | input | 10 uA bias current, sunk to VSS |
+| DONE | output | calibration done, on the 23rd rising CLK edge after RSTN is released |
+| TLOAD | input | trim override request, active high, 210 kohm pull-down |
+| TCODE[5:0] | input | trim code to load, 210 kohm pull-downs |
+| TREAD[5:0] | output | trim code in use |
+
+## Operation
+
+CLK high is the track phase and CLK low the amplify phase. While CLK is high, the bottom plates of Cs follow INP and INN through the input transmission gates, the top plates (X+ and X-) are held at VCMI, and the OTA's outputs and its first stage are reset. An early phase opens the top-plate switches before the input gates, so the sampling instant does not depend on the input. While CLK is low, the bottom plates of both sides are shorted and held at a half-supply tap of the array, the OTA closes its loop through the selected feedback units, and the output settles to the gain times the sampled input. The SAR samples the output at the next rising edge of CLK, 250 ns into the amplify phase.
+
+GAIN1 and GAIN0 select the feedback capacitance: 00 is gain 1 (Cf = 6 pF), 01 gain 2 (3 pF) and 10 gain 4 (1.5 pF). Change them only in the track phase. 11 is reserved for a later gain of 8.
+
+## Calibration
+
+Releasing RSTN starts the calibration. The logic waits 13 cycles for the amplifier and its common-mode loop to start, then runs a priming trial whose decision is dropped, and then a successive-approximation search over the 6-bit trim code, one bit a cycle from the MSB. During calibration the input gates are off and X+ and X- are held at VCMI. In each trial the OTA integrates its own offset, with the trial code applied, open loop for the 250 ns that CLK is high, and the comparator decides at the falling edge. DONE rises on the 23rd rising edge of CLK after RSTN is released, and the code is then held until the next reset. Every sample taken before DONE is invalid.
+
+One trim step is about 0.31 mV at the input at tt (0.15 mV at the OTA's input), so the residual offset after calibration is at most half a step plus the sampling switches' charge-injection mismatch.
+
+## Trim test port
+
+The test port sets the trim code for test and reads it back. Hold TLOAD high and drive the code on TCODE[5:0]. The request passes a two-stage synchroniser, so the code is loaded on the third rising edge of CLK after TLOAD rises, any search in progress ends and DONE goes high. Keep TCODE stable from TLOAD rising until two clock cycles after TLOAD falls. The loaded code is then held until the next reset. TREAD[5:0] always shows the code in use, including each trial code of a search. A request that lies between two rising edges is not seen. The test pins have 210 kohm pull-downs, so they can be left open in normal use.
+
+## Characteristics
+
+Every figure below comes from one clean-clone run of `.ci/run` on commit cbc571c (2026-12-25, SIGNOFF PASS for both configurations, 48.9 minutes on 8 cores). The OTA, the CMFB and the trim DAC are simulated from their extracted layout and the other blocks from their schematic (source "extracted core"). Rows of the model take its parameters from block runs on the extracted core at the same corner. The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs passives) and ff_hot (1.26 V, 125 C, bcs passives), with 10 fixed-seed mismatch samples where a row asks for them.
+
+| Row | Limit | Figure | Corner | Source |
+|---|---|---|---|---|
+| Input-referred noise at gain 1 (estimate) | at most 150 uV | 146.6 uV (121.8 to 146.6) | ff_hot | extracted core, .noise and kT/C |
+| Noise, stretch | at most 110 uV | 146.6 uV, missed (stretch) | ff_hot | extracted core |
+| Settling at gain 4, 200 ns into the amplify phase | at most 122 uV | 85.2 uV (25.9 to 85.2) | ss_cold | extracted core |
+| Offset after start-up calibration, 10 samples a corner | at most 1 mV | 393 uV | ff_hot, sample 5 | extracted core with logic |
+| Offset before trim, printed | none | -1740 to +879 uV | every corner | extracted core with logic |
+| Cycles from RSTN release to DONE | at most 40 | 22.5 | every corner and sample | extracted core with logic |
+| Gain 1 error, 10 samples a corner | at most 1 % | 0.057 % | ff_hot, sample 5 | extracted core with logic |
+| Gain 2 error | at most 1 % | 0.096 % | ff_hot, sample 9 | extracted core with logic |
+| Gain 4 error | at most 1 % | 0.159 % | ff_hot, sample 10 | extracted core with logic |
+| Phase margin, differential loop at gain 1 | at least 60 deg | 62.1 deg (62.1 to 75.7) | ff_hot | extracted core |
+| Phase margin, CMFB loop | at least 45 deg | 87.1 deg | ff_hot | extracted core |
+| Start-up from zero supply, output common mode within 10 mV | at most 10 us | 5.07 us (3.97 to 5.07) | ss_cold | extracted core |
+| Supply power at 2 MS/s | at most 2 mW | 1.25 mW | tt | extracted core with logic |
+| Held 16-step ramp against gain times input, typical | at most 0.5 %FS | 0.081 %FS | tt | extracted core with logic |
+| Held ramp, every corner | at most 1 %FS | 0.117 %FS | ff_hot | extracted core with logic |
+| THD at gain 1, 0.8 Vpp, 970.7 kHz | at most -70 dBc | -75.4 dBc (-105.0 to -75.4) | ss_cold | model |
+| THD, stretch | at most -76 dBc | -75.4 dBc, missed (stretch) | ss_cold | model |
+| SNDR at gain 1, recorded | none | 65.6 to 66.9 dB | every corner | model |
+| Model against transistors on the ramp | at most 0.05 %FS | 0.0137 %FS | ss_cold | model and extracted core |
+| Offset at -40 C with the 27 C code, printed | none | -59 to +429 uV | tt, 5 samples | extracted core with logic |
+| Offset at 125 C with the 27 C code, printed | none | +43 to +376 uV | tt, 5 samples | extracted core with logic |
+| Logic testbench failures | 0 | 0 of 649 checks | | logic in Icarus |
+| Unknown outputs after reset | 0 | 0 | | logic in Icarus |
+| Setup slack, slow / fast | at least 0 ns | 198.3 / 198.7 ns | Liberty corners | stock flow |
+| Hold slack, slow / fast | at least 0 ns | 0.487 / 0.198 ns | Liberty corners | stock flow |
+| Detailed-route violations | 0 | 0 | | stock flow |
+| First-stage common-mode margin (project) | at least 45 deg | 53.6 deg | ff_hot | extracted core |
+| Memory of the previous sample (project) | at most 122 uV | 4.7 uV | ss_cold | extracted core with logic |
+| Input switch third harmonic (project) | at most -76 dBc | -76.18 dBc | ss_cold | switch schematic |
+
+Every binding row is met at every corner. The figure column gives the worst value and, where it helps, the range over the corners.
+
+## Noise
+
+The noise figure is an estimate from .noise of the held amplify phase plus the sampled kT/C of the array, because ngspice has no periodic noise analysis. At ff_hot, where the budget is tightest, the sampled kT/C is 66.0 uV and takes 19.3 percent of the power of the 150 uV limit. The amplify phase adds 130.9 uV, of which the OTA's first stage gives 93.8 uV, its second stage and zero resistor 85.6 uV, and the switches, the CMFB and the bias 31.6 uV, each found by running .noise again with that stage's devices made noiseless. The total is 146.6 uV.
+
+![Output noise density](noise_density.png)
+
+## Offset and temperature drift
+
+The calibration trims the offset at the temperature where RSTN is released. The drift bench calibrates at 27 C, reads the code back on TREAD, loads it through TLOAD and TCODE, and measures the input-referred offset again at -40 C and at 125 C, all in one ngspice session per mismatch sample, so the mismatch draw is the same. These figures are printed and not gated.
+
+| Sample | Code | Offset at 27 C (calibration bench) | Offset at -40 C | Offset at 125 C |
+|---|---|---|---|---|
+| 1 | 27 | 111 uV | 44 uV | 214 uV |
+| 2 | 27 | 277 uV | 429 uV | 72 uV |
+| 3 | 34 | 75 uV | 32 uV | 143 uV |
+| 4 | 31 | 32 uV | 37 uV | 43 uV |
+| 5 | 30 | 116 uV | -59 uV | 375 uV |
+
+The 27 C column is the calibration bench's offset for the same seed at tt, which is a separate run, so it is given for comparison only. The worst offset after a temperature move is 429 uV, inside the 1 mV that the specification sets for the offset after calibration.
+
+If you need the offset held over temperature, calibrate at the operating temperature, or load a code measured there through the test port.
+
+## Linearity
+
+The specification judges THD on the model, whose parameters come from block runs at each corner: the input switch's on-resistance and bottom-plate capacitance against input, the OTA's transfer over its output swing, the closed-loop steps at each gain and the noise terms. It runs a coherent tone of 497 cycles in 1024 samples (970.7 kHz at 2 MS/s, 0.8 Vpp differential, gain 1). THD is taken with the model's noise off and SNDR with it on.
+
+| Corner | THD (noise off) | HD3 | HD5 | SNDR (noise on) | Ramp against transistors | Trim code, transistors / model |
+|---|---|---|---|---|---|---|
+| tt | -98.1 dBc | -98.1 dBc | -134.7 dBc | 66.9 dB | 0.0074 %FS | 31 / 31 |
+| ss_cold | -75.4 dBc | -75.9 dBc | -84.9 dBc | 66.8 dB | 0.0137 %FS | 31 / 31 |
+| ff_hot | -105.0 dBc | -105.1 dBc | -121.9 dBc | 65.6 dB | 0.0082 %FS | 31 / 31 |
+
+SNDR is set by the noise: the 0.28 V rms tone against about 130 uV rms of sampled and amplify-phase noise. In the agreement bench the model holds the code that the transistors read back, and runs its own search beside it.
+
+The whole circuit cannot afford 1024 samples in CI, so `make thd` records a 64-sample coherent tone (31 cycles, 968.75 kHz) on the transistors outside CI (commit 5717b33). At ss_cold it gives -76.6 dBc (third harmonic -77.5 dBc), against the model's -75.4 dBc. Both are set by the input switch's tracking error, whose resistance peaks at mid-input when the two devices' thresholds nearly fill the 1.14 V supply. At tt the whole circuit gives -83.7 dBc and the model -98.1 dBc. The switch's own third harmonic there is near -98 dBc, so a third harmonic of about -84 dBc at tt comes from a source that the model does not carry and that has not been traced. Both are far inside the -70 dBc limit.
+
+![Model spectrum](model_spectrum.png)
+
+## Area
+
+| Block | Area | Source |
+|---|---|---|
+| OTA | 33,674 um2 (133.9 x 251.4 um) | drawn, signoff/core.toml |
+| CMFB | 2,805 um2 | drawn, signoff/core.toml |
+| trim DAC | 4,598 um2 | drawn, signoff/core.toml |
+| capacitor array | 22,637 um2 of capacitor plate | schematic, 32 units of 22.3 x 22.3 um and the 82 x 82 um tap capacitor |
+| calibration logic | 158 cells of 2,330 um2, in a 13,553 um2 die at 30 percent utilisation | stock flow, sg13g2_stdcell |
+
+The capacitor array, the comparator, the clock generator and the bias block are not drawn yet, so the total area of Filsa is not known.
+
+## Calibration logic
+
+The calibration logic is synthesisable SystemVerilog (rtl/calibration.sv). In the whole-circuit benches it runs inside ngspice through d_cosim and Verilator. A cocotb testbench on Icarus checks it against the model's comparator (649 checks in 8 tests, none failed), and a reset test that starts every input and register at X finds 0 unknown outputs. The kit's stock OpenROAD flow hardens it with sg13g2_stdcell at a 2 MHz clock, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 percent derate.
+
+| Figure | Value |
+|---|---|
+| Setup slack, slow / fast | 198.3 / 198.7 ns |
+| Hold slack, slow / fast | 0.487 / 0.198 ns |
+| Detailed-route violations | 0 |
+
+## Curves
+
+The curves are drawn by `doc/figures.py` (`make figures`) from the waveform files of the run named above. The layout pictures are drawn by `layout/picture.py` (`make pictures`) from the same GDS.
+
+![Gain-4 settling](settling_gain4.png)
+
+![Ramp error](ramp_error.png)
+
+| OTA | CMFB | Trim DAC |
+|---|---|---|
+| ![OTA layout](ota_layout.png) | ![CMFB layout](cmfb_layout.png) | ![Trim DAC layout](trim_dac_layout.png) |
+
+## Open items
+
+Every binding row of the specification is met. Three cases of the project's own stay open, each shown out of reach with this design by analysis and at least three recorded attempts (design notes of the repository):
+
+- The plan's noise aim of 135 uV at ff_hot is not reached (146.6 uV against the 150 uV limit).
+- At the crossing of fast transistors, 125 C and 1.14 V with wcs passives, the gain-4 step settles to 271.0 uV against 122 uV, because the polysilicon zero resistor follows the resistor corner while the second stage's 1/gm follows the transistor corner.
+- At the same crossing the OTA's gain at the swing ends is 64.2 dB against 66 dB.
