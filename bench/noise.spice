@@ -14,10 +14,11 @@
 * too small', at no fixed place.
 .option method=trap reltol=1e-4 rshunt=1e12
 
-* Sample clock; v_clock = 0 stops it in the amplify phase for the operating point
-.param v_clock={vdd}
+* Sample clock; v_clock = 0 stops it in the amplify phase for the operating
+* point, and clock_low = v_clock = vdd holds the track phase for Cp
+.param v_clock={vdd} clock_low=0
 * The clock stays low from 5 us, so the amplify phase reaches its DC state
-vclock clock_pulse 0 pulse(0 {v_clock} 250n 1n 1n 249n 500n)
+vclock clock_pulse 0 pulse({clock_low} {v_clock} 250n 1n 1n 249n 500n)
 vgate clock_gate 0 pwl(0 1 5.1u 1 5.101u 0)
 bclock clock_source 0 v=v(clock_pulse)*v(clock_gate)
 rclock clock_source clk 100

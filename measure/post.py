@@ -155,12 +155,48 @@ def thd(folder):
     print(f"sndr_db = {result['sndr_db']:.6g}")
 
 
+def input_current(folder):
+    data = wrdata.read(folder / "input_current.txt")
+    time, clock = wrdata.need(data, "time", "vclk")
+    vdd = supply()
+
+    # last track phase at each level: each pin at one end of its range, then the other
+    falls = clocked.crossings(time, clock, vdd / 2, rising=False)
+    ends = [fall for fall in falls if fall < LEVEL_CHANGE][-1:] + [fall for fall in falls if fall > LEVEL_CHANGE][-1:]
+    if len(ends) != 2 or ends[0] < LEVEL_CHANGE - 3 * PERIOD or ends[1] < LEVEL_CHANGE + 2 * PERIOD:
+        raise SystemExit(f"input_current: track phases end at {[round(end * 1e6, 3) for end in falls]} us, "
+                         f"so the record lacks a settled track phase at each level")
+    currents, lags = [], []
+    for end in ends:
+        for side in ("p", "n"):
+            pin, current, well = wrdata.need(data, f"vin_{side}", f"iin_{side}", f"well_{side}")
+            level = clocked.value_at(time, pin, end)
+            drawn = clocked.average(time, current, end - CURRENT_WINDOW, end)
+            lag = clocked.value_at(time, well - pin, end)
+            print(f"input_current: {end * 1e6:.3f} us, pin {side} at {level:.3f} V, "
+                  f"{drawn * 1e9:.3f} nA over the last {CURRENT_WINDOW * 1e9:g} ns, well {lag * 1e3:+.3f} mV from the pin")
+            currents.append(drawn)
+            lags.append(lag)
+    print(f"current_ua = {abs(clocked.worst(currents)) * 1e6:.6g}")
+    print(f"well_lag_mv = {abs(clocked.worst(lags)) * 1e3:.6g}")
+
+
 def logged(folder, log, name):
     """A figure that a deck printed as 'name = value' in its log."""
     found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", (folder / log).read_text())
     if not found:
         raise SystemExit(f"post: {log} holds no {name}")
     return float(found[-1])
+
+
+def track_parasitic(folder, unit):
+    """Cp at X in the held track phase: one side's capacitance, from the two in series, less Cs and Cf at gain 1."""
+    side = logged(folder, "track.log", "x_pf") * 1e-12
+    array = (8 + 8) * unit
+    if not math.isfinite(side) or not array < side < array + PARASITIC_CEILING:
+        raise SystemExit(f"post: X reads {side * 1e12:.4g} pF a side in the track phase, "
+                         f"against {array * 1e12:.4g} pF of Cs and Cf")
+    return side - array
 
 
 def noise_figures(folder):
@@ -170,12 +206,14 @@ def noise_figures(folder):
     if celsius != celsius:
         raise SystemExit("post: SIGNOFF_TEMP is not set")
 
-    # amplify phase from .noise, sampled charge from kT/C of the array
+    # amplify phase from .noise, sampled charge from kT/C of the array in the held track phase
     amplify = noise.integrate(frequency, density) / NOISE_GAIN
-    unit = logged(folder, "small_signal.log", "unit_ff") * 1e-15
-    sampled = noise.sampled_input_rms(8 * unit, 8 * unit, PARASITIC, celsius)
+    unit = logged(folder, "track.log", "unit_ff") * 1e-15
+    parasitic = track_parasitic(folder, unit)
+    sampled = noise.sampled_input_rms(8 * unit, 8 * unit, parasitic, celsius)
     total = noise.combine(sampled, amplify)
-    print(f"noise: unit capacitor {unit * 1e15:.1f} fF at {celsius:g} C, Cp estimate {PARASITIC * 1e12:g} pF")
+    print(f"noise: unit capacitor {unit * 1e15:.1f} fF at {celsius:g} C")
+    print(f"cp_ff = {parasitic * 1e15:.6g}")
     print(f"sampled_uv = {sampled * 1e6:.6g}")
     print(f"amplify_uv = {amplify * 1e6:.6g}")
     print(f"sampled_share_pct = {100 * (sampled / BUDGET) ** 2:.6g}")
@@ -224,7 +262,7 @@ HOLD_LIMIT_MV = 5.0
 SHORTED = 1e-3
 NOISE_GAIN = 1.0
 SPLIT_TOLERANCE = 1e-3
-PARASITIC = 0.75e-12
+PARASITIC_CEILING = 5e-12
 
 
 PERIOD = 500e-9
@@ -232,8 +270,10 @@ SETTLED = 2.9e-6
 TONE_START = 10.4e-6
 TONE_SAMPLES = 64
 TONE_CYCLES = 31
+LEVEL_CHANGE = 6.6e-6
+CURRENT_WINDOW = 50e-9
 BENCHES = {"agreement": agreement, "calibration": calibration, "startup": startup, "power": power,
-           "settling": settling, "thd": thd}
+           "settling": settling, "thd": thd, "input_current": input_current}
 
 
 def main(argv):

@@ -309,6 +309,13 @@ def main(argv):
         raise SystemExit(f"twopass: operating point differs from the transient by {difference * 1e3:.3f} mV, "
                          f"over {post.HOLD_LIMIT_MV} mV, so the run is void")
 
+    # hold the track phase for the capacitance that the top plate samples
+    if bench == "noise":
+        track = (root / "bench" / "noise_track.inc").read_text()
+        clock = [f".param v_clock={nodes['vdd']!r} clock_low={nodes['vdd']!r}"]
+        run(folder, "track", "\n".join(start + [circuit, *nodeset, *overrides, *clock, f".include {header}", track,
+                                                ".end", ""]))
+
     # run the noise again with each OTA stage noiseless, for the budget's split
     if bench == "noise":
         models = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/models"

@@ -42,9 +42,15 @@ def write_noise(folder, total=1.0, first_quiet=0.6, second_quiet=0.8):
                      {"frequency": frequency, "onoise_spectrum": np.sqrt(power) * rc_density(frequency)})
 
 
+def write_track(folder, unit_ff=500.0, side_pf=8.75):
+    """The track pass's log: the unit capacitor and one side's capacitance at X."""
+    (folder / "track.log").write_text(f"unit_ff = {unit_ff:.10e}\nx_pf = {side_pf:.10e}\n"
+                                      f"x_p_pf = {side_pf + 0.3:.10e}\nx_n_pf = {side_pf - 0.3:.10e}\n")
+
+
 def test_noise_adds_sampled_and_amplify_terms(tmp_path, monkeypatch, capsys):
     write_noise(tmp_path)
-    (tmp_path / "small_signal.log").write_text("unit_ff = 5.0000000000e+02\n")
+    write_track(tmp_path)
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     post.noise_figures(tmp_path)
     found = figures(capsys)
@@ -53,12 +59,42 @@ def test_noise_adds_sampled_and_amplify_terms(tmp_path, monkeypatch, capsys):
     assert found["sampled_uv"] == pytest.approx(sampled * 1e6, rel=1e-4)
     assert found["input_uv"] == pytest.approx(math.hypot(64.37, sampled * 1e6), abs=0.02)
     assert found["sampled_share_pct"] == pytest.approx(100 * (sampled / 150e-6) ** 2, rel=1e-4)
+    assert found["cp_ff"] == pytest.approx(750.0, rel=1e-6)
+
+
+def test_noise_takes_cp_from_the_series_reading(tmp_path, monkeypatch, capsys):
+    # Cs = Cf = 4 pF and 0.8 pF more a side
+    write_noise(tmp_path)
+    write_track(tmp_path, side_pf=8.8)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    post.noise_figures(tmp_path)
+    found = figures(capsys)
+    assert found["cp_ff"] == pytest.approx(800.0, rel=1e-6)
+    sampled = math.sqrt(2 * BOLTZMANN * 300.15 * 8.8e-12) / 4e-12
+    assert found["sampled_uv"] == pytest.approx(sampled * 1e6, rel=1e-4)
+
+
+def test_noise_refuses_a_side_below_the_array(tmp_path, monkeypatch):
+    # half of one side, as the two sides in series read before the factor 2
+    write_noise(tmp_path)
+    write_track(tmp_path, side_pf=4.4)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(SystemExit, match="a side in the track phase"):
+        post.noise_figures(tmp_path)
+
+
+def test_noise_refuses_a_missing_side(tmp_path, monkeypatch):
+    write_noise(tmp_path)
+    (tmp_path / "track.log").write_text("unit_ff = 5.0000000000e+02\nx_p_pf = 8.9\n")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(SystemExit, match="x_pf"):
+        post.noise_figures(tmp_path)
 
 
 def test_noise_splits_the_stages(tmp_path, monkeypatch, capsys):
     # first stage 40 percent of the power, second 20 percent, the rest 40 percent
     write_noise(tmp_path, total=1.0, first_quiet=0.6, second_quiet=0.8)
-    (tmp_path / "small_signal.log").write_text("unit_ff = 5.0000000000e+02\n")
+    write_track(tmp_path)
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     post.noise_figures(tmp_path)
     found = figures(capsys)
@@ -76,7 +112,7 @@ def test_noise_splits_the_stages(tmp_path, monkeypatch, capsys):
 
 def test_noise_refuses_a_quiet_run_above_the_full_one(tmp_path, monkeypatch):
     write_noise(tmp_path, total=1.0, first_quiet=1.2, second_quiet=0.8)
-    (tmp_path / "small_signal.log").write_text("unit_ff = 5.0000000000e+02\n")
+    write_track(tmp_path)
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     with pytest.raises(SystemExit, match="first stage noiseless"):
         post.noise_figures(tmp_path)
@@ -85,7 +121,7 @@ def test_noise_refuses_a_quiet_run_above_the_full_one(tmp_path, monkeypatch):
 def test_noise_refuses_a_missing_quiet_run(tmp_path, monkeypatch):
     write_noise(tmp_path)
     (tmp_path / "noise_second_quiet.txt").unlink()
-    (tmp_path / "small_signal.log").write_text("unit_ff = 5.0000000000e+02\n")
+    write_track(tmp_path)
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     with pytest.raises(wrdata.WrdataError, match="no such file"):
         post.noise_figures(tmp_path)
@@ -93,7 +129,7 @@ def test_noise_refuses_a_missing_quiet_run(tmp_path, monkeypatch):
 
 def test_noise_refuses_missing_inputs(tmp_path, monkeypatch):
     write_noise(tmp_path)
-    (tmp_path / "small_signal.log").write_text("no capacitor here\n")
+    (tmp_path / "track.log").write_text("no capacitor here\n")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     with pytest.raises(SystemExit, match="unit_ff"):
         post.noise_figures(tmp_path)
@@ -442,3 +478,52 @@ def test_quiet_library_refuses_a_card_without_noise_parameters(tmp_path):
     (models / "sg13g2_moslv_parm.lib").write_text(".model sg13g2_lv_nmos_psp psp103va type = +1\n+ vfbo = -0.9\n")
     with pytest.raises(SystemExit, match="noise parameters"):
         twopass.quiet_library(models, tmp_path)
+
+
+def input_record(path, currents, lags=(0.0, 0.0, 0.0, 0.0), end=8.1e-6):
+    """A clocked record of the input-current bench.
+
+    `currents` and `lags` give, in order, pin p and pin n at the first level
+    and then at the second. Each holds from 55 ns before the end of every
+    track phase of its level to 15 ns after it, and 5 uA flows at all other
+    times, so a window in the wrong place reads it.
+    """
+    time = np.linspace(0, end, 16201)
+    clock = np.where((time % 500e-9) >= 250e-9, 1.2, 0.0)
+    second = time > post.LEVEL_CHANGE
+    vin_p = np.where(second, 0.35, 0.85)
+    vin_n = np.where(second, 0.85, 0.35)
+    late = ((time - 445e-9) % 500e-9) < 70e-9
+    columns = {"vclk": clock, "vin_p": vin_p, "vin_n": vin_n}
+    for index, side in enumerate(("p", "n")):
+        level_current = np.where(second, currents[2 + index], currents[index])
+        level_lag = np.where(second, lags[2 + index], lags[index])
+        columns[f"iin_{side}"] = np.where(late, level_current, 5e-6)
+        columns[f"well_{side}"] = columns[f"vin_{side}"] + level_lag
+    write_wrdata(path / "input_current.txt", {"time": time, **columns})
+
+
+def test_input_current_takes_the_largest_magnitude(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    input_record(tmp_path, (0.2e-6, -0.7e-6, 0.1e-6, 0.3e-6), lags=(1e-3, -4e-3, 2e-3, 0.5e-3))
+    post.input_current(tmp_path)
+    found = figures(capsys)
+    assert found["current_ua"] == pytest.approx(0.7, rel=1e-3)
+    assert found["well_lag_mv"] == pytest.approx(4.0, rel=1e-3)
+
+    # the same values in the other order, and a positive worst
+    input_record(tmp_path, (0.3e-6, 0.1e-6, 0.7e-6, -0.2e-6), lags=(0.5e-3, 2e-3, 4e-3, -1e-3))
+    post.input_current(tmp_path)
+    found = figures(capsys)
+    assert found["current_ua"] == pytest.approx(0.7, rel=1e-3)
+    assert found["well_lag_mv"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_input_current_refuses_a_short_or_garbled_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    input_record(tmp_path, (0.1e-6,) * 4, end=7.1e-6)
+    with pytest.raises(SystemExit, match="settled track phase"):
+        post.input_current(tmp_path)
+    (tmp_path / "input_current.txt").write_text(" time vclk\n 0 0\n 1e-9 x\n")
+    with pytest.raises(wrdata.WrdataError):
+        post.input_current(tmp_path)
