@@ -242,3 +242,36 @@ The tone now starts at 10 us and the record at 10.4 us. The runs below locate wh
 | bench source 5 ohm instead of 50 ohm, diagnostic only | -76.7 | -106.0 | -77.7 | -127.3 | -84.3 | -121.2 | -91.8 |
 
 The third and fifth harmonics fall by 14 dB at the lower tone frequency, close to the 15.9 dB of an error in proportion to dv/dt, so the distortion that does not scale with frequency stays below -91 dBc. The source impedance does not move it. The switch deck's model of the input switch (tau(v) dv/dt from its resistance and bottom-plate capacitance) predicts -76.2, -83.8 and -91.2 dBc for the third, fifth and seventh harmonics, against -77.5, -84.1 and -92.3 dBc from the whole circuit. The settled distortion at ss_cold is therefore the input switch's own, and it meets the aim of -74 dBc. A switch twice as wide gains only 3 dB. Its junctions make the bottom-plate capacitance vary by 0.66 pF over the input at ss_cold (switch deck), and that part grows with the width. At tt the record gives -83.7 dBc, while the switch deck predicts -98.2 dBc of third harmonic there, so the third harmonic at tt comes from elsewhere. It was not traced further.
+
+## Input current through the well-hold PMOS
+
+Each input drew 58.6 uA out of its pin in every track phase at ff_hot with the pin at 0.35 V, and the switched well sat 180 mV above the pin (`bench/input_current.spice`, ff_hot, before the fix). The well-hold PMOS (xwhip, xwhin) had its source at VDD and its bulk on the switched well. Once the well followed a low input in the track phase, that source junction was forward-biased, and the current ran from VDD through the junction, the well and the well-track PMOS into the input pin and the bench's 50 ohm source. It put a third harmonic near -71 dBc on the input pins at ff_hot.
+
+The hold devices now sit in a well of their own on VDD, so their drain junctions on the switched well are reverse-biased in both phases. The same bench then read at most 0.18 uA at ff_hot, where the rest is junction and subthreshold leakage at 125 C. The planted fault `tests/faults/input_well_bulk.patch` puts the positive hold device's bulk back on the switched well and reads 13.7 uA at tt.
+
+## Switched well left behind at low inputs
+
+With the hold devices moved, the well still lagged the input by 84 mV at the end of the track phase at ss_cold with the pin at 0.35 V. Only the 4 um well-track PMOS discharged the well from VDD, and near the bottom of the range it has 0.35 V of gate drive against a threshold near that at -40 C. A hand deck gives it 713 kohm there. A 2 um NMOS on samp in parallel (xwtnp, xwtnn) has 1.4 kohm at the same point, and the well now follows within 0.03 mV at every corner. Its junctions sit in the substrate, like those of the input NMOS.
+
+## Input-current bench during start-up
+
+The first version of the input-current bench measured from 2.5 us, and at ss_cold it read 5.9 uA into both pins at once. That current was common mode and decayed from cycle to cycle (10.9 uA at 2.0 us, 0.31 uA at 4.0 us): vcmi and X were still settling after the supply ramp and recharged Cs through the input switches. An operating point at full supply would have skipped the ramp, but it did not converge at ss_cold. The bench now holds the first level until 6.6 us, past the start-up row's worst of 5.1 us, and reads the last track phase of each level.
+
+## Cp taken in the amplify phase
+
+The noise estimate added the sampled kT/C with Cp typed in as 0.75 pF. A probe at X in the held amplify phase would read the virtual ground, Cf (1 + A). The noise bench now runs a third pass with the clock held high, so that X sits at VCMI through the top-plate switches and the bottom plates follow the input, the state whose charge the opening top plate samples. A differential current probe between xp and xn reads the two sides in series, and one side's capacitance is twice that reading. Each side alone read 12.57 and 13.05 pF at tt, because the probe moves vcmi slightly and that motion enters the two sides with opposite signs. Their series reading, 12.81 pF, is the mean. The first version of the pass also left the AC source of the input on, which the noise analysis needs as its reference, and that moved the sides to 12.16 and 13.42 pF. The pass now switches it off. Cp is 818 fF at tt and 798 fF at ff_hot against the 750 fF of the budget, and the noise at ff_hot moves from 146.59 to 146.65 uV.
+
+## Device bulks
+
+Every device whose bulk is not on a supply rail was read for junctions that could forward-bias, with the node voltages of the noise bench's held amplify phase at tt and ff_hot:
+
+| Device | Bulk | Junctions | Why none can forward-bias |
+|---|---|---|---|
+| xsinpp, xsinnp (input PMOS) | switched well | input pin, bottom plate | well at the input in track, at VDD in amplify |
+| xwtip, xwtin (well track PMOS) | switched well | well, input pin | the same |
+| xinp, xinn, xcpp, xcpn (OTA pair and cascodes) | tail | tail, pair drains, first-stage outputs | every terminal sits at or below the tail |
+| xbip, xbin (bleed replica pair) | replica tail rt | rt, vbl | vbl below rt |
+| xcma (first-stage common-mode pair) | cmt | cmt, VSS | the drain at VSS is the lowest potential on the chip, so it stays reverse-biased |
+| xcmb | cmt | cmt, ng | ng below cmt |
+
+xcma is the only device with a junction at a fixed rail inside a well that moves. The rail is VSS and the junction's p side, so it cannot forward-bias, and its capacitance on cmt is in the extracted netlist.
