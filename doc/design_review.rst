@@ -4,7 +4,9 @@ Design review
 The plan was read against the requirements before any circuit was drawn, and
 again afterwards with the cases below. The trim test port, the drift bench,
 the real-number model and the logic's testbench and flow were read the same
-way once they were built (G1 to G6). Each finding was worked through by hand
+way once they were built (G1 to G6), and the built design once more, with
+whole-circuit tones at three corners and the input currents saved (H1 to H8,
+then K1 to K5 on the revised plan). Each finding was worked through by hand
 on a concrete case, and the plan was changed where it failed. The table keeps
 the failing case, its severity, the change, and the bench or run that now
 covers it. No limit of the specification was eased to close a finding.
@@ -280,3 +282,44 @@ covers it. No limit of the specification was eased to close a finding.
      - The port's timing is stated in the README and the datasheet, and each
        test pin has a 210 kohm pull-down and a wire load.
      - logic testbench (override cases); review of circuit/filsa.spice
+   * - H1
+     - The well-hold PMOS of each input gate had its source at VDD and its
+       bulk on the switched well, so the junction was forward-biased while
+       the well followed a low input. Each pin drew 58.6 uA at ff_hot at
+       0.35 V, the well sat 180 mV above it, and the 50 ohm source turned
+       the current into a -71 dBc third harmonic.
+     - serious
+     - The hold devices sit in a well of their own on VDD. A 2 um NMOS beside
+       each well-track PMOS brings the well to a low input at ss_cold, where
+       it lagged by 84 mV without it.
+     - input_current bench at every corner (rows input_current, at most
+       1 uA, and input_well, at most 20 mV); planted fault
+       tests/faults/input_well_bulk.patch
+   * - H4
+     - The noise estimate took Cp as the 0.75 pF of the budget.
+     - moderate
+     - The noise bench measures Cp in a third pass held in the track phase
+       and prints it.
+     - noise bench (cp_ff); pytest cases of the Cp reading
+   * - K5
+     - A probe at X in the held amplify phase reads Cf (1 + A), and above a
+       few GHz the bottom-plate short hides Cs.
+     - serious
+     - The Cp pass holds the track phase, where X sits at VCMI through the
+       top-plate switches, and reads it at 1 MHz with a differential probe
+       whose series reading cancels the motion of vcmi.
+     - noise bench (track.log: x_pf, unit_ff)
+   * - H7
+     - The capacitor array, the comparator and the clock generator gave no
+       reason beside most devices.
+     - minor
+     - Each device carries its reason, worked out from the circuit or from a
+       hand deck at the corner it names.
+     - reading circuit/sc_array.spice, circuit/comparator.spice and
+       circuit/clock_gen.spice
+   * - H8
+     - make demo printed nothing for several minutes.
+     - minor
+     - The target first says what it runs and about how long it takes.
+     - running make demo
+
