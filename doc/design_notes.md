@@ -53,7 +53,7 @@ A slow pole at the load gates left the first-stage common-mode loop with 35 degr
 
 ## Comparator hysteresis and offset
 
-The hold latch first sat directly on the StrongARM nodes, and its state-dependent input capacitance loaded the two sides unequally, giving 11.6 mV of hysteresis. Two inverters on each side now isolate it. The first preamplifier (20/2 um pair, 40 kohm loads) ran in moderate inversion with a gain of 2, and the offset sigma was near 2 mV. An 80/1 um pair with 100 kohm loads gives a gain of 9.2 at tt, and the offset sigma is 0.81 mV over 20 seeds (`bench/blocks/comparator.spice`). At ff_hot both latch nodes dip to about 0.55 V before they split, which fired mid-rail buffers on both sides, so the first buffers switch near 0.3 V. With en low the operating point left the hold latch metastable and drawing 40 uA, so en also forces the second NAND.
+The hold latch first sat directly on the StrongARM nodes, and its state-dependent input capacitance loaded the two sides unequally, giving 11.6 mV of hysteresis. Two inverters on each side now isolate it. The first preamplifier (20/2 um pair, 40 kohm loads) ran in moderate inversion with a gain of 2, and the offset sigma was near 2 mV. An 80/1 um pair with 100 kohm loads gives a gain of 9.2 at tt, and the offset sigma is 0.81 mV over 20 seeds (`bench/blocks/comparator.spice`). At ff_hot both latch nodes dip to about 0.55 V before they split, which fired mid-rail buffers on both sides, so the first buffers switch low, at 0.38 V at ff_hot and 0.51 V at ss_cold, against 0.64 and 0.57 V for a unit inverter. With en low the operating point left the hold latch metastable and drawing 40 uA, so en also forces the second NAND.
 
 ## OTA noise above its share of the budget
 
