@@ -1,4 +1,4 @@
-* Filsa input switch on-resistance against input level
+* Filsa input switch from the source, against input level
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -39,16 +39,22 @@ voutput output_source 0 {vdd/2}
 routp output_source outp 100
 routn output_source outn 100
 
-* Inputs at one level, stepped by the control block
-vinp inp_source 0 0.6
-vinn inn_source 0 0.6
+* Inputs at one level, stepped by the control block, through the bench's 50 ohm
+* The AC drive is differential, as for the tone.
+vinp inp_source 0 dc 0.6 ac 1
+vinn inn_source 0 dc 0.6 ac 1 180
 rinp inp_source inp 50
 rinn inn_source inn 50
 
 * Differential current probe between the bottom plates
 * Its current leaves bp through the positive gate and returns through the
 * negative one, so X stays at its differential null as in tracking.
-iprobe xarray.bn xarray.bp dc 0 ac 1
+iprobe xarray.bn xarray.bp dc 0 ac 0
+
+* Tight tolerances for the static error, a fraction of a microvolt on 0.6 V
+* abstol stays at its default: at 1e-15 the operating point at some levels
+* failed gmin and source stepping and gave a false static error.
+.option reltol=1e-6 vntol=1e-10
 
 xarray vdd 0 inp inn xp xn outp outn vcmi samp nsamp top
 + bshort nbshort orst norst sela nsela selb nselb selc nselc seld nseld sc_array
@@ -70,19 +76,47 @@ echo "switch: vdd $&supply V, vcmi $&common V, X $&top_plate V, samp $&gate_n V,
 * Collect one row for each input level
 setplot new
 set table = $curplot
-let level = 0*vector(11)
-let rp = 0*vector(11)
-let rn = 0*vector(11)
-let cp = 0*vector(11)
-let cn = 0*vector(11)
+let level = 0*vector(21)
+let rp = 0*vector(21)
+let rn = 0*vector(21)
+let cp = 0*vector(21)
+let cn = 0*vector(21)
+let tau_p = 0*vector(21)
+let tau_n = 0*vector(21)
+let pin_p = 0*vector(21)
+let pin_n = 0*vector(21)
+let static_p = 0*vector(21)
+let static_n = 0*vector(21)
 let row = 0
-echo "switch: level_v rp_ohm rn_ohm cp_pf cn_pf"
+echo "switch: level_v rp_ohm rn_ohm cp_pf cn_pf tau_p_ps tau_n_ps pin_p_ps pin_n_ps static_p_uv static_n_uv"
 
-* R from 1 kHz, where the capacitors carry none of the probe current
-* C from the imaginary part of the bottom-plate admittance at 1 MHz
-foreach value 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85
+foreach value 0.350 0.375 0.400 0.425 0.450 0.475 0.500 0.525 0.550 0.575 0.600 0.625 0.650 0.675 0.700 0.725 0.750 0.775 0.800 0.825 0.850
   alter vinp dc = $value
   alter vinn dc = $value
+
+  * Take the static error of each plate against its source
+  op
+  set bias = $curplot
+  let error_p = v(xarray.bp) - v(inp_source)
+  let error_n = v(xarray.bn) - v(inn_source)
+
+  * Take the lags from the source to each plate and to each pin at the tone
+  alter @iprobe[acmag] = 0
+  alter @vinp[acmag] = 1
+  alter @vinn[acmag] = 1
+  ac lin 1 970.7k 970.7k
+  set lag = $curplot
+  let omega = 2*pi*mean(real(frequency))
+  let plate_p = -imag(v(xarray.bp)/v(inp_source))/omega
+  let plate_n = -imag(v(xarray.bn)/v(inn_source))/omega
+  let source_p = -imag(v(inp)/v(inp_source))/omega
+  let source_n = -imag(v(inn)/v(inn_source))/omega
+
+  * Take R from the pin at 1 kHz, where the capacitors carry none of the probe current
+  * and C from the imaginary part of the bottom-plate admittance at 1 MHz
+  alter @iprobe[acmag] = 1
+  alter @vinp[acmag] = 0
+  alter @vinn[acmag] = 0
   ac dec 1 1k 1meg
   set point = $curplot
   let omega = 2*pi*real(frequency[3])
@@ -90,22 +124,39 @@ foreach value 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85
   let resistance_n = real(v(inn)[0] - v(xarray.bn)[0])
   let capacitance_p = imag(1/v(xarray.bp)[3])/omega
   let capacitance_n = imag(-1/v(xarray.bn)[3])/omega
-  let picofarad_p = 1e12*capacitance_p
-  let picofarad_n = 1e12*capacitance_n
-  echo "switch: $value $&resistance_p $&resistance_n $&picofarad_p $&picofarad_n"
+
+  * Print the row and keep it
   setplot $table
   let level[row] = $value
   let rp[row] = {$point}.resistance_p
   let rn[row] = {$point}.resistance_n
   let cp[row] = {$point}.capacitance_p
   let cn[row] = {$point}.capacitance_n
+  let tau_p[row] = {$lag}.plate_p
+  let tau_n[row] = {$lag}.plate_n
+  let pin_p[row] = {$lag}.source_p
+  let pin_n[row] = {$lag}.source_n
+  let static_p[row] = {$bias}.error_p
+  let static_n[row] = {$bias}.error_n
+  let shown = vector(10)
+  let shown[0] = rp[row]
+  let shown[1] = rn[row]
+  let shown[2] = 1e12*cp[row]
+  let shown[3] = 1e12*cn[row]
+  let shown[4] = 1e12*tau_p[row]
+  let shown[5] = 1e12*tau_n[row]
+  let shown[6] = 1e12*pin_p[row]
+  let shown[7] = 1e12*pin_n[row]
+  let shown[8] = 1e6*static_p[row]
+  let shown[9] = 1e6*static_n[row]
+  echo switch: $value $&shown
   let row = row + 1
 end
 
 * Write the table for measure.switch
 setplot $table
 setscale level
-wrdata switch.txt rp rn cp cn
+wrdata switch.txt rp rn cp cn tau_p tau_n pin_p pin_n static_p static_n
 .endc
 
 .end

@@ -16,12 +16,13 @@ UNITS_SAMPLING = 8
 UNITS_FEEDBACK = {1: 8, 2: 4, 4: 2}
 AMPLIFY_TIME = 200e-9
 TRANSFER_ORDER = 5
-SWITCH_ORDER = 6
+SWITCH_ORDER = 8
 STEP_PHASES = {1: (0.35e-6, 0.75e-6), 2: (1.0e-6, 1.4e-6), 4: (1.65e-6, 2.05e-6)}
 STEP_START = 2.7e-9
 STEP_LOW, STEP_HIGH = 1e-3, 0.1
 TRIM_CODES = (32, 31, 33, 16, 48, 0, 63, 24, 40)
 TRIM_HOLD = 150e-9
+COMMON_LIMIT_MV = 5.0
 
 TONE_SAMPLES = 1024
 TONE_CYCLES = 497
@@ -189,12 +190,16 @@ def step_figures(time, output, start, stop, low=STEP_LOW, high=STEP_HIGH):
 
 
 def switch_fit(table, order=SWITCH_ORDER):
-    """Polynomials of each side's tau(v) = R(v) C(v) about the common mode, lowest order first."""
+    """Polynomials of each side's lag tau(v) and static error e(v) from the source, about the common mode.
+
+    Each is a list of coefficients, lowest order first, keyed by side and then
+    by "tau" or "static".
+    """
     level = table["level"] - COMMON_MODE
     fits = {}
-    for side, resistance, capacitance in (("positive", "rp", "cp"), ("negative", "rn", "cn")):
-        tau = table[resistance] * table[capacitance]
-        fits[side] = list(np.polynomial.polynomial.polyfit(level, tau, order))
+    for side, (_, _, plate, _, error) in switch.SIDES.items():
+        fits[side] = {"tau": list(np.polynomial.polynomial.polyfit(level, table[plate], order)),
+                      "static": list(np.polynomial.polynomial.polyfit(level, table[error], order))}
     return fits
 
 
@@ -219,16 +224,32 @@ def block_runs(corner):
         raise SystemExit(f"model: {error}") from None
     fits = switch_fit(table)
     for side in ("positive", "negative"):
-        for power, value in enumerate(fits[side]):
-            found[f"switch_tau_{side}_{power}"] = value
+        for part in ("tau", "static"):
+            for power, value in enumerate(fits[side][part]):
+                found[f"switch_{part}_{side}_{power}"] = value
     middle = int(np.argmin(np.abs(table["level"] - COMMON_MODE)))
     print(f"model: switch on-resistance {table['rp'].min():.3f} to {table['rp'].max():.3f} ohm, "
           f"{table['cp'][middle] * 1e12:.3f} pF at {COMMON_MODE} V")
-    print(f"switch_tau_ps = {table['rp'][middle] * table['cp'][middle] * 1e12:.6g}")
+    print(f"model: plate lags its source by {table['tau_p'].min() * 1e12:.3f} to "
+          f"{table['tau_p'].max() * 1e12:.3f} ps and sits {table['static_p'].min() * 1e6:.3f} to "
+          f"{table['static_p'].max() * 1e6:.3f} uV from it at DC")
+    fine = np.linspace(table["level"][0], table["level"][-1], 201)
+    fitted = {"level": fine}
+    for side, (_, _, plate, _, error) in switch.SIDES.items():
+        fitted[plate] = np.polynomial.polynomial.polyval(fine - COMMON_MODE, fits[side]["tau"])
+        fitted[error] = np.polynomial.polynomial.polyval(fine - COMMON_MODE, fits[side]["static"])
+    print(f"model: switch third harmonic {switch.dbc(switch.harmonics(table)[2]):.2f} dBc from the table, "
+          f"{switch.dbc(switch.harmonics(fitted)[2]):.2f} dBc from the fitted polynomials")
+    print(f"switch_tau_ps = {table['tau_p'][middle] * 1e12:.6g}")
     print(f"switch_spread_ohm = {switch.spread(table)[0]:.6g}")
+    print(f"switch_static_uv = {abs(switch.largest(table)[0]) * 1e6:.6g}")
 
-    # amplifier in the amplify phase at gain 1
+    # amplifier in the amplify phase at gain 1, from an operating point at the output common mode
     log = corner.simulate("amplifier", DECKS["amplifier"])
+    common_error = logged(log, "common_error_mv")
+    if abs(common_error) > COMMON_LIMIT_MV:
+        raise ModelError(f"the amplifier deck's operating point leaves the output common mode "
+                         f"{common_error:.3f} mV from vcmo, over {COMMON_LIMIT_MV} mV, so it is a false state")
     output, needed = transfer_table(corner.folder)
     coefficients, residual = transfer_fit(output, needed)
     for power, value in enumerate(coefficients):

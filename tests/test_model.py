@@ -160,13 +160,18 @@ def test_sampled_noise_of_the_budget():
 
 def test_switch_fit_recovers_each_side():
     levels = np.linspace(0.35, 0.85, 11)
-    table = {"level": levels, "rp": 2 + 40 * (levels - 0.6) ** 2, "rn": 3 - 4 * (levels - 0.6),
-             "cp": np.full(11, 10e-12), "cn": np.full(11, 5e-12)}
+    table = {"level": levels, "tau_p": 20e-12 + 400e-12 * (levels - 0.6) ** 2,
+             "tau_n": 15e-12 - 20e-12 * (levels - 0.6), "static_p": np.full(11, 3e-6),
+             "static_n": -2e-6 + 5e-3 * (levels - 0.6) ** 3}
     fits = model.switch_fit(table)
-    assert fits["positive"][0] == pytest.approx(20e-12, rel=1e-6)
-    assert fits["positive"][2] == pytest.approx(400e-12, rel=1e-6)
-    assert fits["negative"][0] == pytest.approx(15e-12, rel=1e-6)
-    assert fits["negative"][1] == pytest.approx(-20e-12, rel=1e-6)
+    assert fits["positive"]["tau"][0] == pytest.approx(20e-12, rel=1e-6)
+    assert fits["positive"]["tau"][2] == pytest.approx(400e-12, rel=1e-6)
+    assert fits["negative"]["tau"][0] == pytest.approx(15e-12, rel=1e-6)
+    assert fits["negative"]["tau"][1] == pytest.approx(-20e-12, rel=1e-6)
+    assert fits["positive"]["static"][0] == pytest.approx(3e-6, rel=1e-6)
+    assert fits["negative"]["static"][0] == pytest.approx(-2e-6, rel=1e-6)
+    assert fits["negative"]["static"][3] == pytest.approx(5e-3, rel=1e-6)
+    assert fits["positive"]["static"][3] == pytest.approx(0, abs=1e-12)
 
 
 def test_read_output_good_short_garbled_and_missing():
@@ -192,7 +197,8 @@ def test_write_parameters_rejects_a_non_finite_value(tmp_path):
 
 def ideal_parameters(**changes):
     """Parameters of a nearly ideal sample-and-hold with a known offset and trim."""
-    found = {f"switch_tau_{side}_{power}": 0.0 for side in ("positive", "negative") for power in range(7)}
+    found = {f"switch_{part}_{side}_{power}": 0.0 for part in ("tau", "static")
+             for side in ("positive", "negative") for power in range(9)}
     found.update({f"ota_input_{power}": 0.0 for power in range(6)})
     found.update(ota_input_1=1e-9, offset=1.0e-3, trim_step=150e-6, unit_capacitance=750e-15,
                  parasitic_capacitance=750e-15, amplify_noise=100e-6, sampled_noise=50e-6,
@@ -218,6 +224,23 @@ def test_model_reaches_the_trim_code_and_the_charge_balance(tmp_path):
         expected = (8 * unit * sampled + total * net) / (units * unit)
         assert held == pytest.approx(expected, abs=1e-9)
     assert [row[0] for row in rows] == [1, 2, 4]
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+def test_model_adds_each_static_error_to_its_own_plate(tmp_path):
+    print("model: 2 mV on the positive plate, 1 percent of the level and an eighth-order term on the negative one")
+    found = ideal_parameters(offset=0.0, trim_step=1e-12, ota_input_1=1e-12, parasitic_capacitance=1e-18,
+                             switch_static_positive_0=2e-3, switch_static_negative_1=0.01,
+                             switch_static_negative_8=100.0)
+    samples = [(1, 0.65, 0.55, 0.0, 0.0), (1, 0.55, 0.65, 0.0, 0.0), (1, 0.85, 0.35, 0.0, 0.0)]
+    _, _, rows = model.run_model(tmp_path, ROOT, found, samples, "tt", noise_on=False)
+
+    # (0.65 + 2 mV) - (0.55 - 0.5 mV), then (0.55 + 2 mV) - (0.65 + 0.5 mV), at gain 1
+    assert rows[0][2] == pytest.approx(0.1025, abs=1e-7)
+    assert rows[1][2] == pytest.approx(-0.0985, abs=1e-7)
+
+    # (0.85 + 2 mV) - (0.35 - 2.5 mV + 100 * 0.25^8)
+    assert rows[2][2] == pytest.approx(0.5 + 2e-3 + 2.5e-3 - 100 * 0.25 ** 8, abs=1e-7)
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")

@@ -4,7 +4,10 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2
-.option method=gear reltol=1e-4 rshunt=1e12
+* More Newton iterations and source steps for the first operating point: at
+* tt the defaults ended gmin and source stepping on a false state with the
+* outputs at VDD.
+.option method=gear reltol=1e-4 rshunt=1e12 itl1=1000 itl6=1000
 
 .include ../../circuit/bias.spice
 .include ../../circuit/sc_array.spice
@@ -164,6 +167,7 @@ set supply_level = $&supply
 let common = (v(outp) + v(outn))/2
 let common_error_mv = 1000*(common - v(vcmo))
 echo "amplifier: vdd $&supply V, output common mode $&common V, $&common_error_mv mV from vcmo"
+print common_error_mv
 let vcmfb_found = v(vcmfb)
 set vcmfb_level = "$&vcmfb_found"
 alter vcommon_base dc = $vcmfb_level

@@ -275,3 +275,19 @@ Every device whose bulk is not on a supply rail was read for junctions that coul
 | xcmb | cmt | cmt, ng | ng below cmt |
 
 xcma is the only device with a junction at a fixed rail inside a well that moves. The rail is VSS and the junction's p side, so it cannot forward-bias, and its capacitance on cmt is in the extracted netlist.
+
+## Input switch seen from the source
+
+The model's input switch was characterised from the input pin. The switch deck took the on-resistance at 1 kHz and the bottom-plate capacitance at 1 MHz and used tau(v) = R(v) C(v). That left out the bench's 50 ohm source, the capacitance on the pin side of the gate (its junctions and the well, which follows the input in the track phase) and the input's own current. The deck now drives both sources differentially, and at each of 21 input levels from 0.35 to 0.85 V it takes two figures for each side. The lag of the plate behind its source is tau(v) = -Im(H)/omega, with H the AC transfer from the source to the plate at 970.7 kHz. At ten times that frequency tau moves by 1.5 percent at ss_cold, so the figure is linear in omega at the tone. The static error is the DC difference between the plate and its source. The model's input switch adds the static error to each source and subtracts tau(v) dv/dt, each a polynomial of order 8 about the common mode. An order-6 fit on 11 levels read the peaked lag of the cold corners 0.26 dB high in the third harmonic.
+
+Most of the lag is the source. At ss_cold about 510 ps of the 530 to 614 ps is 10.2 pF charged through 50 ohm. That part changes little over the input and gives -106 dBc of third harmonic at ss_cold, but -89.7 dBc at tt, where the gate's resistance is flat. The `switch_hd3` row moves from -76.18 to -76.92 dBc at ss_cold. The old C took in the 1.8 pF on the pin side at about two thirds of its value, (50 / (50 + R))^2, and multiplied it by R, although that charge never passes the gate, so the old figure was 0.74 dB high. At tt the row moves from -98.2 to -87.5 dBc and at ff_hot from -117.5 to -99.4 dBc, because the source's share is now inside. The static error is at most 0.35 uV at tt and ss_cold and 4.9 uV at ff_hot (at 0.35 V), and its third harmonic stays below -129 dBc.
+
+The model's THD follows: -87.4 dBc at tt (was -98.1), -76.1 dBc at ss_cold (was -75.4) and -98.3 dBc at ff_hot (was -105.0). The model now agrees with the whole circuit within 0.5 dB at tt and ss_cold (Records, "Whole-circuit THD"). At tt the whole circuit went from -83.7 to -87.8 dBc with the well change, and what remains there is mostly the source charging the array's changing capacitance, which the model now carries.
+
+## Static error lost in the switch deck's operating point
+
+The first version of the new switch deck set reltol 1e-6, vntol 1e-12 and abstol 1e-15 for the static error, which is a fraction of a microvolt at ss_cold. At 0.40 V the operating point then failed gmin stepping and source stepping and returned -0.29 uV, against 0.016 uV on a smooth curve through its neighbours, with only warnings in the log. Without abstol and with vntol at 1e-10 every level converges at once, and the static error is smooth at every corner.
+
+## Amplifier deck of the model bench at tt
+
+Since the well-hold PMOS moved to a well of its own on VDD, the first operating point of `bench/model/amplifier.spice` at tt fails gmin stepping and source stepping and settles on a false solution, with the output common mode at 1.2 V and vbp at 2.17 V. The deck prints that state and goes on, its OTA transfer then does not rise, and the model bench stops. With the old bulk on the switched well the same deck converges. Nodesets of the wells or of vbp and vbn did not help, and neither did gmin at 1e-15 or rshunt at 1 Gohm. With itl1 and itl6 at 1000 on the deck's option line the operating point converges at tt (output common mode 0.1 mV from vcmo), and the model then gives -87.4 dBc. The deck now takes that option and prints the common-mode error of its first operating point, and the model bench stops when it exceeds 5 mV, so a false state can no longer pass on to the fits.
