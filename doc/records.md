@@ -1,17 +1,42 @@
 # Records outside CI
 
-These runs are too long for CI or lie outside the three sign-off corners. The THD record was made on commit 5717b33. The crossings were made on commit da38374, and the rows that the second-stage PMOS of 111 um can move (the OTA's gain, the CMFB error, the trim step and the settling at ff_hot_low) again on commit fcdbd66, which has that PMOS. The trim test port, added between the two, is the only other circuit change. The OTA, the CMFB and the trim DAC are simulated from their extracted layout with the fingers merged, and the other blocks from their schematic. `make thd` and `make crossings` run them again and leave each run's table in `build/records`.
+These runs are too long for CI or lie outside the three sign-off corners. The THD record was made on the circuit of commit 3721bde and the model of commit 61d523e. The crossings were made on commit da38374, and the rows that the second-stage PMOS of 111 um can move (the OTA's gain, the CMFB error, the trim step and the settling at ff_hot_low) again on commit fcdbd66, which has that PMOS. The trim test port, added between the two, is the only other circuit change. The OTA, the CMFB and the trim DAC are simulated from their extracted layout with the fingers merged, and the other blocks from their schematic. `make thd` and `make crossings` run them again and leave each run's table in `build/records`.
 
 ## Whole-circuit THD
 
-`make thd` runs the whole circuit on a coherent tone at gain 1, 0.8 Vpp differential, 31 cycles in 64 samples at 2 MS/s (968.75 kHz), with reset held and the trim at mid-scale (`bench/thd.spice`). The table below comes from `make thd` on commit 5717b33. The tone starts at 10 us, the time that the start-up row allows, and the record at 10.4 us. A 1024-sample record of the whole circuit would take about 512 us of transistor transient, so the spectrum uses 64 held samples, and the harmonics up to the seventh fall on separate bins. The row is the specification's -70 dBc, which the specification judges on the model; the plan aims at -74 dBc.
+`make thd` runs the whole circuit on a coherent tone at gain 1, 0.8 Vpp differential, 31 cycles in 64 samples at 2 MS/s (968.75 kHz), with reset held and the trim at mid-scale (`bench/thd.spice`). It then runs the model bench at the same corner, which gives the figure that the specification judges (497 cycles in 1024 samples, 970.7 kHz), and `measure/records.py` prints both side by side. It covers the three sign-off corners and the three crossings below. The tone starts at 10 us, the time that the start-up row allows, and the record at 10.4 us. A 1024-sample record of the whole circuit would take about 512 us of transistor transient, so the spectrum uses 64 held samples, and the harmonics up to the seventh fall on separate bins. Where the transistors read above -90 dBc, the model must agree with them within 2 dB.
 
-| Corner | THD | SNDR | HD2 | HD3 | HD4 | HD5 | HD6 | HD7 |
-|---|---|---|---|---|---|---|---|---|
-| tt | -83.7 dBc | 83.7 dB | -113.0 | -83.7 | -138.8 | -104.4 | -133.4 | -107.8 |
-| ss_cold | -76.6 dBc | 76.5 dB | -105.2 | -77.5 | -134.2 | -84.1 | -126.3 | -92.3 |
+The tables below come from the two benches of `make thd` run as separate runs at each corner, `signoff sim bench/records/filsa.toml thd --corner C` on the circuit of commit 3721bde (later commits change only comments in its netlists) and `signoff sim bench/records/filsa.toml model --corner C` on the model of commit 61d523e, and `python3 -m measure.records` read their folders. Each whole-circuit run took about 10 minutes with three at once.
 
-At ss_cold the harmonics are the input switch's tracking error. From its resistance and bottom-plate capacitance against input, the switch deck predicts -76.2, -83.8 and -91.2 dBc for the third, fifth and seventh harmonics, and the same tone at 156.25 kHz lowers the whole circuit's third and fifth harmonics by 14 dB. A record that starts at 3.5 us, as the first version of the deck took it, reads -66.8 dBc at ss_cold and -81.8 dBc at tt, because the common mode is still settling (Design notes, "Whole-circuit THD read during start-up"). The review of the first cut recorded -53.6 dBc at ss_cold for a coherent tone near Nyquist with the same swing.
+| Corner | Transistors | Model | Model minus transistors |
+|---|---|---|---|
+| tt | -87.8 dBc | -87.4 dBc | +0.3 dB |
+| ss_cold | -76.6 dBc | -76.1 dBc | +0.5 dB |
+| ff_hot | -96.2 dBc | -98.3 dBc | -2.1 dB |
+| ss_cold_bcs | -79.5 dBc | -77.4 dBc | +2.1 dB |
+| ff_hot_low | -91.2 dBc | -91.8 dBc | -0.6 dB |
+| ss_hot_high | -90.2 dBc | -92.0 dBc | -1.9 dB |
+
+The harmonics, in dBc:
+
+| Corner | Source | HD2 | HD3 | HD4 | HD5 | HD6 | HD7 |
+|---|---|---|---|---|---|---|---|
+| tt | transistors | -113.1 | -87.8 | -134.8 | -109.7 | -139.5 | -119.1 |
+| tt | model | -162.1 | -87.5 | -176.5 | -109.5 | -193.0 | -124.0 |
+| ss_cold | transistors | -107.0 | -77.6 | -125.6 | -84.1 | -119.6 | -92.1 |
+| ss_cold | model | -150.7 | -76.9 | -176.7 | -84.1 | -183.9 | -94.4 |
+| ff_hot | transistors | -102.0 | -97.5 | -118.3 | -119.7 | -132.3 | -133.6 |
+| ff_hot | model | -160.9 | -98.3 | -172.0 | -119.1 | -221.5 | -168.6 |
+| ss_cold_bcs | transistors | -108.8 | -80.8 | -126.3 | -86.0 | -138.4 | -93.1 |
+| ss_cold_bcs | model | -150.8 | -78.2 | -176.4 | -85.3 | -183.9 | -95.7 |
+| ff_hot_low | transistors | -107.5 | -91.5 | -131.5 | -107.0 | -126.8 | -115.8 |
+| ff_hot_low | model | -150.0 | -91.9 | -157.1 | -108.2 | -211.6 | -128.2 |
+| ss_hot_high | transistors | -103.0 | -90.4 | -120.4 | -117.3 | -135.5 | -125.5 |
+| ss_hot_high | model | -160.9 | -92.1 | -173.9 | -116.2 | -216.8 | -122.6 |
+
+At every corner the odd harmonics are the input switch's tracking lag, tau(v) dv/dt, seen from the bench's 50 ohm source. At the two cold corners the transmission gate's resistance peaks at mid-input (1.5 to 12.4 ohm at ss_cold), because both of its devices are near threshold, and that peak sets the third and fifth harmonics. The bcs capacitors load the gate with 12 percent less, so ss_cold_bcs reads lower. At tt the gate is flat (1.0 to 3.5 ohm), and the 50 ohm source matters as much as the gate itself, because it charges a capacitance at the pin and the plate that changes by 0.7 pF over the input (the gate's junctions and its well). The switch deck gives -89.7 dBc of third harmonic from the source to the pin alone and -100.4 dBc from the pin to the plate alone. The hot corners are at or below -90 dBc. There the transistors also carry a second harmonic of -102 to -103 dBc, which the model, balanced by construction, does not carry and which was not traced.
+
+The model agrees within 2 dB wherever the transistors read above -90 dBc, except at ss_cold_bcs, where it reads 2.1 dB high (third harmonic 2.6 dB high). A hand probe on a copy of `bench/thd.spice` that also wrote the bottom plates and X traced it. At each opening of the top plates the third harmonic of the plates alone was -78.6 dBc (switch deck -78.2 dBc), that of the plates less X -79.5 dBc, and that of the held output -80.8 dBc. The model takes the plates alone with X held ideal, so the gap lies in the top plates, whose own third harmonic (-91.5 dB of the tone) partly cancels that of the plates, and in the amplify phase. At ss_cold the same probe gave -77.5, -77.7 and -77.6 dBc against -76.9 dBc from the switch deck. In both cases the model errs on the high side.
 
 ## Crossings
 
