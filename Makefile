@@ -21,16 +21,16 @@ bench/ramp_stimulus.spice: bench/stimulus.py
 
 # Main job: the whole circuit at typical, calibration then the held ramp, and the model on the same ramp
 demo: setup all
+	@echo "demo: the whole circuit at tt from zero supply, calibration, then 48 held samples at gains 1, 2 and 4,"
+	@echo "demo: and the model on the same ramp; this takes about 7 minutes on one core and prints nothing until it ends"
 	signoff sim signoff/filsa.toml agreement --corner tt --out build/demo
 	cat build/demo/spec/agreement/tt/command.log
 
 pytest: setup
 	$(PYTHON) -m pytest
 
-# Sign-off of every configuration
-# At most four runs share the machine, because eight whole-circuit runs on
-# eight cores slowed each other by a quarter or more.
-SIGNOFF_JOBS ?= $(shell cores=$$(nproc); echo $$(( cores < 4 ? cores : 4 )))
+# Sign-off of every configuration, one bench on each core
+SIGNOFF_JOBS ?= $(shell nproc)
 
 signoff: all
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
@@ -45,15 +45,18 @@ RECORDS := build/records
 CROSSINGS := ss_cold_bcs ff_hot_low ss_hot_high
 CORE_BENCHES := ota_gain cmfb_cm trim_step
 
+THD_CORNERS := tt ss_cold ff_hot $(CROSSINGS)
+
+# Whole-circuit THD and the model's at each corner, then one table of both
 thd: setup all
-	for corner in tt ss_cold; do \
-		signoff sim bench/records/filsa.toml thd --corner $$corner --out $(RECORDS)/thd_$$corner; \
-		cat $(RECORDS)/thd_$$corner/spec/table.md; \
+	for corner in $(THD_CORNERS); do \
+		signoff sim bench/records/filsa.toml thd model --corner $$corner -j 2 --out $(RECORDS)/thd_$$corner; \
 	done
+	$(PYTHON) -m measure.records $(foreach corner,$(THD_CORNERS),$(RECORDS)/thd_$(corner))
 
 crossings: setup all
 	for corner in $(CROSSINGS); do \
-		signoff sim bench/records/filsa.toml switch startup settling stability calibration \
+		signoff sim bench/records/filsa.toml switch input_current startup settling stability calibration \
 			--corner $$corner --samples 0 -j 2 --out $(RECORDS)/cross_$$corner; \
 		signoff sim bench/records/core.toml $(CORE_BENCHES) --corner $$corner -j 2 --out $(RECORDS)/core_$$corner; \
 		cat $(RECORDS)/cross_$$corner/spec/table.md $(RECORDS)/core_$$corner/spec/table.md; \

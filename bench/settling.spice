@@ -42,13 +42,19 @@ xfilsa vdd 0 inp inn outp outn clk rstn gain0 gain1 ibias done
 
 .control
 set num_threads=1
+* Raise trtol to the default of 7, which ngspice lowers to 1 whenever an
+* XSPICE device is present. The only ones here are the logic's bridges and
+* d_cosim, which hold no charge. This halves the time points and moved the
+* held outputs by a few microvolts at most.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(outp) v(outn) v(xfilsa.xp) v(xfilsa.xn) v(xfilsa.vcmi)
 
 * Run start-up, two samples and the long gain-4 phase
+* A 2 ns step limit reads the settling error within 0.1 uV of a 1 ns one.
 echo "settling: gain 4 full-scale step, X common mode at each gain"
-tran 1n 4.5u 0 1n
+tran 1n 4.5u 0 2n
 let vod = v(outp) - v(outn)
 let vclk = v(clk)
 let xcm = (v(xfilsa.xp) + v(xfilsa.xn))/2
