@@ -39,6 +39,11 @@ xfilsa vdd 0 inp inn outp outn clk rstn gain0 gain1 ibias done
 
 .control
 set num_threads=1
+* Raise trtol to the default of 7, which ngspice lowers to 1 whenever an
+* XSPICE device is present. The only ones here are the logic's bridges and
+* d_cosim, which hold no charge. This halves the time points and moved the
+* held outputs by a few microvolts at most.
+set xtrtol=7
 save v(outp) v(outn)
 
 * Run into a long amplify phase and keep every node voltage

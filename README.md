@@ -29,7 +29,7 @@ Everything in the signal path is hand-written SPICE on the kit's sg13_lv transis
                                    +------+
 ```
 
-CLK high is the track phase and CLK low the amplify phase. The top-plate switches open first, on an early phase, so the sampling instant does not depend on the input. The input transmission gates are 1300/1300 um, and the wells of their PMOS follow the input while tracking and return to VDD in the amplify phase. In the amplify phase the bottom plates of Cs are shorted and held at a half-supply tap of the array's own, so X cannot follow the output common mode. The output and the OTA's first stage are reset in every track phase. During calibration the inputs are disconnected, the OTA integrates its own offset for 250 ns while CLK is high, and the comparator decides at the falling edge.
+CLK high is the track phase and CLK low the amplify phase. The top-plate switches open first, on an early phase, so the sampling instant does not depend on the input. The input transmission gates are 1300/1300 um, and the wells of their PMOS follow the input while tracking and return to VDD in the amplify phase. The devices that pull a well to VDD sit in a well of their own on VDD, so no junction at a supply lies inside a well that follows the input, and an input pin draws well under 1 uA. In the amplify phase the bottom plates of Cs are shorted and held at a half-supply tap of the array's own, so X cannot follow the output common mode. The output and the OTA's first stage are reset in every track phase. During calibration the inputs are disconnected, the OTA integrates its own offset for 250 ns while CLK is high, and the comparator decides at the falling edge.
 
 ## Ports
 
@@ -110,11 +110,11 @@ You need the machine image with ngspice 45, Verilator, Icarus Verilog, Yosys, Op
 | `make demo` | installs the Python packages, builds the calibration logic and the drawn cells, and runs the whole circuit at typical: start-up, calibration, then a 16-step full-scale ramp at gains 1, 2 and 4, printing every held sample, and then the model on the same ramp |
 | `make test` | installs and builds the same, runs the measurement and layout tests with pytest, then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs the system packages and calls `make test`. Three more targets are run by hand and are not part of CI:
+`.ci/run` installs the system packages and calls `make test`. More targets are run by hand and are not part of CI:
 
 | Command | What it does |
 |---|---|
-| `make thd` | the whole circuit on a coherent tone near Nyquist at tt and ss_cold |
+| `make thd` | the whole circuit on a coherent tone near Nyquist at tt, ss_cold, ff_hot and the three crossings, each beside the model's THD at the same corner |
 | `make crossings` | each block's short benches at the crossings of the corner ranges |
 | `make pictures` | redraws the layout pictures in `doc/` with `layout/picture.py` |
 | `make figures RUN='...'` | redraws the datasheet's curves in `doc/` with `doc/figures.py` from the sign-off run in `build/signoff`, named by RUN |
@@ -170,7 +170,7 @@ The benches total 181.9 CPU minutes, 180.8 without the flow. The whole run, with
 
 ## Noise
 
-The noise figure is an estimate, and the bench labels it so. ngspice has no periodic noise analysis and its devices are silent in a transient, so the bench adds two parts in power. The sampled part is the kT/C of the array, 2 kT (Cs + Cf + Cp) / Cs^2, with the unit capacitor measured at the corner and Cp = 0.75 pF taken from the noise budget. The amplify-phase part comes from .noise, integrated from 1 kHz, at the output as the SAR samples it (a noiseless 50 ohm and 2 pF probe, 1.6 GHz).
+The noise figure is an estimate, and the bench labels it so. ngspice has no periodic noise analysis and its devices are silent in a transient, so the bench adds two parts in power. The sampled part is the kT/C of the array, 2 kT (Cs + Cf + Cp) / Cs^2, with the unit capacitor and Cp measured at the corner in the state whose charge is sampled: a third pass holds the track phase, where X sits at VCMI through the top-plate switches, and reads the capacitance at X at 1 MHz with a differential probe. The bench prints Cp as cp_ff. The amplify-phase part comes from .noise, integrated from 1 kHz, at the output as the SAR samples it (a noiseless 50 ohm and 2 pF probe, 1.6 GHz).
 
 Cs was sized first, from the sampled term at 125 C with bcs capacitors. In the run above the sampled kT/C at ff_hot is 66.0 uV, which takes 19 percent of the power of the 150 uV budget (45.4 uV and 9 percent at ss_cold). The amplify phase takes 130.9 uV at ff_hot, and the total is 146.6 uV against the specification's 150 uV. The bench splits the amplify phase by running .noise again with each OTA stage on noiseless copies of the kit's cells (the PSP noise parameters and the r3_cmc noise switch at zero, copied into the run folder): at ff_hot the first stage gives 93.8 uV, the second stage with its zero resistor 85.6 uV, and the rest (switches, CMFB, bias) 31.6 uV.
 
