@@ -323,3 +323,15 @@ covers it. No limit of the specification was eased to close a finding.
      - The target first says what it runs and about how long it takes.
      - running make demo
 
+   * - H2
+     - The THD row is judged on the model, whose input switch run had no
+       source impedance and no input current, and the whole-circuit record
+       never ran ff_hot, the transistors' worst corner before H1.
+     - serious
+     - The switch deck drives the bench's sources through 50 ohm and takes
+       the lag and the static error of each plate against its source. make
+       thd runs the whole circuit at the three corners and the three
+       crossings beside the model at the same corner.
+     - make thd (doc/records.md, "Whole-circuit THD"); switch and model
+       benches at every corner; the model reads 2.1 dB high at ss_cold_bcs,
+       which is listed
