@@ -53,38 +53,34 @@ module input_switch #(
 
   integer sampled_noise_seed = 1789;
 
+  // Polynomial of order 8 in x, lowest coefficient first
+  function automatic real polynomial(input real x, input real c0, input real c1, input real c2, input real c3,
+                                     input real c4, input real c5, input real c6, input real c7, input real c8);
+    polynomial = c0 + x * (c1 + x * (c2 + x * (c3 + x * (c4 + x * (c5 + x * (c6 + x * (c7 + x * c8)))))));
+  endfunction
+
   // Lag tau(v) of one side's plate behind its source, about the common mode
   function automatic real tau_positive(input real volts);
-    real x;
-    x = volts - common_mode;
-    tau_positive = tau_positive_0 + x * (tau_positive_1 + x * (tau_positive_2 + x * (tau_positive_3
-                 + x * (tau_positive_4 + x * (tau_positive_5 + x * (tau_positive_6 + x * (tau_positive_7
-                 + x * tau_positive_8)))))));
+    tau_positive = polynomial(volts - common_mode, tau_positive_0, tau_positive_1, tau_positive_2, tau_positive_3,
+                              tau_positive_4, tau_positive_5, tau_positive_6, tau_positive_7, tau_positive_8);
   endfunction
 
   function automatic real tau_negative(input real volts);
-    real x;
-    x = volts - common_mode;
-    tau_negative = tau_negative_0 + x * (tau_negative_1 + x * (tau_negative_2 + x * (tau_negative_3
-                 + x * (tau_negative_4 + x * (tau_negative_5 + x * (tau_negative_6 + x * (tau_negative_7
-                 + x * tau_negative_8)))))));
+    tau_negative = polynomial(volts - common_mode, tau_negative_0, tau_negative_1, tau_negative_2, tau_negative_3,
+                              tau_negative_4, tau_negative_5, tau_negative_6, tau_negative_7, tau_negative_8);
   endfunction
 
   // Static error e(v) of one side's plate against its source
   function automatic real static_positive(input real volts);
-    real x;
-    x = volts - common_mode;
-    static_positive = static_positive_0 + x * (static_positive_1 + x * (static_positive_2 + x * (static_positive_3
-                    + x * (static_positive_4 + x * (static_positive_5 + x * (static_positive_6 + x * (static_positive_7
-                    + x * static_positive_8)))))));
+    static_positive = polynomial(volts - common_mode, static_positive_0, static_positive_1, static_positive_2,
+                                 static_positive_3, static_positive_4, static_positive_5, static_positive_6,
+                                 static_positive_7, static_positive_8);
   endfunction
 
   function automatic real static_negative(input real volts);
-    real x;
-    x = volts - common_mode;
-    static_negative = static_negative_0 + x * (static_negative_1 + x * (static_negative_2 + x * (static_negative_3
-                    + x * (static_negative_4 + x * (static_negative_5 + x * (static_negative_6 + x * (static_negative_7
-                    + x * static_negative_8)))))));
+    static_negative = polynomial(volts - common_mode, static_negative_0, static_negative_1, static_negative_2,
+                                 static_negative_3, static_negative_4, static_negative_5, static_negative_6,
+                                 static_negative_7, static_negative_8);
   endfunction
 
   initial sampled = 0.0;
