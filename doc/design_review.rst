@@ -335,3 +335,13 @@ covers it. No limit of the specification was eased to close a finding.
      - make thd (doc/records.md, "Whole-circuit THD"); switch and model
        benches at every corner; the model reads 2.1 dB high at ss_cold_bcs,
        which is listed
+   * - H5
+     - CI took 48.9 minutes on 8 cores for 180 CPU minutes, because sign-off
+       ran at most 4 benches at once.
+     - moderate
+     - Sign-off runs a bench on every core. The whole-circuit transients set
+       xtrtol back to 7, which ngspice had lowered to 1 for the logic's
+       XSPICE devices, and the settling deck takes steps of up to 2 ns. The
+       clean-clone run of commit 3fab76f took 22.6 minutes on 8 cores, 151.7
+       CPU minutes of benches and 152.2 of user time.
+     - README's measured bench table from that run

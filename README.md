@@ -36,7 +36,7 @@ CLK high is the track phase and CLK low the amplify phase. The top-plate switche
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.2 V nominal, 1.14 to 1.26 V |
-| INP, INN | input | differential input, common mode 0.6 V, full scale plus or minus 0.5 V divided by the gain |
+| INP, INN | input | differential input, common mode 0.6 V, full scale plus or minus 0.5 V divided by the gain; each pin draws at most 0.18 uA at the ends of its range |
 | OUTP, OUTN | output | common mode VDD/2, each side VDD/2 plus or minus 0.25 V at full scale, 2 pF load per side |
 | CLK | input | 2 MHz sample clock, 50 percent duty; high is the track phase |
 | RSTN | input | active low; its release starts the calibration |
@@ -49,33 +49,33 @@ CLK high is the track phase and CLK low the amplify phase. The top-plate switche
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit cbc571c (2026-12-25), which ended in SIGNOFF PASS for both `signoff/core.toml` and `signoff/filsa.toml` after 48.9 minutes on 8 cores, with 259 pytest tests passed. The tables are the two runs' spec/table.md, copied as signoff wrote them. Later commits change only documents (this README, the datasheet, its curves and the layout pictures, drawn from the same run's files, the design notes, the review table and the list of open items).
+Every figure below comes from one clean-clone run of `.ci/run` on commit 3fab76f (2026-12-25), which ended in SIGNOFF PASS for both `signoff/core.toml` and `signoff/filsa.toml` after 22.6 minutes of wall-clock time on 8 cores, with 287 pytest tests passed. The tables are the two runs' spec/table.md, copied as signoff wrote them. Later commits change only documents (this README, the datasheet, its curves, the design notes, the review table and the list of open items).
 
 In the whole-circuit table the OTA, the CMFB and the trim DAC are simulated from their extracted layout, and the capacitor array, the comparator, the clock generator and the bias block from their schematic, which is why signoff marks the rows "on the schematic". The calibration logic runs through d_cosim. The THD, SNDR and agreement rows come from the real-number model, parameterised from block runs on the extracted core at each corner. The logic rows come from Icarus and the slack and route rows from the stock OpenROAD flow. `doc/datasheet.md` sets every row out with its source.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Input-referred noise at gain 1, estimate from .noise plus sampled kT/C | at most 150 | 146.59 | uV | ff_hot | 121.79 | 146.59 | met on the schematic |
-| Input-referred noise at gain 1, stretch goal | at most 110 | 146.59 | uV | ff_hot | 121.79 | 146.59 | missed on the schematic (stretch) |
-| Output error 200 ns into amplification, gain 4, full-scale step | at most 122 | 85.192 | uV | ss_cold | 25.899 | 85.192 | met on the schematic |
-| Input-referred offset after start-up calibration, magnitude | at most 1000 | 392.99 | uV | ff_hot sample 5 | 7.7985 | 392.99 | met on the schematic |
-| Input-referred offset before trim, printed | no limit | -1481.6 | uV | tt sample 1 | -1739.8 | 879.48 | measured on the schematic (stretch) |
+| Input-referred noise at gain 1, estimate from .noise plus sampled kT/C | at most 150 | 146.65 | uV | ff_hot | 122.22 | 146.65 | met on the schematic |
+| Input-referred noise at gain 1, stretch goal | at most 110 | 146.65 | uV | ff_hot | 122.22 | 146.65 | missed on the schematic (stretch) |
+| Output error 200 ns into amplification, gain 4, full-scale step | at most 122 | 84.884 | uV | ss_cold | 25.852 | 84.884 | met on the schematic |
+| Input-referred offset after start-up calibration, magnitude | at most 1000 | 358.45 | uV | ff_hot sample 5 | 1.3199 | 358.45 | met on the schematic |
+| Input-referred offset before trim, printed | no limit | -419.08 | uV | tt sample 1 | -2392.9 | 1922.8 | measured on the schematic (stretch) |
 | Clock cycles from reset release to the done flag | at most 40 | 22.505 | cycles | ss_cold sample 1 | 22.505 | 22.505 | met on the schematic |
-| Gain 1 error from nominal, magnitude | at most 1 | 0.05697 | % | ff_hot sample 5 | 0.017572 | 0.05697 | met on the schematic |
-| Gain 2 error from nominal, magnitude | at most 1 | 0.096431 | % | ff_hot sample 9 | 0.016422 | 0.096431 | met on the schematic |
-| Gain 4 error from nominal, magnitude | at most 1 | 0.15866 | % | ff_hot sample 10 | 0.028328 | 0.15866 | met on the schematic |
-| Phase margin of the differential loop at gain 1 | at least 60 | 62.065 | deg | ff_hot | 62.065 | 75.745 | met on the schematic |
-| Phase margin of the common-mode feedback loop | at least 45 | 87.146 | deg | ff_hot | 87.146 | 89.591 | met on the schematic |
-| OTA and CMFB start from zero supply: output common mode within 10 mV of target | at most 10 | 5.0745 | us | ss_cold | 3.9676 | 5.0745 | met on the schematic |
-| Supply power at 2 MS/s | at most 2 | 1.2519 | mW | tt | 1.2519 | 1.2519 | met on the schematic |
-| Held output against gain times input, typical, whole circuit | at most 0.5 | 0.080741 | %FS | tt | 0.080741 | 0.080741 | met on the schematic |
-| Held output against gain times input, every corner, whole circuit | at most 1 | 0.11697 | %FS | ff_hot | 0.071876 | 0.11697 | met on the schematic |
-| THD at gain 1, 0.8 Vpp differential, coherent tone at 970.7 kHz (model) | at most -70 | -75.393 | dBc | ss_cold | -105 | -75.393 | met on the schematic |
-| THD at gain 1, stretch goal (model) | at most -76 | -75.393 | dBc | ss_cold | -105 | -75.393 | missed on the schematic (stretch) |
-| SNDR at gain 1, recorded (model) | no limit | 66.885 | dB | tt | 65.641 | 66.885 | measured on the schematic (stretch) |
-| Model against transistors on a 16-step ramp, largest difference | at most 0.05 | 0.01365 | %FS | ss_cold | 0.0073823 | 0.01365 | met on the schematic |
-| Residual offset, calibrated at 27 C, moved to -40 C | no limit | 44.086 | uV | tt sample 1 | -59.462 | 429.44 | measured on the schematic (stretch) |
-| Residual offset, calibrated at 27 C, moved to 125 C | no limit | 214.36 | uV | tt sample 1 | 42.963 | 375.5 | measured on the schematic (stretch) |
+| Gain 1 error from nominal, magnitude | at most 1 | 0.069444 | % | ff_hot sample 5 | 0.013578 | 0.069444 | met on the schematic |
+| Gain 2 error from nominal, magnitude | at most 1 | 0.0904 | % | ff_hot sample 4 | 0.021418 | 0.0904 | met on the schematic |
+| Gain 4 error from nominal, magnitude | at most 1 | 0.17911 | % | ff_hot sample 4 | 0.035524 | 0.17911 | met on the schematic |
+| Phase margin of the differential loop at gain 1 | at least 60 | 62.063 | deg | ff_hot | 62.063 | 75.745 | met on the schematic |
+| Phase margin of the common-mode feedback loop | at least 45 | 87.145 | deg | ff_hot | 87.145 | 89.591 | met on the schematic |
+| OTA and CMFB start from zero supply: output common mode within 10 mV of target | at most 10 | 5.0871 | us | ss_cold | 3.9659 | 5.0871 | met on the schematic |
+| Supply power at 2 MS/s | at most 2 | 1.2512 | mW | tt | 1.2512 | 1.2512 | met on the schematic |
+| Held output against gain times input, typical, whole circuit | at most 0.5 | 0.080744 | %FS | tt | 0.080744 | 0.080744 | met on the schematic |
+| Held output against gain times input, every corner, whole circuit | at most 1 | 0.11763 | %FS | ff_hot | 0.071904 | 0.11763 | met on the schematic |
+| THD at gain 1, 0.8 Vpp differential, coherent tone at 970.7 kHz (model) | at most -70 | -76.081 | dBc | ss_cold | -98.25 | -76.081 | met on the schematic |
+| THD at gain 1, stretch goal (model) | at most -76 | -76.081 | dBc | ss_cold | -98.25 | -76.081 | met on the schematic (stretch) |
+| SNDR at gain 1, recorded (model) | no limit | 66.868 | dB | tt | 65.647 | 66.869 | measured on the schematic (stretch) |
+| Model against transistors on a 16-step ramp, largest difference | at most 0.05 | 0.013689 | %FS | ss_cold | 0.0074418 | 0.013689 | met on the schematic |
+| Residual offset, calibrated at 27 C, moved to -40 C | no limit | 106.02 | uV | tt sample 1 | 106.02 | 226.18 | measured on the schematic (stretch) |
+| Residual offset, calibrated at 27 C, moved to 125 C | no limit | 360.47 | uV | tt sample 1 | -203.52 | 360.47 | measured on the schematic (stretch) |
 | Self-checking cocotb bench against the model, failed checks | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Worst setup slack, slow corner | at least 0 | 198.29 | ns | tt | 198.29 | 198.29 | met |
@@ -83,9 +83,11 @@ In the whole-circuit table the OTA, the CMFB and the trim DAC are simulated from
 | Worst setup slack, fast corner | at least 0 | 198.73 | ns | tt | 198.73 | 198.73 | met |
 | Worst hold slack, fast corner | at least 0 | 0.198 | ns | tt | 0.198 | 0.198 | met |
 | Detailed-route violations of the hardened logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Phase margin of the OTA's first-stage common-mode loop, amplify phase at gain 1 | at least 45 | 53.572 | deg | ff_hot | 53.572 | 59.804 | met on the schematic |
-| Held output change with the sign of the previous sample, half an LSB of 12 bits on 1 V | at most 122 | 4.7309 | uV | ss_cold | 1.1154 | 4.7309 | met on the schematic |
-| Third-harmonic share of the input switch's tracking error, 0.8 Vpp differential at 970.7 kHz | at most -76 | -76.178 | dBc | ss_cold | -117.49 | -76.178 | met on the schematic |
+| Phase margin of the OTA's first-stage common-mode loop, amplify phase at gain 1 | at least 45 | 53.571 | deg | ff_hot | 53.571 | 59.805 | met on the schematic |
+| Held output change with the sign of the previous sample, half an LSB of 12 bits on 1 V | at most 122 | 3.9232 | uV | ss_cold | 1.1791 | 3.9232 | met on the schematic |
+| Third-harmonic share of the input switch's tracking error, 0.8 Vpp differential at 970.7 kHz | at most -76 | -76.919 | dBc | ss_cold | -99.414 | -76.919 | met on the schematic |
+| Current into an input pin held at 0.35 or 0.85 V, mean of the last 50 ns of the track phase, magnitude | at most 1 | 0.18094 | uA | ff_hot | 0.048214 | 0.18094 | met on the schematic |
+| Input switch well against its input pin at the end of the track phase, magnitude | at most 20 | 0.021613 | mV | ff_hot | 3.8645e-06 | 0.021613 | met on the schematic |
 
 The drawn cells alone, extracted, with the project's own rule script:
 
@@ -126,7 +128,7 @@ You need the machine image with ngspice 45, Verilator, Icarus Verilog, Yosys, Op
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/filsa.toml` | models | every row of the specification, from `signoff/filsa.limits.toml`, a locked copy that is never edited here: the whole circuit's rows, the model's THD, SNDR and agreement, the drift, the logic's testbench and reset test and its hardening, and the project's own rows (memory, the input switch's third harmonic, the first-stage common-mode margin). Three planted faults (a CMFB reference on the wrong tap, an input gate's PMOS on the wrong phase, the search's keep decision inverted) must each fail their row |
+| `signoff/filsa.toml` | models | every row of the specification, from `signoff/filsa.limits.toml`, a locked copy that is never edited here: the whole circuit's rows, the model's THD, SNDR and agreement, the drift, the logic's testbench and reset test and its hardening, and the project's own rows (memory, the input switch's third harmonic, the first-stage common-mode margin, the input current and the input well). Four planted faults (a CMFB reference on the wrong tap, an input gate's PMOS on the wrong phase, a well-hold PMOS with its bulk on the switched well, the search's keep decision inverted) must each fail their row |
 | `signoff/core.toml` | analog | DRC, LVS and extraction of the drawn OTA, CMFB and trim DAC, one row on each block alone, and the project's own measure of LU.b and the wide-metal spacing rules; a planted missing via in the CMFB must fail LVS |
 
 Both run their benches at the three corners below, with a fixed-seed mismatch run of 10 samples where the specification asks for one.
@@ -145,34 +147,35 @@ signoff sim signoff/filsa.toml settling --corner tt
 
 ## Benches
 
-Most benches are plain ngspice decks in `bench/` that include the whole circuit, `circuit/filsa.spice`, ramp the supply from zero, feed the clock through 100 ohm with 1 ns edges, the inputs through 50 ohm, and IBIAS from a current source with 10 Mohm and 1 pF. A Python script in `measure/` reads the waveforms that the deck writes and prints the figures. The noise, stability, drift, model and agreement benches are commands in `measure/` that write their own decks around the cells that signoff supplies. The model bench simulates block decks (`bench/model/`) and then the real-number model in Icarus. The logic bench (`bench/logic/`) runs cocotb and Icarus, and the flow bench runs `flow/harden.sh`. The drawn cells' own benches are in `bench/core/`.
+Most benches are plain ngspice decks in `bench/` that include the whole circuit, `circuit/filsa.spice`, ramp the supply from zero, feed the clock through 100 ohm with 1 ns edges, the inputs through 50 ohm, and IBIAS from a current source with 10 Mohm and 1 pF. A Python script in `measure/` reads the waveforms that the deck writes and prints the figures. The noise, stability, drift, model and agreement benches are commands in `measure/` that write their own decks around the cells that signoff supplies. The model bench simulates block decks (`bench/model/`) and then the real-number model in Icarus. The logic bench (`bench/logic/`) runs cocotb and Icarus, and the flow bench runs `flow/harden.sh`. The drawn cells' own benches are in `bench/core/`. Every whole-circuit deck except the THD record sets `xtrtol` back to ngspice's default trtol of 7, which ngspice lowers to 1 whenever XSPICE devices are present. The only XSPICE devices are the logic's bridges and d_cosim, which hold no charge, and the change halved the time points while the held outputs moved by a few microvolts at most (calibration at tt and ss_cold, drift, agreement, start-up, power and settling at tt, each against the same run with trtol 1).
 
-The measured cost of each bench in the run above (at most 4 runs at once on 8 cores, `make signoff`), each run's minutes taken from the times of the files in its run folder:
+The measured cost of each bench in the run above (one run on each of the 8 cores, `make signoff`), each run's minutes taken from the times of the files in its run folder:
 
 | Bench | Runs | Simulated | Minutes each | CPU minutes |
 |---|---|---|---|---|
-| calibration | 30 | supply ramp, 23 cycles to DONE, two offset samples, two levels at each gain, 16.3 us | 3.27 | 98.2 |
-| drift | 5 | calibration at 27 C to DONE, 12.6 us, then the code held at -40 C and at 125 C, 7.3 us each | 5.43 | 27.1 |
-| agreement | 3 | start-up, calibration, 48 held samples, 37.8 us, then the model's block runs and the model on the same ramp | 7.91 | 23.7 |
-| startup | 3 | supply ramp and 22 cycles, 12 us | 2.33 | 7.0 |
-| power | 3 | start-up and ten cycles of alternating input, 9.1 us | 2.08 | 6.2 |
-| noise | 3 | transient 6.1 us, then .noise to 1 THz three times (all devices, each OTA stage noiseless) | 1.28 | 3.9 |
-| settling | 3 | start-up, three samples, 4.5 us | 1.21 | 3.6 |
-| stability | 3 | transient 6.1 us, then six AC sweeps | 0.70 | 2.1 |
-| flow | 1 | the stock OpenROAD flow on the calibration logic (not a simulation) | 1.13 | 1.1 |
-| model | 3 | switch, amplifier and step block decks, the model on 1024 samples twice | 0.25 | 0.7 |
-| switch | 3 | DC and AC of the input switch | 0.02 | 0.1 |
-| logic | 1 | cocotb testbench and reset test in Icarus | 0.03 | 0.0 |
-| planted faults | 7 | the settling bench, the model bench at three corners each, the logic bench once | 0.97 | 6.8 |
-| core benches | 10 | OTA gain, CMFB common mode and trim steps of the drawn cells, and the rule script | 0.14 | 1.4 |
+| calibration | 30 | supply ramp, 23 cycles to DONE, two offset samples, two levels at each gain, 16.3 us | 2.73 | 81.9 |
+| drift | 5 | calibration at 27 C to DONE, 12.6 us, then the code held at -40 C and at 125 C, 7.3 us each | 3.78 | 18.9 |
+| agreement | 3 | start-up, calibration, 48 held samples, 37.8 us, then the model's block runs and the model on the same ramp | 5.82 | 17.5 |
+| startup | 3 | supply ramp and 22 cycles, 12 us | 1.72 | 5.2 |
+| input_current | 3 | supply ramp, start-up and both ends of the input range on each pin, 8.1 us | 1.39 | 4.2 |
+| power | 3 | start-up and ten cycles of alternating input, 9.1 us | 1.36 | 4.1 |
+| noise | 3 | transient 6.1 us, then .noise to 1 THz three times (all devices, each OTA stage noiseless) and the held track phase for Cp | 1.36 | 4.1 |
+| settling | 3 | start-up, three samples, 4.5 us | 0.93 | 2.8 |
+| stability | 3 | transient 6.1 us, then six AC sweeps | 0.83 | 2.5 |
+| flow | 1 | the stock OpenROAD flow on the calibration logic (not a simulation) | 1.07 | 1.1 |
+| model | 3 | switch, amplifier and step block decks, the model on 1024 samples twice | 0.29 | 0.9 |
+| switch | 3 | DC and AC of the input switch from its source at 21 levels | 0.03 | 0.1 |
+| logic | 1 | cocotb testbench and reset test in Icarus | 0.02 | 0.0 |
+| planted faults | 10 | the settling, model and input-current benches at three corners each, the logic bench once | 0.67 | 6.7 |
+| core benches | 10 | OTA gain, CMFB common mode and trim steps of the drawn cells, and the rule script | 0.18 | 1.8 |
 
-The benches total 181.9 CPU minutes, 180.8 without the flow. The whole run, with the builds, extraction, DRC, LVS and pytest, took 180.1 minutes of user CPU time and 48.9 minutes of wall-clock time on 8 cores, so a 2-core machine needs about 95 minutes. Eight runs at once, as in an earlier run of commit 51b87ff, slowed each run by a quarter or more against the same run alone. The power bench also prints o1p - o1n at the end of each track phase, at most 38.9 uV (ss_cold).
+The benches total 151.7 CPU minutes, 150.6 without the flow. The whole run, with the builds, extraction, DRC, LVS and pytest, took 152.2 minutes of user CPU time and 22.6 minutes of wall-clock time on 8 cores, so a 2-core machine needs about 80 minutes. The power bench also prints o1p - o1n at the end of each track phase, at most 38.8 uV (ss_cold).
 
 ## Noise
 
 The noise figure is an estimate, and the bench labels it so. ngspice has no periodic noise analysis and its devices are silent in a transient, so the bench adds two parts in power. The sampled part is the kT/C of the array, 2 kT (Cs + Cf + Cp) / Cs^2, with the unit capacitor and Cp measured at the corner in the state whose charge is sampled: a third pass holds the track phase, where X sits at VCMI through the top-plate switches, and reads the capacitance at X at 1 MHz with a differential probe. The bench prints Cp as cp_ff. The amplify-phase part comes from .noise, integrated from 1 kHz, at the output as the SAR samples it (a noiseless 50 ohm and 2 pF probe, 1.6 GHz).
 
-Cs was sized first, from the sampled term at 125 C with bcs capacitors. In the run above the sampled kT/C at ff_hot is 66.0 uV, which takes 19 percent of the power of the 150 uV budget (45.4 uV and 9 percent at ss_cold). The amplify phase takes 130.9 uV at ff_hot, and the total is 146.6 uV against the specification's 150 uV. The bench splits the amplify phase by running .noise again with each OTA stage on noiseless copies of the kit's cells (the PSP noise parameters and the r3_cmc noise switch at zero, copied into the run folder): at ff_hot the first stage gives 93.8 uV, the second stage with its zero resistor 85.6 uV, and the rest (switches, CMFB, bias) 31.6 uV.
+Cs was sized first, from the sampled term at 125 C with bcs capacitors. In the run above the sampled kT/C at ff_hot is 66.1 uV with Cp at 798 fF, which takes 19 percent of the power of the 150 uV budget (46.6 uV and 10 percent at ss_cold, where Cp reads 1.45 pF). The amplify phase takes 130.9 uV at ff_hot, and the total is 146.7 uV against the specification's 150 uV. The bench splits the amplify phase by running .noise again with each OTA stage on noiseless copies of the kit's cells (the PSP noise parameters and the r3_cmc noise switch at zero, copied into the run folder): at ff_hot the first stage gives 93.8 uV, the second stage with its zero resistor 85.6 uV, and the rest (switches, CMFB, bias) 31.6 uV.
 
 The amplify phase has nodes that only capacitors and gates reach (X and the CMFB node), so the noise and stability benches run ngspice twice. A transient ends in a long amplify phase and writes every node voltage. The second run holds those nodes through 1 GH inductors at their transient values, X against its output and the CMFB node against the output common mode, replaces the calibration logic with sources at the levels that the transient left on its outputs, starts the operating point from the transient's node voltages, and runs .noise or the loop-gain sweeps. Both passes print their trim code, and a run fails when the codes differ or when its operating point differs from the transient by more than 5 mV. The stability bench also opens the OTA's first-stage common-mode loop at the load gates, in its own copy of the OTA netlist.
 
@@ -192,7 +195,10 @@ The build extracts each cell with `signoff extract` (Magic), and `layout/merge.p
 
 ## Open items
 
-`signoff/pending` lists every row that is not met or not built yet, with its reason and best figure. Every row of the specification is built, and every binding row is met with the extracted core. The project's own open items are three cases that analysis and at least three recorded attempts each show out of reach with this design: the plan's noise aim of 135 uV at ff_hot, the settling at the crossing of fast transistors, 125 C and 1.14 V with wcs passives, and the OTA's gain at the same crossing. Each is described in the design notes.
+`signoff/pending` lists every row that is not met or not built yet, with its reason and best figure. Every acceptance row of the specification is built, and every binding row is met with the extracted core. The specification's later gain-8 setting with a bootstrapped input switch is not built yet and is listed. The project's own open items are these:
+
+- three cases that analysis and at least three recorded attempts each show out of reach with the present compensation: the plan's noise aim of 135 uV at ff_hot, the settling at the crossing of fast transistors, 125 C and 1.14 V with wcs passives, and the OTA's gain at the same crossing (design notes)
+- the model's THD at ss_cold_bcs, which reads 2.1 dB above the whole circuit against the 2 dB agreement that `make thd` holds wherever the whole circuit reads above -90 dBc (one recorded attempt; Records, "Whole-circuit THD")
 
 ## Repository
 

@@ -34,7 +34,7 @@ The input is sampled on a fixed 6 pF per side. That capacitance was sized once, 
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.2 V nominal, 1.14 to 1.26 V |
-| INP, INN | input | differential input, common mode 0.6 V, full scale plus or minus 0.5 V divided by the gain |
+| INP, INN | input | differential input, common mode 0.6 V, full scale plus or minus 0.5 V divided by the gain; each pin draws at most 0.18 uA at the ends of its range (ff_hot) |
 | OUTP, OUTN | output | common mode VDD/2, each side VDD/2 plus or minus 0.25 V at full scale, for a load of 2 pF per side |
 | CLK | input | 2 MHz sample clock, 50 percent duty; high is the track phase |
 | RSTN | input | active low; its release starts the calibration |
@@ -47,7 +47,7 @@ The input is sampled on a fixed 6 pF per side. That capacitance was sized once, 
 
 ## Operation
 
-CLK high is the track phase and CLK low the amplify phase. While CLK is high, the bottom plates of Cs follow INP and INN through the input transmission gates, the top plates (X+ and X-) are held at VCMI, and the OTA's outputs and its first stage are reset. An early phase opens the top-plate switches before the input gates, so the sampling instant does not depend on the input. While CLK is low, the bottom plates of both sides are shorted and held at a half-supply tap of the array, the OTA closes its loop through the selected feedback units, and the output settles to the gain times the sampled input. The SAR samples the output at the next rising edge of CLK, 250 ns into the amplify phase.
+CLK high is the track phase and CLK low the amplify phase. While CLK is high, the bottom plates of Cs follow INP and INN through the input transmission gates, the top plates (X+ and X-) are held at VCMI, and the OTA's outputs and its first stage are reset. An early phase opens the top-plate switches before the input gates, so the sampling instant does not depend on the input. The wells of the input gates' PMOS follow the input while CLK is high and return to VDD while it is low. The devices that pull them to VDD sit in a well of their own, so an input pin draws only leakage. While CLK is low, the bottom plates of both sides are shorted and held at a half-supply tap of the array, the OTA closes its loop through the selected feedback units, and the output settles to the gain times the sampled input. The SAR samples the output at the next rising edge of CLK, 250 ns into the amplify phase.
 
 GAIN1 and GAIN0 select the feedback capacitance: 00 is gain 1 (Cf = 6 pF), 01 gain 2 (3 pF) and 10 gain 4 (1.5 pF). Change them only in the track phase. 11 is reserved for a later gain of 8.
 
@@ -63,45 +63,47 @@ The test port sets the trim code for test and reads it back. Hold TLOAD high and
 
 ## Characteristics
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit cbc571c (2026-12-25, SIGNOFF PASS for both configurations, 48.9 minutes on 8 cores). The OTA, the CMFB and the trim DAC are simulated from their extracted layout and the other blocks from their schematic (source "extracted core"). Rows of the model take its parameters from block runs on the extracted core at the same corner. The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs passives) and ff_hot (1.26 V, 125 C, bcs passives), with 10 fixed-seed mismatch samples where a row asks for them.
+Every figure below comes from one clean-clone run of `.ci/run` on commit 3fab76f (2026-12-25, SIGNOFF PASS for both configurations, 22.6 minutes on 8 cores). The OTA, the CMFB and the trim DAC are simulated from their extracted layout and the other blocks from their schematic (source "extracted core"). Rows of the model take its parameters from block runs on the extracted core at the same corner. The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs passives) and ff_hot (1.26 V, 125 C, bcs passives), with 10 fixed-seed mismatch samples where a row asks for them.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| Input-referred noise at gain 1 (estimate) | at most 150 uV | 146.6 uV (121.8 to 146.6) | ff_hot | extracted core, .noise and kT/C |
-| Noise, stretch | at most 110 uV | 146.6 uV, missed (stretch) | ff_hot | extracted core |
-| Settling at gain 4, 200 ns into the amplify phase | at most 122 uV | 85.2 uV (25.9 to 85.2) | ss_cold | extracted core |
-| Offset after start-up calibration, 10 samples a corner | at most 1 mV | 393 uV | ff_hot, sample 5 | extracted core with logic |
-| Offset before trim, printed | none | -1740 to +879 uV | every corner | extracted core with logic |
+| Input-referred noise at gain 1 (estimate) | at most 150 uV | 146.7 uV (122.2 to 146.7) | ff_hot | extracted core, .noise and kT/C |
+| Noise, stretch | at most 110 uV | 146.7 uV, missed (stretch) | ff_hot | extracted core |
+| Settling at gain 4, 200 ns into the amplify phase | at most 122 uV | 84.9 uV (25.9 to 84.9) | ss_cold | extracted core |
+| Offset after start-up calibration, 10 samples a corner | at most 1 mV | 358 uV | ff_hot, sample 5 | extracted core with logic |
+| Offset before trim, printed | none | -2393 to +1923 uV | every corner | extracted core with logic |
 | Cycles from RSTN release to DONE | at most 40 | 22.5 | every corner and sample | extracted core with logic |
-| Gain 1 error, 10 samples a corner | at most 1 % | 0.057 % | ff_hot, sample 5 | extracted core with logic |
-| Gain 2 error | at most 1 % | 0.096 % | ff_hot, sample 9 | extracted core with logic |
-| Gain 4 error | at most 1 % | 0.159 % | ff_hot, sample 10 | extracted core with logic |
+| Gain 1 error, 10 samples a corner | at most 1 % | 0.069 % | ff_hot, sample 5 | extracted core with logic |
+| Gain 2 error | at most 1 % | 0.090 % | ff_hot, sample 4 | extracted core with logic |
+| Gain 4 error | at most 1 % | 0.179 % | ff_hot, sample 4 | extracted core with logic |
 | Phase margin, differential loop at gain 1 | at least 60 deg | 62.1 deg (62.1 to 75.7) | ff_hot | extracted core |
 | Phase margin, CMFB loop | at least 45 deg | 87.1 deg | ff_hot | extracted core |
-| Start-up from zero supply, output common mode within 10 mV | at most 10 us | 5.07 us (3.97 to 5.07) | ss_cold | extracted core |
+| Start-up from zero supply, output common mode within 10 mV | at most 10 us | 5.09 us (3.97 to 5.09) | ss_cold | extracted core |
 | Supply power at 2 MS/s | at most 2 mW | 1.25 mW | tt | extracted core with logic |
 | Held 16-step ramp against gain times input, typical | at most 0.5 %FS | 0.081 %FS | tt | extracted core with logic |
-| Held ramp, every corner | at most 1 %FS | 0.117 %FS | ff_hot | extracted core with logic |
-| THD at gain 1, 0.8 Vpp, 970.7 kHz | at most -70 dBc | -75.4 dBc (-105.0 to -75.4) | ss_cold | model |
-| THD, stretch | at most -76 dBc | -75.4 dBc, missed (stretch) | ss_cold | model |
+| Held ramp, every corner | at most 1 %FS | 0.118 %FS | ff_hot | extracted core with logic |
+| THD at gain 1, 0.8 Vpp, 970.7 kHz | at most -70 dBc | -76.1 dBc (-98.3 to -76.1) | ss_cold | model |
+| THD, stretch | at most -76 dBc | -76.1 dBc, met (stretch) | ss_cold | model |
 | SNDR at gain 1, recorded | none | 65.6 to 66.9 dB | every corner | model |
 | Model against transistors on the ramp | at most 0.05 %FS | 0.0137 %FS | ss_cold | model and extracted core |
-| Offset at -40 C with the 27 C code, printed | none | -59 to +429 uV | tt, 5 samples | extracted core with logic |
-| Offset at 125 C with the 27 C code, printed | none | +43 to +376 uV | tt, 5 samples | extracted core with logic |
+| Offset at -40 C with the 27 C code, printed | none | +106 to +226 uV | tt, 5 samples | extracted core with logic |
+| Offset at 125 C with the 27 C code, printed | none | -204 to +360 uV | tt, 5 samples | extracted core with logic |
 | Logic testbench failures | 0 | 0 of 649 checks | | logic in Icarus |
 | Unknown outputs after reset | 0 | 0 | | logic in Icarus |
 | Setup slack, slow / fast | at least 0 ns | 198.3 / 198.7 ns | Liberty corners | stock flow |
 | Hold slack, slow / fast | at least 0 ns | 0.487 / 0.198 ns | Liberty corners | stock flow |
 | Detailed-route violations | 0 | 0 | | stock flow |
 | First-stage common-mode margin (project) | at least 45 deg | 53.6 deg | ff_hot | extracted core |
-| Memory of the previous sample (project) | at most 122 uV | 4.7 uV | ss_cold | extracted core with logic |
-| Input switch third harmonic (project) | at most -76 dBc | -76.18 dBc | ss_cold | switch schematic |
+| Memory of the previous sample (project) | at most 122 uV | 3.9 uV | ss_cold | extracted core with logic |
+| Input switch third harmonic, seen from the source (project) | at most -76 dBc | -76.92 dBc | ss_cold | switch schematic |
+| Input pin current at 0.35 or 0.85 V, end of the track phase (project) | at most 1 uA | 0.18 uA (0.05 to 0.18) | ff_hot | extracted core with logic |
+| Input switch well against its pin, end of the track phase (project) | at most 20 mV | 0.022 mV | ff_hot | extracted core with logic |
 
 Every binding row is met at every corner. The figure column gives the worst value and, where it helps, the range over the corners.
 
 ## Noise
 
-The noise figure is an estimate from .noise of the held amplify phase plus the sampled kT/C of the array, because ngspice has no periodic noise analysis. At ff_hot, where the budget is tightest, the sampled kT/C is 66.0 uV and takes 19.3 percent of the power of the 150 uV limit. The amplify phase adds 130.9 uV, of which the OTA's first stage gives 93.8 uV, its second stage and zero resistor 85.6 uV, and the switches, the CMFB and the bias 31.6 uV, each found by running .noise again with that stage's devices made noiseless. The total is 146.6 uV.
+The noise figure is an estimate from .noise of the held amplify phase plus the sampled kT/C of the array, because ngspice has no periodic noise analysis. The sampled term is 2 kT (Cs + Cf + Cp) / Cs^2, with Cp read at X in a pass held in the track phase, the state whose charge the opening top plates sample. At ff_hot, where the budget is tightest, Cp is 798 fF, and the sampled kT/C is 66.1 uV and takes 19.4 percent of the power of the 150 uV limit. The amplify phase adds 130.9 uV, of which the OTA's first stage gives 93.8 uV, its second stage and zero resistor 85.6 uV, and the switches, the CMFB and the bias 31.6 uV, each found by running .noise again with that stage's devices made noiseless. The total is 146.7 uV. At ss_cold Cp reads 1.45 pF, because the outputs and the first stage are held less firmly by their reset switches at -40 C and move against X, so the feedback units count a tenth more.
 
 ![Output noise density](noise_density.png)
 
@@ -111,29 +113,40 @@ The calibration trims the offset at the temperature where RSTN is released. The 
 
 | Sample | Code | Offset at 27 C (calibration bench) | Offset at -40 C | Offset at 125 C |
 |---|---|---|---|---|
-| 1 | 27 | 111 uV | 44 uV | 214 uV |
-| 2 | 27 | 277 uV | 429 uV | 72 uV |
-| 3 | 34 | 75 uV | 32 uV | 143 uV |
-| 4 | 31 | 32 uV | 37 uV | 43 uV |
-| 5 | 30 | 116 uV | -59 uV | 375 uV |
+| 1 | 30 | 206 uV | 106 uV | 360 uV |
+| 2 | 30 | 98 uV | 139 uV | 55 uV |
+| 3 | 28 | 171 uV | 137 uV | 222 uV |
+| 4 | 35 | 45 uV | 226 uV | -204 uV |
+| 5 | 37 | 94 uV | 107 uV | 85 uV |
 
-The 27 C column is the calibration bench's offset for the same seed at tt, which is a separate run, so it is given for comparison only. The worst offset after a temperature move is 429 uV, inside the 1 mV that the specification sets for the offset after calibration.
+The 27 C column is the calibration bench's offset for the same seed at tt, which is a separate run, so it is given for comparison only. The worst offset after a temperature move is 360 uV, inside the 1 mV that the specification sets for the offset after calibration.
 
 If you need the offset held over temperature, calibrate at the operating temperature, or load a code measured there through the test port.
 
 ## Linearity
 
-The specification judges THD on the model, whose parameters come from block runs at each corner: the input switch's on-resistance and bottom-plate capacitance against input, the OTA's transfer over its output swing, the closed-loop steps at each gain and the noise terms. It runs a coherent tone of 497 cycles in 1024 samples (970.7 kHz at 2 MS/s, 0.8 Vpp differential, gain 1). THD is taken with the model's noise off and SNDR with it on.
+The specification judges THD on the model, whose parameters come from block runs at each corner: the input switch's tracking lag and static error against input, seen from the bench's 50 ohm source, the OTA's transfer over its output swing, the closed-loop steps at each gain and the noise terms. It runs a coherent tone of 497 cycles in 1024 samples (970.7 kHz at 2 MS/s, 0.8 Vpp differential, gain 1). THD is taken with the model's noise off and SNDR with it on.
 
 | Corner | THD (noise off) | HD3 | HD5 | SNDR (noise on) | Ramp against transistors | Trim code, transistors / model |
 |---|---|---|---|---|---|---|
-| tt | -98.1 dBc | -98.1 dBc | -134.7 dBc | 66.9 dB | 0.0074 %FS | 31 / 31 |
-| ss_cold | -75.4 dBc | -75.9 dBc | -84.9 dBc | 66.8 dB | 0.0137 %FS | 31 / 31 |
-| ff_hot | -105.0 dBc | -105.1 dBc | -121.9 dBc | 65.6 dB | 0.0082 %FS | 31 / 31 |
+| tt | -87.4 dBc | -87.5 dBc | -109.5 dBc | 66.9 dB | 0.0074 %FS | 31 / 31 |
+| ss_cold | -76.1 dBc | -76.9 dBc | -84.1 dBc | 66.9 dB | 0.0137 %FS | 31 / 31 |
+| ff_hot | -98.3 dBc | -98.3 dBc | -119.1 dBc | 65.6 dB | 0.0087 %FS | 31 / 31 |
 
 SNDR is set by the noise: the 0.28 V rms tone against about 130 uV rms of sampled and amplify-phase noise. In the agreement bench the model holds the code that the transistors read back, and runs its own search beside it.
 
-The whole circuit cannot afford 1024 samples in CI, so `make thd` records a 64-sample coherent tone (31 cycles, 968.75 kHz) on the transistors outside CI (commit 5717b33). At ss_cold it gives -76.6 dBc (third harmonic -77.5 dBc), against the model's -75.4 dBc. Both are set by the input switch's tracking error, whose resistance peaks at mid-input when the two devices' thresholds nearly fill the 1.14 V supply. At tt the whole circuit gives -83.7 dBc and the model -98.1 dBc. The switch's own third harmonic there is near -98 dBc, so a third harmonic of about -84 dBc at tt comes from a source that the model does not carry and that has not been traced. Both are far inside the -70 dBc limit.
+The whole circuit cannot afford 1024 samples in CI, so `make thd` records a 64-sample coherent tone (31 cycles, 968.75 kHz) on the transistors outside CI, beside the model at the same corner (circuit of commit 3721bde, model of commit 61d523e).
+
+| Corner | Whole circuit | Model | Model minus whole circuit |
+|---|---|---|---|
+| tt | -87.8 dBc | -87.4 dBc | +0.3 dB |
+| ss_cold | -76.6 dBc | -76.1 dBc | +0.5 dB |
+| ff_hot | -96.2 dBc | -98.3 dBc | -2.1 dB |
+| ss_cold_bcs | -79.5 dBc | -77.4 dBc | +2.1 dB |
+| ff_hot_low | -91.2 dBc | -91.8 dBc | -0.6 dB |
+| ss_hot_high | -90.2 dBc | -92.0 dBc | -1.9 dB |
+
+At every corner the distortion is the input switch's tracking lag seen from the 50 ohm source. At the cold corners the transmission gate's resistance peaks at mid-input, where both of its devices are near threshold. At tt the source charging the changing junction capacitance at the pin and the plate matters as much as the gate. The model carries both, and agrees with the whole circuit within 2 dB wherever the whole circuit reads above -90 dBc, except at ss_cold_bcs, where it reads 2.1 dB high. There the top plates' own tracking error partly cancels that of the bottom plates, and the model holds the top plates ideal.
 
 ![Model spectrum](model_spectrum.png)
 
@@ -173,8 +186,11 @@ The curves are drawn by `doc/figures.py` (`make figures`) from the waveform file
 
 ## Open items
 
-Every binding row of the specification is met. Three cases of the project's own stay open, each shown out of reach with this design by analysis and at least three recorded attempts (design notes of the repository):
+Every binding row of the specification is met. The specification's later gain-8 setting, with a bootstrapped input switch, is not built yet: GAIN = 11 selects one feedback unit, but the setting has no switch, rows or model. These cases of the project's own stay open (design notes and records of the repository):
 
-- The plan's noise aim of 135 uV at ff_hot is not reached (146.6 uV against the 150 uV limit).
+- The plan's noise aim of 135 uV at ff_hot is not reached (146.7 uV against the 150 uV limit).
 - At the crossing of fast transistors, 125 C and 1.14 V with wcs passives, the gain-4 step settles to 271.0 uV against 122 uV, because the polysilicon zero resistor follows the resistor corner while the second stage's 1/gm follows the transistor corner.
 - At the same crossing the OTA's gain at the swing ends is 64.2 dB against 66 dB.
+- At ss_cold_bcs the model's THD reads 2.1 dB above the whole circuit's, against an agreement of 2 dB. The model errs on the high side.
+
+The first three are shown out of reach with the present compensation by analysis and at least three recorded attempts each.

@@ -259,7 +259,7 @@ The first version of the input-current bench measured from 2.5 us, and at ss_col
 
 ## Cp taken in the amplify phase
 
-The noise estimate added the sampled kT/C with Cp typed in as 0.75 pF. A probe at X in the held amplify phase would read the virtual ground, Cf (1 + A). The noise bench now runs a third pass with the clock held high, so that X sits at VCMI through the top-plate switches and the bottom plates follow the input, the state whose charge the opening top plate samples. A differential current probe between xp and xn reads the two sides in series, and one side's capacitance is twice that reading. Each side alone read 12.57 and 13.05 pF at tt, because the probe moves vcmi slightly and that motion enters the two sides with opposite signs. Their series reading, 12.81 pF, is the mean. The first version of the pass also left the AC source of the input on, which the noise analysis needs as its reference, and that moved the sides to 12.16 and 13.42 pF. The pass now switches it off. Cp is 818 fF at tt and 798 fF at ff_hot against the 750 fF of the budget, and the noise at ff_hot moves from 146.59 to 146.65 uV.
+The noise estimate added the sampled kT/C with Cp typed in as 0.75 pF. A probe at X in the held amplify phase would read the virtual ground, Cf (1 + A). The noise bench now runs a third pass with the clock held high, so that X sits at VCMI through the top-plate switches and the bottom plates follow the input, the state whose charge the opening top plate samples. A differential current probe between xp and xn reads the two sides in series, and one side's capacitance is twice that reading. Each side alone read 12.57 and 13.05 pF at tt, because the probe moves vcmi slightly and that motion enters the two sides with opposite signs. Their series reading, 12.81 pF, is the mean. The first version of the pass also left the AC source of the input on, which the noise analysis needs as its reference, and that moved the sides to 12.16 and 13.42 pF. The pass now switches it off. Cp is 818 fF at tt and 798 fF at ff_hot against the 750 fF of the budget, and the noise at ff_hot moves from 146.59 to 146.65 uV. At ss_cold it reads 1.45 pF (clean-clone CI run of commit 3fab76f). There the reset switches hold the outputs and the first stage less firmly, and in the held track phase the outputs move against X by a tenth of its swing and the first-stage outputs by 0.64 of it (a hand run of that pass with the node phasors printed), so Cf counts about 0.6 pF more. The kT/C figure keeps that reading, which is the larger one, and ss_cold stays the quietest corner at 122.2 uV.
 
 ## Device bulks
 
