@@ -294,5 +294,5 @@ Since the well-hold PMOS moved to a well of its own on VDD, the first operating 
 
 ## Top-plate lag in the model's switch
 
-The model's THD reads 2.1 dB above the whole circuit's at ss_cold_bcs (third harmonic -78.2 against -80.8 dBc), against the 2 dB agreement that `make thd` holds wherever the whole circuit reads above -90 dBc. A hand probe of the whole circuit had put part of the gap in the top plates, whose own third harmonic partly cancels that of the bottom plates. The charge that the opening top plate samples is Cs times the plate less its top plate, so a copy of the switch deck took the lag from the source to that difference in place of the plate alone. The third harmonic came out at -78.201 dBc at ss_cold_bcs and -76.922 dBc at ss_cold, unchanged to 0.001 dB (`signoff sim bench/records/filsa.toml switch` on the copy). The top plate lags by the top-plate switch's resistance times Cs, about 2.7 ns, and that lag does not change with the input level, so it delays the tone without distorting it. The part of the gap that the probe saw in the top plates must therefore come from the large-signal sampling event, which a small-signal deck at each level cannot see, and the rest from the amplify phase. The deck keeps the plate alone, and the case stays on the list of open items with its two attempts. The model errs on the high side at every corner where the gap exceeds 1 dB.
+The model's THD reads 2.1 dB above the whole circuit's at ss_cold_bcs (third harmonic -78.2 against -80.8 dBc), against the 2 dB agreement that `make thd` holds wherever the whole circuit reads above -90 dBc. A hand probe of the whole circuit had put part of the gap in the top plates, whose own third harmonic partly cancels that of the bottom plates. The charge that the opening top plate samples is Cs times the plate less its top plate, so a copy of the switch deck took the lag from the source to that difference in place of the plate alone. The third harmonic came out at -78.201 dBc at ss_cold_bcs and -76.922 dBc at ss_cold, unchanged to 0.001 dB (`signoff sim bench/records/filsa.toml switch` on the copy). The top plate lags by the top-plate switch's resistance times Cs, about 2.7 ns, and that lag does not change with the input level, so it delays the tone without distorting it. The part of the gap that the probe saw in the top plates must therefore come from the large-signal sampling event, which a small-signal deck at each level cannot see, and the rest from the amplify phase. The deck keeps the plate alone, and the case stays on the list of open items with its two attempts. Wherever the whole circuit reads above -90 dBc, the model errs on the high side.
 
