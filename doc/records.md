@@ -36,7 +36,7 @@ The harmonics, in dBc:
 
 At every corner the odd harmonics are the input switch's tracking lag, tau(v) dv/dt, seen from the bench's 50 ohm source. At the two cold corners the transmission gate's resistance peaks at mid-input (1.5 to 12.4 ohm at ss_cold), because both of its devices are near threshold, and that peak sets the third and fifth harmonics. The bcs capacitors load the gate with 12 percent less, so ss_cold_bcs reads lower. At tt the gate is flat (1.0 to 3.5 ohm), and the 50 ohm source matters as much as the gate itself, because it charges a capacitance at the pin and the plate that changes by 0.7 pF over the input (the gate's junctions and its well). The switch deck gives -89.7 dBc of third harmonic from the source to the pin alone and -100.4 dBc from the pin to the plate alone. The hot corners are at or below -90 dBc. There the transistors also carry a second harmonic of -102 to -103 dBc, which the model, balanced by construction, does not carry and which was not traced.
 
-The model agrees within 2 dB wherever the transistors read above -90 dBc, except at ss_cold_bcs, where it reads 2.1 dB high (third harmonic 2.6 dB high). A hand probe on a copy of `bench/thd.spice` that also wrote the bottom plates and X traced it. At each opening of the top plates the third harmonic of the plates alone was -78.6 dBc (switch deck -78.2 dBc), that of the plates less X -79.5 dBc, and that of the held output -80.8 dBc. The model takes the plates alone with X held ideal, so the gap lies in the top plates, whose own third harmonic (-91.5 dB of the tone) partly cancels that of the plates, and in the amplify phase. At ss_cold the same probe gave -77.5, -77.7 and -77.6 dBc against -76.9 dBc from the switch deck. In both cases the model errs on the high side.
+The model agrees within 2 dB wherever the transistors read above -90 dBc, except at ss_cold_bcs, where it reads 2.1 dB high (third harmonic 2.6 dB high). A hand probe on a copy of `bench/thd.spice` that also wrote the bottom plates and X traced it. At each opening of the top plates the third harmonic of the plates alone was -78.6 dBc (switch deck -78.2 dBc), that of the plates less X -79.5 dBc, and that of the held output -80.8 dBc. The model takes the plates alone with X held ideal, so the gap lies in the top plates, whose own third harmonic (-91.5 dB of the tone) partly cancels that of the plates, and in the amplify phase. At ss_cold the same probe gave -77.5, -77.7 and -77.6 dBc against -76.9 dBc from the switch deck. In both cases the model errs on the high side. A switch deck that took the lag to the plate less X gave the same third harmonic to 0.001 dB, so the top plates' part lies in the large-signal sampling event, which the small-signal deck cannot see (Design notes, "Top-plate lag in the model's switch").
 
 ## Crossings
 
