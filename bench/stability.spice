@@ -1,4 +1,4 @@
-* Filsa loop stability at gain 1, amplify phase
+* Filsa loop stability, amplify phase
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -21,10 +21,13 @@ vgate clock_gate 0 pwl(0 1 5.1u 1 5.101u 0)
 bclock clock_source 0 v=v(clock_pulse)*v(clock_gate)
 rclock clock_source clk 100
 
-* Static pins: gain 1, no calibration, trim at mid-scale
+* Static pins: no calibration, trim at mid-scale, gain 1 unless the runner sets another
 rcal cal 0 1k
-rgain0 gain0 0 1k
-rgain1 gain1 0 1k
+.param gain0_level=0 gain1_level=0
+vgain0 gain0_source 0 {gain0_level*vdd}
+vgain1 gain1_source 0 {gain1_level*vdd}
+rgain0 gain0_source gain0 1k
+rgain1 gain1_source gain1 1k
 
 rtrim5 vdd trim5 1k
 rntrim5 ntrim5 0 1k
@@ -49,11 +52,11 @@ rinn input_source inn 50
 * Blocks as in the top level, with both loops opened
 xbias vdd 0 ibias vbp vbn vcmi vcmo bias
 xclock vdd 0 clk cal gain0 gain1 clkd phi1 phi1b phi2 phi2b samp nsamp top
-+ bshort nbshort orst norst frst cmpclk sela nsela selb nselb selc nselc seld nseld clock_gen
++ bshort nbshort orst norst frst cmpclk sela nsela selb nselb selc nselc seld nseld sel124 clock_gen
 xarray vdd 0 inp inn xap xan outp outn vcmi samp nsamp top
 + bshort nbshort orst norst sela nsela selb nselb selc nselc seld nseld sc_array
-xota vdd 0 xfn xfp outp outn o1p o1n vbp cmfbf frst ota
-xcmfb vdd 0 outp outn vcmo vbp cmfba phi1 phi1b phi2 phi2b cmfb
+xota vdd 0 xfn xfp outp outn o1p o1n vbp cmfbf frst selb seld nseld sel124 vbs ota
+xcmfb vdd 0 outp outn vcmo vbs cmfba phi1 phi1b phi2 phi2b cmfb
 xtrim vdd 0 vbp trim0 trim1 trim2 trim3 trim4 trim5
 + ntrim0 ntrim1 ntrim2 ntrim3 ntrim4 ntrim5 o1p o1n trim_dac
 xcomparator vdd 0 outp outn vbn cal cmpclk cmp comparator

@@ -1,7 +1,7 @@
 * Filsa clock generator and switch drivers
 
 .subckt clock_gen vdd vss clk cal gain0 gain1 clkd phi1 phi1b phi2 phi2b samp nsamp top
-+ bshort nbshort orst norst frst cmpclk sela nsela selb nselb selc nselc seld nseld
++ bshort nbshort orst norst frst cmpclk sela nsela selb nselb selc nselc seld nseld sel124
 
 * Input buffer
 xinbuf ck clk vdd vss sg13g2_buf_2                               ; squares the 1 ns CLK edge, 0.12 ns on ck
@@ -81,5 +81,6 @@ xselc selc gain0 vdd vss sg13g2_inv_1                            ; static, 117 f
 xnselc nselc gain0 vdd vss sg13g2_buf_1                          ; static, 229 fF, 1.3 ns edge at tt
 xseld seld gain1 vdd vss sg13g2_inv_1                            ; static, 227 fF, 0.95 ns edge at tt
 xnseld nseld gain1 vdd vss sg13g2_buf_1                          ; static, 442 fF, 2.5 ns edge at tt, 3.0 ns at ss_cold
+xsel124 sel124 gain0 gain1 vdd vss sg13g2_nand2_1                ; static, 30 fF of Cc segment gates, every gain but 8
 
 .ends clock_gen

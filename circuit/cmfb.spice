@@ -3,11 +3,11 @@
 .subckt cmfb vdd vss outp outn vcmo vbp vcmfb phi1 phi1b phi2 phi2b
 
 * sense the output common mode
-xcmp vcmfb outp cap_cmim w=12.9u l=12.9u                         ; 250 fF, small beside the 2 pF load
-xcmn vcmfb outn cap_cmim w=12.9u l=12.9u                         ; matches xcmp
+xcmp vcmfb outp cap_cmim w=18.2u l=18.2u                         ; 500 fF, a quick common-mode recovery after a gain-1 step at low supply
+xcmn vcmfb outn cap_cmim w=18.2u l=18.2u                         ; matches xcmp
 
 * store vcmo minus vbp
-xcrp bp ap cap_cmim w=22.4u l=22.4u                              ; 750 fF, 3 x the sense caps for a fast start
+xcrp bp ap cap_cmim w=22.4u l=22.4u                              ; 750 fF, 1.5 x the sense caps for a fast start
 xcrn bn an cap_cmim w=22.4u l=22.4u                              ; matches xcrp
 
 * refresh on phi1, while the outputs are reset

@@ -16,15 +16,17 @@ xbias vdd vss ibias vbp vbn vcmi vcmo bias
 
 * Clock phases and switch drivers
 xclock vdd vss clk cal gain0 gain1 clkd phi1 phi1b phi2 phi2b samp nsamp top
-+ bshort nbshort orst norst frst cmpclk sela nsela selb nselb selc nselc seld nseld clock_gen
++ bshort nbshort orst norst frst cmpclk sela nsela selb nselb selc nselc seld nseld sel124 clock_gen
 
 * Capacitor array
 xarray vdd vss inp inn xp xn outp outn vcmi samp nsamp top
 + bshort nbshort orst norst sela nsela selb nselb selc nselc seld nseld sc_array
 
 * OTA, inverting input on xp
-xota vdd vss xn xp outp outn o1p o1n vbp vcmfb frst ota
-xcmfb vdd vss outp outn vcmo vbp vcmfb phi1 phi1b phi2 phi2b cmfb
+* Its Cc segments follow the gain selects, and the CMFB takes its reference
+* from the OTA's constant-gm bias, which sets the second-stage current.
+xota vdd vss xn xp outp outn o1p o1n vbp vcmfb frst selb seld nseld sel124 vbs ota
+xcmfb vdd vss outp outn vcmo vbs vcmfb phi1 phi1b phi2 phi2b cmfb
 xtrim vdd vss vbp trim0 trim1 trim2 trim3 trim4 trim5
 + ntrim0 ntrim1 ntrim2 ntrim3 ntrim4 ntrim5 o1p o1n trim_dac
 
@@ -102,6 +104,8 @@ cwphi2 phi2 vss 20f
 cwphi2b phi2b vss 20f
 cwcmp cmp vss 5f
 cwcal cal vss 20f
+cwsel124 sel124 vss 20f
+cwvbs vbs vss 20f
 cwtload tload vss 20f
 cwtcode5 tcode5 vss 20f
 cwtcode4 tcode4 vss 20f

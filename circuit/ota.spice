@@ -1,12 +1,12 @@
 * Filsa OTA
 
-.subckt ota vdd vss inp inn outp outn o1p o1n vbp vcmfb rst
+.subckt ota vdd vss inp inn outp outn o1p o1n vbp vcmfb rst sel1 sel12 nsel12 sel124 vbs
 
 * mirror the tail at half the reference density
 * In the amplify phase X follows the output common mode, so the tail's output
 * conductance closes a positive common-mode loop through the first stage that
 * overpowered the CMFB at ss_cold. Keep the tail long and clear of triode there.
-xtbs vbt vrep vss vss sg13_lv_nmos w=2u l=2u ng=1                ; copies the 10 uA of xrpn
+xtbs vbt vtr vss vss sg13_lv_nmos w=2u l=2u ng=1                 ; copies the 10 uA of xtrn
 xtbd vbt vbt vdd vdd sg13_lv_pmos w=16u l=2u ng=4                ; 8 squares for 10 uA, half the reference density
 xtail tail vbt vdd vdd sg13_lv_pmos w=544u l=2u ng=136          ; 136 diode fingers, 340 uA, 40 mV above saturation at ss_cold
 
@@ -38,9 +38,27 @@ xcma vss cmg cmt cmt sg13_lv_pmos w=40u l=0.5u ng=4              ; deep weak inv
 xcmb ng vrep cmt cmt sg13_lv_pmos w=40u l=0.5u ng=4              ; matches xcma
 xcmd ng ng vss vss sg13_lv_nmos w=5.5u l=8u ng=1                 ; sets the o1 common mode that centres the output over the corners
 
-* copy the second stage at 1/28
-xrpp vrep vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1                ; one reference finger, 10 uA
-xrpn vrep vrep vss vss sg13_lv_nmos w=2u l=2u ng=1               ; one second-stage finger
+* take the tail reference from IBIAS
+xtrp vtr vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1                 ; one reference finger, 10 uA
+xtrn vtr vtr vss vss sg13_lv_nmos w=2u l=2u ng=1                 ; one tail-reference finger
+
+* bias the second stage at constant gm
+* gm of the replica finger is set by xgrb alone, so gm2 tracks the rppd that
+* makes Rz and the Miller zero stays put over process, supply and temperature.
+xgmd vrep vrep vss vss sg13_lv_nmos w=3u l=2u ng=1               ; one second-stage finger, the 1/28 replica
+xgmk vgp vrep gms vss sg13_lv_nmos w=12u l=2u ng=4               ; four fingers, K = 4
+xgrb gms vss vss rppd w=2u l=100u b=0                            ; 13 kohm, 10 uA at tt, same width as the Rz segments
+xgpd vgp vgp vdd vdd sg13_lv_pmos w=4u l=1u ng=1                 ; mirror of the loop
+xgpm vrep vgp vdd vdd sg13_lv_pmos w=4u l=1u ng=1                ; matches xgpd
+xgst vrep vbp vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1              ; 0.15 uA from IBIAS, leaves no zero-current state
+xcrep vrep vss cap_cmim w=25.8u l=25.8u                          ; 1 pF, holds the o1 common-mode reference
+
+* copy the bias to the CMFB reference
+* The CMFB recharges its caps from vbs in every amplify phase. A branch of its
+* own keeps those kicks out of the constant-gm loop.
+xgon vbs vrep vss vss sg13_lv_nmos w=3u l=2u ng=1                ; matches xgmd
+xgop vbs vbs vdd vdd sg13_lv_pmos w=4.3u l=1u ng=1               ; sized against xsrp for the least output common-mode error over the corners
+xcbs vdd vbs cap_cmim w=25.8u l=25.8u                            ; 1 pF against the CMFB recharge
 
 * bias the bleed from a tail replica
 * Take the replica gates from the inputs, so the bleed follows the tail when X moves.
@@ -53,16 +71,51 @@ xbld vbl vbl vss vss sg13_lv_nmos w=2u l=4u ng=1                 ; one bleed fin
 xrst o1p rst o1n vss sg13_lv_nmos w=20u l=0.13u ng=4             ; 0.6 kohm at ss_cold clears o1p - o1n within the track phase
 
 * drive the outputs
-xdrp outp o1p vss vss sg13_lv_nmos w=56u l=2u ng=28              ; 28 replica fingers, 280 uA, gm2 up with the load
-xdrn outn o1n vss vss sg13_lv_nmos w=56u l=2u ng=28              ; matches xdrp
+xdrp outp o1p vss vss sg13_lv_nmos w=84u l=2u ng=28              ; 28 replica fingers, 3 um each keeps o1 between the load and cascode limits at every crossing
+xdrn outn o1n vss vss sg13_lv_nmos w=84u l=2u ng=28              ; matches xdrp
 xsrp outp vcmfb vdd vdd sg13_lv_pmos w=111u l=1u ng=30           ; holds the CMFB offset from vbp inside 10 mV at every corner and crossing
 xsrn outn vcmfb vdd vdd sg13_lv_pmos w=111u l=1u ng=30           ; matches xsrp
 
-* compensate
-xrzp o1p zp vss rppd w=2u l=10.7u b=0                            ; 1.45 kohm, balances the margin of ss_cold against ff_hot
-xrzn o1n zn vss rppd w=2u l=10.7u b=0                            ; matches xrzp
-xccp zp outp cap_cmim w=61u l=61u                                ; 5.6 pF, trades settling at ss_cold against noise at ff_hot
-xccn zn outn cap_cmim w=61u l=61u                                ; matches xccp
+* compensate, segments switched with the gain
+* Every segment has Rz Cc = 8.1 ns, so any set of them in parallel keeps the
+* zero where one Rz Cc would. Cc is 12.5, 9.5, 5.6 and 3 pF at gains 1, 2, 4 and 8.
+xrzap o1p zap vss rppd w=2u l=20.2u b=0                          ; 2.7 kohm for 3 pF
+xrzan o1n zan vss rppd w=2u l=20.2u b=0                          ; matches xrzap
+xccap zap outp cap_cmim w=44.6u l=44.6u                          ; 3.0 pF, every gain
+xccan zan outn cap_cmim w=44.6u l=44.6u                          ; matches xccap
+xsbp o1p sel124 sbp vss sg13_lv_nmos w=28u l=0.13u ng=4          ; under a tenth of its Rz at ss_cold
+xsbn o1n sel124 sbn vss sg13_lv_nmos w=28u l=0.13u ng=4          ; matches xsbp
+xhbp sbp sel124 outp vdd sg13_lv_pmos w=1u l=0.13u ng=1          ; holds the idle segment at the output, inside the rails
+xhbn sbn sel124 outn vdd sg13_lv_pmos w=1u l=0.13u ng=1          ; matches xhbp
+xrzbp sbp zbp vss rppd w=2u l=23.3u b=0                          ; 3.1 kohm for 2.6 pF
+xrzbn sbn zbn vss rppd w=2u l=23.3u b=0                          ; matches xrzbp
+xccbp zbp outp cap_cmim w=41.5u l=41.5u                          ; 2.6 pF, gains 1, 2 and 4
+xccbn zbn outn cap_cmim w=41.5u l=41.5u                          ; matches xccbp
+xscp o1p sel12 scp vss sg13_lv_nmos w=40u l=0.13u ng=6           ; under a tenth of its Rz at ss_cold
+xscn o1n sel12 scn vss sg13_lv_nmos w=40u l=0.13u ng=6           ; matches xscp
+xhcp scp sel12 outp vdd sg13_lv_pmos w=1u l=0.13u ng=1           ; holds the idle segment at the output, inside the rails
+xhcn scn sel12 outn vdd sg13_lv_pmos w=1u l=0.13u ng=1           ; matches xhcp
+xrzcp scp zcp vss rppd w=2u l=15.4u b=0                          ; 2.1 kohm for 3.9 pF
+xrzcn scn zcn vss rppd w=2u l=15.4u b=0                          ; matches xrzcp
+xcccp zcp outp cap_cmim w=50.8u l=50.8u                          ; 3.9 pF, gains 1 and 2
+xcccn zcn outn cap_cmim w=50.8u l=50.8u                          ; matches xcccp
+xsdp o1p sel1 sdp vss sg13_lv_nmos w=28u l=0.13u ng=4            ; under a tenth of its Rz at ss_cold
+xsdn o1n sel1 sdn vss sg13_lv_nmos w=28u l=0.13u ng=4            ; matches xsdp
+xhdp sdp sel1 outp vdd sg13_lv_pmos w=1u l=0.13u ng=1            ; holds the idle segment at the output, inside the rails
+xhdn sdn sel1 outn vdd sg13_lv_pmos w=1u l=0.13u ng=1            ; matches xhdp
+xrzdp sdp zdp vss rppd w=2u l=20.2u b=0                          ; 2.7 kohm for 3 pF
+xrzdn sdn zdn vss rppd w=2u l=20.2u b=0                          ; matches xrzdp
+xccdp zdp outp cap_cmim w=44.6u l=44.6u                          ; 3.0 pF, gain 1, which slews longest and stays a little faster than gain 4
+xccdn zdn outn cap_cmim w=44.6u l=44.6u                          ; matches xccdp
+
+* load the outputs at gains 1 and 2
+* The extra load narrows the second stage's noise bandwidth where Cc is large.
+xslnp outp sel12 lp vss sg13_lv_nmos w=40u l=0.13u ng=4          ; with xslpp about 0.5 kohm at ss_cold, 1 ns on 2 pF
+xslpp outp nsel12 lp vdd sg13_lv_pmos w=80u l=0.13u ng=8         ; twice the NMOS
+xslnn outn sel12 ln vss sg13_lv_nmos w=40u l=0.13u ng=4          ; matches xslnp
+xslpn outn nsel12 ln vdd sg13_lv_pmos w=80u l=0.13u ng=8         ; matches xslpp
+xclp lp vss cap_cmim w=36.5u l=36.5u                             ; 2 pF
+xcln ln vss cap_cmim w=36.5u l=36.5u                             ; matches xclp
 
 * divide the supply for the cascode gate
 xrc1 vdd vc1 vss rppd w=0.5u l=219.5u b=0                        ; long string, a few uA

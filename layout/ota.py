@@ -26,6 +26,7 @@ VIA_ENCLOSURE = 50
 TOPVIA = 420
 UNIT_GAP = 600            # Activ to Activ between units of one row
 SEGMENT_GAP = 4000        # between segments of one level, enough for two wells of different nets
+SEGMENT_MIN = 5000        # narrowest segment, room for the tie's riser beside those of the buses
 TIE_GAP = 700             # Activ of the devices to the tie strip
 TIE_HEIGHT = 1000         # a 1 um ntap1 keeps its nBuLay wide enough (NBL.a)
 WELL_MARGIN = 400
@@ -56,9 +57,12 @@ CHANNEL_MARGIN = 600
 CHANNEL_MIN = 2000
 
 # Left and right halves of the amplifier
-PAIRS = {"inp": "inn", "outp": "outn", "o1p": "o1n", "dp": "dn", "zp": "zn"}
+PAIRS = {
+    "inp": "inn", "outp": "outn", "o1p": "o1n", "dp": "dn", "lp": "ln",
+    "zap": "zan", "zbp": "zbn", "zcp": "zcn", "zdp": "zdn", "sbp": "sbn", "scp": "scn", "sdp": "sdn",
+}
 MIRROR = PAIRS | {right: left for left, right in PAIRS.items()}
-PORTS = "vdd vss inp inn outp outn o1p o1n vbp vcmfb rst".split()
+PORTS = "vdd vss inp inn outp outn o1p o1n vbp vcmfb rst sel1 sel12 nsel12 sel124 vbs".split()
 
 
 def mirror(net):
@@ -282,15 +286,16 @@ def device_level(kit, name, segments):
             kit.transistor(unit)
 
     # place the segments, one of them on its given centre
-    widths = [sum(unit.width for unit in s.units) + UNIT_GAP * (len(s.units) - 1) for s in segments]
+    contents = [sum(unit.width for unit in s.units) + UNIT_GAP * (len(s.units) - 1) for s in segments]
+    widths = [max(SEGMENT_MIN, content) for content in contents]
     anchor = next((index for index, s in enumerate(segments) if s.centre is not None), None)
     if anchor is None:
         start = -(sum(widths) + SEGMENT_GAP * (len(segments) - 1)) // 2
     else:
         start = segments[anchor].centre - widths[anchor] // 2 - sum(widths[:anchor]) - SEGMENT_GAP * anchor
     start = snap(start)
-    for segment, width in zip(segments, widths):
-        x = start
+    for segment, width, content in zip(segments, widths, contents):
+        x = start + snap((width - content) / 2)
         for unit in segment.units:
             unit.x = x
             x += unit.width + UNIT_GAP
@@ -326,8 +331,8 @@ def device_level(kit, name, segments):
                 level.box("metal1", strip - 80, top + 220, right, top + 500)
                 level.box("metal1", strip - 80, top - 500, strip + 80, top + 500)
                 continue
-            level.box("metal1", left, top + 220, right, top + 500)
             middle = snap((left + right) / 2)
+            level.box("metal1", min(left, middle - 200), top + 220, max(right, middle + 200), top + 500)
             y = gates[unit.gate][2]
             level.box("metal1", middle - 150, top + 220, middle + 150, y + 150)
             level.box("via1", middle - 95, y - 95, middle + 95, y + 95)
@@ -745,38 +750,80 @@ def draw(layout):
     def dummy():
         return units(d["xinp"], counts=[2], nets=("tail", "tail", "tail"))[0]
 
+    def alone(name):
+        return Segment(units(d[name]), well="vdd" if d[name].model.endswith("pmos") else None)
+
+    # mirror the segment switches and load gates about the reset switch
+    def switch_level():
+        nmos = units(d["xslnp"]) + [unit for letter in "dcb" for unit in units(d[f"xs{letter}p"])] + units(d["xrst"])
+        nmos += [unit for letter in "bcd" for unit in units(d[f"xs{letter}n"])] + units(d["xslnn"])
+
+        # A hold's 1 um fingers leave room for two buses only, so each hold is a segment of its own.
+        holds = [alone(f"xh{letter}p") for letter in "dcb"] + [alone(f"xh{letter}n") for letter in "bcd"]
+        segments = [alone("xslpp")] + holds[:3] + [Segment(nmos)] + holds[3:] + [alone("xslpn")]
+        level = device_level(kit, "switch", segments)
+
+        # fix each hold's risers at the far ends of its buses, which overlap for most of their length
+        for segment in holds:
+            unit = segment.units[0]
+            x1, x2 = segment.span
+            for pin in level.pins:
+                if x1 <= pin.x1 < x2 and pin.net == unit.source:
+                    pin.fixed = STEP * math.ceil((pin.x1 + 150) / STEP)
+                elif x1 <= pin.x1 < x2 and pin.net == unit.drain:
+                    pin.fixed = STEP * math.floor((pin.x2 - 150) / STEP)
+        return level
+
     levels = []
 
-    # mirror the Miller capacitors about the axis
+    # mirror the Miller segments about the axis
     miller = Level("miller")
-    capacitor(kit, miller, -CAP_GAP // 2, d["xccp"], ("zp", "outp"), -1)
+    x = -CAP_GAP // 2
+    for letter in "abcd":
+        x = capacitor(kit, miller, x, d[f"xcc{letter}p"], (f"z{letter}p", "outp"), -1)
     mirrored(miller)
     levels.append(miller)
     limit = max(LEVEL_MIN, miller.extent(layout).width())
 
-    # mirror the zero and sense resistors and the sense capacitors, then put the cascode gate divider outside them
+    # mirror the zero, sense and load parts, then put the divider and the bias parts outside them
     passive = Level("passive")
-    x = resistor(kit, passive, -ITEM_GAP // 2, d["xrzp"], ("o1p", "zp"), -1)
+    x = -ITEM_GAP // 2
+    for letter in "abcd":
+        start = "o1p" if letter == "a" else f"s{letter}p"
+        x = resistor(kit, passive, x, d[f"xrz{letter}p"], (start, f"z{letter}p"), -1)
     x = resistor(kit, passive, x, d["xrsp"], ("o1p", "cmg"), -1)
-    left = capacitor(kit, passive, x, d["xcsp"], ("o1p", "cmg"), -1) + CAP_GAP - ITEM_GAP
+    x = capacitor(kit, passive, x, d["xcsp"], ("o1p", "cmg"), -1)
+    left = capacitor(kit, passive, x, d["xclp"], ("lp", "vss"), -1) + CAP_GAP - ITEM_GAP
     mirrored(passive)
     right = -left
-    for name in ("xrc1", "xrc2"):
+    for name in ("xrc1", "xrc2", "xgrb"):
         left = resistor(kit, passive, left, d[name], d[name].nets[:2], -1)
+    capacitor(kit, passive, left + ITEM_GAP - CAP_GAP, d["xcrep"], ("vrep", "vss"), -1)
     for name in ("xrc3", "xrc4"):
         right = resistor(kit, passive, right, d[name], d[name].nets[:2])
-    capacitor(kit, passive, right, d["xcpc"], ("vpc", "vss"))
+    right = capacitor(kit, passive, right, d["xcpc"], ("vpc", "vss"))
+    capacitor(kit, passive, right, d["xcbs"], ("vdd", "vbs"))
     levels.append(passive)
 
-    # interleave the second-stage nmos, bleeds and loads in pairs
-    for name, first, second in (("driver", "xdrp", "xdrn"), ("bleed", "xblp", "xbln"), ("load", "xldp", "xldn")):
+    # interleave the second-stage nmos in pairs, with the segment switches above them
+    for row, chunk in enumerate(wrap(kit, pair("xdrp", "xdrn"), limit, 4)):
+        levels.append(device_level(kit, f"driver{row}", [Segment(chunk)]))
+    levels.append(switch_level())
+
+    # interleave the bleeds and loads in pairs
+    for name, first, second in (("bleed", "xblp", "xbln"), ("load", "xldp", "xldn")):
         for row, chunk in enumerate(wrap(kit, pair(first, second), limit, 4)):
             levels.append(device_level(kit, f"{name}{row}", [Segment(chunk)]))
+
+    # keep the constant-gm cell together, with the start-up device in a well of its own
+    mirror_pmos = Segment(units(d["xgpd"]) + units(d["xgpm"]) + units(d["xgop"]), well="vdd")
+    mirror_nmos = Segment(units(d["xgmd"]) + units(d["xgmk"]) + units(d["xgon"]))
+    levels.append(device_level(kit, "constant_gm", [alone("xgst"), mirror_pmos, mirror_nmos]))
 
     # put the cascodes in the tail well, with the common-mode amplifier, the bleed replica and the nmos bias beside them
     common = Segment(pair("xcma", "xcmb", 2), well="cmt")
     replica = Segment(pair("xbip", "xbin", 1), well="rt")
-    bias = Segment(units(d["xcmd"]) + units(d["xtbs"]) + units(d["xrst"]) + units(d["xrpn"]) + units(d["xbld"]))
+    bias = Segment(units(d["xcmd"]) + units(d["xtbs"]) + units(d["xtrn"]) + units(d["xbld"]))
     for row, chunk in enumerate(wrap(kit, pair("xcpp", "xcpn"), limit, 4)):
         cascode = Segment(chunk, well="tail", centre=0)
         levels.append(device_level(kit, f"cascode{row}", [common, cascode, replica, bias] if row == 0 else [cascode]))
@@ -787,10 +834,10 @@ def draw(layout):
     levels.append(device_level(kit, "pair_lower", [Segment([dummy(), b[0], a[0], a[1], b[1], dummy()], well="tail")]))
     levels.append(device_level(kit, "pair_upper", [Segment([dummy(), a[2], b[2], b[3], a[3], dummy()], well="tail")]))
 
-    # interleave the second-stage pmos, with the common-mode current source and the replica at the ends
+    # interleave the second-stage pmos, with the common-mode current source and the tail reference at the ends
     rows = wrap(kit, pair("xsrp", "xsrn"), limit, 4)
     rows[0] = units(d["xcmt"]) + rows[0]
-    rows[-1] = rows[-1] + units(d["xrpp"])
+    rows[-1] = rows[-1] + units(d["xtrp"])
     for row, chunk in enumerate(rows):
         levels.append(device_level(kit, f"source{row}", [Segment(chunk, well="vdd")]))
 

@@ -120,20 +120,30 @@ def settling(folder):
     time, clock, vod, common_x, vcmi = wrdata.need(data, "time", "vclk", "vod", "xcm", "vcmi")
     vdd = supply()
 
-    # X common mode 200 ns into each amplify phase, gains 1, 2 and 4
+    # three long amplify phases, gains 1, 2 and 4
     falls = clocked.crossings(time, clock, vdd / 2, rising=False)
-    for setting, fall in zip((1, 2, 4), falls[falls > SETTLED][:3]):
+    rises = clocked.crossings(time, clock, vdd / 2, rising=True)
+    steps = falls[falls > SETTLED][:3]
+    if steps.size != 3 or time[-1] < steps[-1] + 400e-9:
+        raise SystemExit(f"settling: {steps.size} amplify phases after {SETTLED * 1e6:g} us, three of 400 ns needed")
+    for step in steps:
+        if np.any((rises > step) & (rises < step + 400e-9)):
+            raise SystemExit(f"settling: the amplify phase at {step * 1e6:.3f} us ends within 400 ns")
+
+    # X common mode 200 ns into each amplify phase
+    for setting, fall in zip((1, 2, 4), steps):
         shift = clocked.value_at(time, common_x - vcmi, fall + 200e-9)
         print(f"x_cm_gain{setting}_mv = {shift * 1e3:.6g}")
 
-    # gain-4 step against its value 400 ns into the phase, over 20 time
+    # each step against its value 400 ns into the phase, over 20 time
     # constants, and before junction leakage at 125 C droops the output by
     # tens of microvolts
-    step = falls[falls > SETTLED][2]
-    early = clocked.value_at(time, vod, step + 200e-9)
-    final = clocked.value_at(time, vod, step + 400e-9)
-    print(f"settling: step to {final * 1e3:.3f} mV, {early * 1e3:.4f} mV at 200 ns")
-    print(f"error_uv = {abs(early - final) * 1e6:.6g}")
+    for setting, step in zip((1, 2, 4), steps):
+        early = clocked.value_at(time, vod, step + 200e-9)
+        final = clocked.value_at(time, vod, step + 400e-9)
+        name = "error_uv" if setting == 4 else f"error_gain{setting}_uv"
+        print(f"settling: gain {setting} step to {final * 1e3:.3f} mV, {early * 1e3:.4f} mV at 200 ns")
+        print(f"{name} = {abs(early - final) * 1e6:.6g}")
 
 
 def thd(folder):
@@ -250,11 +260,18 @@ def loop_margin(folder, prefix):
     return loop.phase_margin(frequency, loop.loop_gain(tv, ti))
 
 
-def stability_figures(folder):
-    for prefix, name in (("dm", "pm_dm_deg"), ("cm", "pm_cm_deg"), ("cm1", "pm_inner_deg")):
+def stability_figures(folder, suffix=""):
+    """Margins of the loops in one state; suffix names a gain other than 1.
+
+    The first-stage common-mode loop is read at gain 1 alone. At the other
+    gains its sweep starts inside a doublet of the 1 GH holds near 1 kHz, so
+    its phase has no clean start to unwrap from.
+    """
+    loops = (("dm", "pm_dm"), ("cm", "pm_cm"), ("cm1", "pm_inner"))
+    for prefix, name in loops if not suffix else loops[:2]:
         margin, unity = loop_margin(folder, prefix)
-        print(f"stability: {prefix} loop crosses unity at {unity / 1e6:.3f} MHz")
-        print(f"{name} = {margin:.6g}")
+        print(f"stability: {prefix} loop{suffix.replace('_', ' at ')} crosses unity at {unity / 1e6:.3f} MHz")
+        print(f"{name}{suffix}_deg = {margin:.6g}")
 
 
 BUDGET = 150e-6
@@ -266,7 +283,7 @@ PARASITIC_CEILING = 5e-12
 
 
 PERIOD = 500e-9
-SETTLED = 2.9e-6
+SETTLED = 6.9e-6
 TONE_START = 10.4e-6
 TONE_SAMPLES = 64
 TONE_CYCLES = 31

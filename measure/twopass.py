@@ -133,7 +133,7 @@ def hold_logic(circuit, nodes, prefix):
 # Noise parameters of the kit's PSP and r3_cmc cards, zeroed in the quiet copies
 QUIET_MOS = re.compile(r"(?i)\b(fnto|fntedgeo|fntexcl|nfalw|nfblw|nfclw|nfaedgelw|nfbedgelw|nfcedgelw)(\s*=\s*)([-+0-9.eE]+)")
 QUIET_CELLS = {"sg13_lv_nmos": "sg13_lv_nmos_quiet", "sg13_lv_pmos": "sg13_lv_pmos_quiet", "rppd": "rppd_quiet"}
-SECOND_STAGE_NETS = {"outp", "outn", "zp", "zn"}
+SECOND_STAGE_NETS = {"outp", "outn"} | {f"{node}{segment}{side}" for node in "zs" for segment in "abcd" for side in "pn"}
 
 
 def block(text, kind, name, path):
@@ -184,8 +184,9 @@ def quiet_library(models, folder):
 def quiet_stage(netlist, stage):
     """The cells with one OTA stage on the noiseless copies.
 
-    The second stage is every transistor with its drain or source on an output
-    and the zero resistors on zp and zn; the first stage is the rest of the OTA.
+    The second stage is every transistor with its drain or source on an output,
+    and the switches and zero resistors of the Cc segments on their z and s
+    nets; the first stage is the rest of the OTA.
     """
     lines, inside, moved = [], False, 0
     for line in netlist.splitlines():
@@ -262,25 +263,21 @@ def holds(bench, nodes):
     return values
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in HOLDS:
-        raise SystemExit(f"usage: python3 -m measure.twopass {{{','.join(HOLDS)}}}")
-    bench = argv[1]
-    root = Path.cwd()
-    folder = Path(environment("SIGNOFF_DIR"))
-    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-    cells = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    supplied = set(name.lower() for name in SUBCKT.findall(Path(netlist).read_text()))
-    circuit, transient = body(root / "bench" / f"{bench}.spice", root, supplied)
-    second = (root / "bench" / f"{bench}_op.inc").read_text()
-    if bench == "stability":
-        opened = folder / "cells_opened.spice"
-        opened.write_text(break_inner_loop(Path(netlist).read_text()))
-        netlist = str(opened)
-    start = [f"* Filsa {bench}", f".include {netlist}", f".include {cells}"]
+def gain_pins(circuit, setting):
+    """The stability circuit with its gain pins at one setting."""
+    default = ".param gain0_level=0 gain1_level=0"
+    if circuit.count(default) != 1:
+        raise SystemExit("twopass: the stability deck does not set its gain pins by one parameter line")
+    levels = GAIN_PINS[setting]
+    return circuit.replace(default, f".param gain0_level={levels[0]} gain1_level={levels[1]}")
+
+
+def passes(folder, bench, start, circuit, transient, second, header, netlist, cells):
+    """The transient, the held operating point and the small-signal runs of one state, in one folder."""
+    folder.mkdir(parents=True, exist_ok=True)
 
     # run the transient into a long amplify phase
-    print(f"twopass: {bench} transient")
+    print(f"twopass: {bench} transient in {folder.name}")
     run(folder, "transient", "\n".join(start + [circuit, f".include {header}", transient, ".end", ""]))
     nodes = node_voltages(folder / "nodes.txt")
     code = trim_code(nodes, nodes["vdd"])
@@ -311,7 +308,7 @@ def main(argv):
 
     # hold the track phase for the capacitance that the top plate samples
     if bench == "noise":
-        track = (root / "bench" / "noise_track.inc").read_text()
+        track = (Path.cwd() / "bench" / "noise_track.inc").read_text()
         clock = [f".param v_clock={nodes['vdd']!r} clock_low={nodes['vdd']!r}"]
         run(folder, "track", "\n".join(start + [circuit, *nodeset, *overrides, *clock, f".include {header}", track,
                                                 ".end", ""]))
@@ -330,12 +327,40 @@ def main(argv):
                            f".include {cells}"]
             run(folder, f"small_signal_{stage}_quiet",
                 "\n".join(start_quiet + [circuit, *nodeset, *overrides, f".include {header}", renamed, ".end", ""]))
-    FIGURES[bench](folder)
 
 
+def main(argv):
+    if len(argv) != 2 or argv[1] not in HOLDS:
+        raise SystemExit(f"usage: python3 -m measure.twopass {{{','.join(HOLDS)}}}")
+    bench = argv[1]
+    root = Path.cwd()
+    folder = Path(environment("SIGNOFF_DIR"))
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    cells = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    supplied = set(name.lower() for name in SUBCKT.findall(Path(netlist).read_text()))
+    circuit, transient = body(root / "bench" / f"{bench}.spice", root, supplied)
+    second = (root / "bench" / f"{bench}_op.inc").read_text()
+    if bench == "stability":
+        opened = folder / "cells_opened.spice"
+        opened.write_text(break_inner_loop(Path(netlist).read_text()))
+        netlist = str(opened)
+    start = [f"* Filsa {bench}", f".include {netlist}", f".include {cells}"]
+
+    # noise at gain 1 in the run folder, each loop at every gain in a folder of its own
+    if bench == "noise":
+        passes(folder, bench, start, circuit, transient, second, header, netlist, cells)
+        post.noise_figures(folder)
+        return
+    for setting in GAIN_PINS:
+        state = folder / f"gain{setting}"
+        passes(state, bench, start, gain_pins(circuit, setting), transient, second, header, netlist, cells)
+        post.stability_figures(state, "" if setting == 1 else f"_gain{setting}")
+
+
+# Gain pins (GAIN0, GAIN1) of each setting that the loops are shown at
+GAIN_PINS = {1: (0, 0), 2: (1, 0), 4: (0, 1)}
 LOGIC = {"noise": "xfilsa."}
 WATCHED = {"stability": ("o1p", "o1n"), "noise": ("xfilsa.o1p", "xfilsa.o1n")}
-FIGURES = {"stability": post.stability_figures, "noise": post.noise_figures}
 
 
 if __name__ == "__main__":

@@ -421,7 +421,9 @@ X0 tail vbt vdd vdd sg13_lv_pmos w=544u l=2u ng=136
 X4 outp o1p vss vss sg13_lv_nmos w=56u l=2u ng=28
 X16 outn vcmfb vdd vdd sg13_lv_pmos w=113.1u l=1u ng=30
 X14 dp inp tail tail sg13_lv_pmos w=160u l=0.5u ng=16
-X181 o1n zn vss rppd l=10.7u w=2u b=0
+X181 o1n zan vss rppd l=20.2u w=2u b=0
+X190 o1p sel1 sdp vss sg13_lv_nmos w=28u l=0.13u ng=4
+X191 sdp zdp vss rppd l=20.2u w=2u b=0
 X78 o1n cmg vss rppd l=32.83u w=0.5u b=16
 C1 outp vss 10f
 .ends
@@ -435,13 +437,16 @@ def test_quiet_stage_moves_only_that_stage():
     second = twopass.quiet_stage(OTA_CELLS, "second")
     assert "X4 outp o1p vss vss sg13_lv_nmos_quiet" in second
     assert "X16 outn vcmfb vdd vdd sg13_lv_pmos_quiet" in second
-    assert "X181 o1n zn vss rppd_quiet" in second
+    assert "X181 o1n zan vss rppd_quiet" in second
+    assert "X190 o1p sel1 sdp vss sg13_lv_nmos_quiet" in second
+    assert "X191 sdp zdp vss rppd_quiet" in second
     assert "X0 tail vbt vdd vdd sg13_lv_pmos w=544u" in second
     assert "X1 outp vcm vdd vdd sg13_lv_pmos w=1u" in second
     first = twopass.quiet_stage(OTA_CELLS, "first")
     assert "X0 tail vbt vdd vdd sg13_lv_pmos_quiet" in first
     assert "X14 dp inp tail tail sg13_lv_pmos_quiet" in first
     assert "X78 o1n cmg vss rppd_quiet" in first
+    assert "X190 o1p sel1 sdp vss sg13_lv_nmos w=28u" in first
     assert "X4 outp o1p vss vss sg13_lv_nmos w=56u" in first
     assert "X1 outp vcm vdd vdd sg13_lv_pmos w=1u" in first
 
@@ -527,3 +532,73 @@ def test_input_current_refuses_a_short_or_garbled_record(tmp_path, monkeypatch):
     (tmp_path / "input_current.txt").write_text(" time vclk\n 0 0\n 1e-9 x\n")
     with pytest.raises(wrdata.WrdataError):
         post.input_current(tmp_path)
+
+
+def settling_record(folder, tails, hold=500e-9):
+    """Three amplify phases held low for `hold`, each step decaying to its final value.
+
+    tails maps each gain to the error left 200 ns into its phase, from a 40 ns
+    exponential, so the figure has a known answer.
+    """
+    time = np.arange(0, 9.45e-6, 1e-9)
+    clock = np.where(((time - 250e-9) % 500e-9) < 250e-9, 1.2, 0.0) * (time >= 250e-9)
+    vod = np.zeros_like(time)
+    for gain, start in zip((1, 2, 4), (7.0e-6, 8.0e-6, 9.0e-6)):
+        clock[(time > start) & (time < start + hold)] = 0.0
+        inside = (time >= start) & (time < start + 1e-6)
+        elapsed = time[inside] - start
+        vod[inside] = 0.5 + tails[gain] * np.exp(-(elapsed - 200e-9) / 40e-9)
+    write_wrdata(folder / "settling.txt", {"time": time, "vclk": clock, "vod": vod,
+                                           "xcm": np.full_like(time, 0.42), "vcmi": np.full_like(time, 0.42)})
+
+
+def test_settling_reads_each_gain_against_its_own_final_value(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    settling_record(tmp_path, {1: 80e-6, 2: -40e-6, 4: 20e-6})
+    post.settling(tmp_path)
+    found = figures(capsys)
+    late = math.exp(-200e-9 / 40e-9)
+    assert found["error_gain1_uv"] == pytest.approx(80 * (1 - late), rel=0.02)
+    assert found["error_gain2_uv"] == pytest.approx(40 * (1 - late), rel=0.02)
+    assert found["error_uv"] == pytest.approx(20 * (1 - late), rel=0.02)
+    assert found["x_cm_gain4_mv"] == pytest.approx(0.0, abs=1e-9)
+
+    # the gains are read in their order, not by size
+    settling_record(tmp_path, {1: 20e-6, 2: 40e-6, 4: 80e-6})
+    post.settling(tmp_path)
+    found = figures(capsys)
+    assert found["error_gain1_uv"] < found["error_gain2_uv"] < found["error_uv"]
+
+
+def test_settling_refuses_a_short_phase_or_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    settling_record(tmp_path, {1: 80e-6, 2: 40e-6, 4: 20e-6}, hold=200e-9)
+    with pytest.raises(SystemExit, match="ends within 400 ns"):
+        post.settling(tmp_path)
+    settling_record(tmp_path, {1: 80e-6, 2: 40e-6, 4: 20e-6})
+    text = (tmp_path / "settling.txt").read_text().splitlines()
+    (tmp_path / "settling.txt").write_text("\n".join(text[:8500]) + "\n")
+    with pytest.raises(SystemExit, match="amplify phases"):
+        post.settling(tmp_path)
+    (tmp_path / "settling.txt").unlink()
+    with pytest.raises(Exception, match="no such file"):
+        post.settling(tmp_path)
+
+
+def test_stability_names_the_other_gains_and_skips_their_inner_loop(tmp_path, capsys):
+    frequency = np.logspace(3, 10, 141)
+    write_loop(tmp_path, "dm", frequency, two_pole_loop(frequency, 1000, 1e4, 5e7))
+    write_loop(tmp_path, "cm", frequency, two_pole_loop(frequency, 300, 1e4, 2e6))
+    post.stability_figures(tmp_path, "_gain4")
+    found = figures(capsys)
+    assert found["pm_dm_gain4_deg"] == pytest.approx(analytic_margin(1000, 1e4, 5e7), abs=0.5)
+    assert found["pm_cm_gain4_deg"] == pytest.approx(analytic_margin(300, 1e4, 2e6), abs=0.5)
+    assert "pm_dm_deg" not in found and "pm_inner_gain4_deg" not in found
+
+
+def test_twopass_sets_the_gain_pins_once():
+    circuit = "* deck\n.param gain0_level=0 gain1_level=0\nvgain0 g0 0 {gain0_level*vdd}\n"
+    assert ".param gain0_level=1 gain1_level=0" in twopass.gain_pins(circuit, 2)
+    assert ".param gain0_level=0 gain1_level=1" in twopass.gain_pins(circuit, 4)
+    with pytest.raises(SystemExit, match="one parameter line"):
+        twopass.gain_pins(circuit.replace(".param gain0_level=0 gain1_level=0", ""), 2)

@@ -28,8 +28,8 @@ vphi1b phi1b 0 pulse({vdd} 0 250n 1n 1n 243n 500n)
 
 * place the amplifier and its cmfb
 vmota vdd vdd_ota 0
-xota vdd_ota 0 inp inn outp outn o1p o1n vbp vcmfb_ota 0 ota
-xcmfb vdd 0 outp outn vcmo vbp vcmfb phi1 phi1b phi2 phi2b cmfb
+xota vdd_ota 0 inp inn outp outn o1p o1n vbp vcmfb_ota 0 vdd vdd 0 vdd vbs ota
+xcmfb vdd 0 outp outn vcmo vbs vcmfb phi1 phi1b phi2 phi2b cmfb
 vinj vcmfb_ota vcmfb dc 0 ac 0
 iinj 0 vcmfb_ota dc 0 ac 0
 

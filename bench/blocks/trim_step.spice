@@ -23,8 +23,8 @@ vphi1 phi1 0 pulse(0 {vdd} 250n 1n 1n 243n 500n)
 vphi1b phi1b 0 pulse({vdd} 0 250n 1n 1n 243n 500n)
 
 * place the amplifier, its cmfb and the trim dac
-xota vdd 0 inp inn outp outn o1p o1n vbp vcmfb 0 ota
-xcmfb vdd 0 outp outn vcmo vbp vcmfb phi1 phi1b phi2 phi2b cmfb
+xota vdd 0 inp inn outp outn o1p o1n vbp vcmfb 0 vdd vdd 0 vdd vbs ota
+xcmfb vdd 0 outp outn vcmo vbs vcmfb phi1 phi1b phi2 phi2b cmfb
 xtrim vdd 0 vbp t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b o1p o1n trim_dac
 
 * set the code bits, starting at code 32

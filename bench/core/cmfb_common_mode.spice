@@ -30,8 +30,8 @@ rphi2 phi2_source phi2 100
 rphi2b phi2b_source phi2b 100
 
 * Amplifier, CMFB and trim DAC at code 32, the code lines through 1 kohm
-xota vdd 0 inp inn outp outn o1p o1n vbp vcmfb 0 ota
-xcmfb vdd 0 outp outn vcmo vbp vcmfb phi1 phi1b phi2 phi2b cmfb
+xota vdd 0 inp inn outp outn o1p o1n vbp vcmfb 0 vdd vdd 0 vdd vbs ota
+xcmfb vdd 0 outp outn vcmo vbs vcmfb phi1 phi1b phi2 phi2b cmfb
 xtrim vdd 0 vbp low low low low low high high high high high high low o1p o1n trim_dac
 vlow low_source 0 0
 vhigh high_source 0 {vdd}

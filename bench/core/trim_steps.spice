@@ -29,8 +29,8 @@ rphi2 phi2_source phi2 100
 rphi2b phi2b_source phi2b 100
 
 * Amplifier, CMFB and trim DAC
-xota vdd 0 inp inn outp outn o1p o1n vbp vcmfb 0 ota
-xcmfb vdd 0 outp outn vcmo vbp vcmfb phi1 phi1b phi2 phi2b cmfb
+xota vdd 0 inp inn outp outn o1p o1n vbp vcmfb 0 vdd vdd 0 vdd vbs ota
+xcmfb vdd 0 outp outn vcmo vbs vcmfb phi1 phi1b phi2 phi2b cmfb
 xtrim vdd 0 vbp t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b o1p o1n trim_dac
 
 * Code lines through 1 kohm, starting at code 32

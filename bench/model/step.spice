@@ -78,8 +78,8 @@ rinn inn_source inn 50
 * Array, OTA with its inverting input on xp, CMFB and trim DAC
 xarray vdd 0 inp inn xp xn outp outn vcmi samp nsamp top
 + bshort nbshort orst norst sela nsela selb nselb selc nselc seld nseld sc_array
-xota vdd 0 xn xp outp outn o1p o1n vbp vcmfb frst ota
-xcmfb vdd 0 outp outn vcmo vbp vcmfb phi1 phi1b phi2 phi2b cmfb
+xota vdd 0 xn xp outp outn o1p o1n vbp vcmfb frst selb seld nseld vdd vbs ota
+xcmfb vdd 0 outp outn vcmo vbs vcmfb phi1 phi1b phi2 phi2b cmfb
 xtrim vdd 0 vbp t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b o1p o1n trim_dac
 
 * Trim code lines through 1 kohm, starting at code 32
