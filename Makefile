@@ -57,8 +57,8 @@ thd: setup all
 crossings: setup all
 	for corner in $(CROSSINGS); do \
 		signoff sim bench/records/filsa.toml switch input_current startup settling stability calibration \
-			--corner $$corner --samples 0 -j 2 --out $(RECORDS)/cross_$$corner; \
-		signoff sim bench/records/core.toml $(CORE_BENCHES) --corner $$corner -j 2 --out $(RECORDS)/core_$$corner; \
+			--corner $$corner --samples 0 -j $(SIGNOFF_JOBS) --out $(RECORDS)/cross_$$corner; \
+		signoff sim bench/records/core.toml $(CORE_BENCHES) --corner $$corner -j $(SIGNOFF_JOBS) --out $(RECORDS)/core_$$corner; \
 		cat $(RECORDS)/cross_$$corner/spec/table.md $(RECORDS)/core_$$corner/spec/table.md; \
 	done
 

@@ -38,15 +38,16 @@ set num_threads=1
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(outp) v(outn) v(vdd)
+save v(clk) v(outp) v(outn) v(vdd) v(xfilsa.xota.vrep)
 
 * Run the supply ramp and 22 cycles
-echo "startup: supply ramp from zero, output common mode"
+echo "startup: supply ramp from zero, output common mode and second-stage bias"
 tran 1n 12u 0 10n
 let vcm = (v(outp) + v(outn))/2
 let vclk = v(clk)
 let supply = v(vdd)
-wrdata startup.txt vclk vcm supply
+let vrep = v(xfilsa.xota.vrep)
+wrdata startup.txt vclk vcm supply vrep
 .endc
 
 .end

@@ -43,7 +43,11 @@ ITEM_GAP = 2500
 CAP_GAP = 3000
 MIM_AREA = 5625e6         # nm2, largest MIM of one device (MIM.g)
 UNIT_SPAN = 20000         # aimed width of one unit of a matched pair
-LEVEL_MIN = 100000
+CENTRE = 100000
+SPINE_ROOM = 3000         # spines may pass a level this far beyond its devices
+SPINE_REACH = 30000       # or this far from the axis, whichever is more
+HANG_CLEAR = 1500         # hung capacitor to a level's spine room or a channel's tracks
+CHANNEL_GUESS = 5000      # channel height assumed while the capacitors are placed
 STEP = 50                 # grid of riser and spine positions
 
 # Routing widths and spaces in nm
@@ -122,6 +126,9 @@ class Level:
         self.pins = []
         self.blocked = []
         self.offset = 0
+        self.side_shapes = []
+        self.side_instances = []
+        self.hung = []
 
     def box(self, layer, x1, y1, x2, y2):
         self.shapes.append((layer, db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
@@ -140,6 +147,10 @@ class Level:
 
     def place(self, cell, x, y, flip=False):
         self.instances.append((cell, x, y, flip))
+
+    def reach(self, layout):
+        box = self.extent(layout)
+        return max(-box.left, box.right, SPINE_REACH) + SPINE_ROOM
 
     def extent(self, layout):
         box = db.Box()
@@ -434,6 +445,82 @@ def mirrored(level):
     level.blocked += [(-x2, -x1) for x1, x2 in level.blocked]
 
 
+def span(kit, device):
+    """Width and height of a hung capacitor with its pads."""
+    box = kit.cell("cmim", w=f"{nm(device.w) / 1000:g}u", l=f"{nm(device.l) / 1000:g}u").bbox()
+    return box.width(), nm(device.l) + 2820 - box.bottom
+
+
+def hang(kit, layout, level, device, nets, inner, right="mirror"):
+    """Hang a capacitor beside the level, its pads at the level's top and its body reaching down past it.
+
+    The capacitor lies left of the axis from -inner outwards, with its mirror image right of it, or
+    with right as (device, nets) another capacitor there, or with right None nothing."""
+    scratch = Level("")
+    capacitor(kit, scratch, -inner, device, nets, -1)
+    if right == "mirror":
+        mirrored(scratch)
+    elif right is not None:
+        capacitor(kit, scratch, inner, *right)
+    top = max(box.top for _, box in scratch.shapes)
+    shift = level.extent(layout).top - top
+    level.side_shapes += [(layer, box.moved(0, shift)) for layer, box in scratch.shapes]
+    level.side_instances += [(cell, x, y + shift, flip) for cell, x, y, flip in scratch.instances]
+    for pin in scratch.pins:
+        pin.y1 += shift
+        pin.y2 += shift
+        level.pins.append(pin)
+    boxes = [layout.cell(cell).bbox().transformed(db.Trans(db.Trans.M90 if flip else db.Trans.R0, x, y))
+             for cell, x, y, flip in scratch.instances]
+    outer = max(max(-box.left, box.right) for box in boxes)
+    level.hung.append((inner, outer, min(box.bottom for box in boxes) + shift))
+
+
+def column_plan(layout, levels, items):
+    """Pick a level and a distance from the axis for each capacitor, the lowest that keeps the cell narrowest.
+
+    Heights of the channels are guesses here; the floorplan moves a level up where a guess was short."""
+    tops, bottoms, y = [], [], 0
+    for number, level in enumerate(levels):
+        box = level.extent(layout)
+        y += CHANNEL_GUESS
+        bottoms.append(y)
+        y += box.height()
+        tops.append(y)
+    reach = [level.reach(layout) for level in levels]
+    edges = [0] + tops
+    lanes = [max(reach[max(0, c - 1)], reach[min(len(levels) - 1, c)]) for c in range(len(levels) + 1)]
+    hung, plan = [], []
+    for width, height in items:
+        best = None
+        for number in range(len(levels)):
+            top, bottom = tops[number], tops[number] - height
+            if bottom < 0:
+                continue
+            inner = max([reach[j] for j in range(len(levels)) if bottoms[j] < top and tops[j] > bottom]
+                        + [lanes[c] for c in range(len(levels) + 1)
+                           if edges[c] < top and (bottoms[c] if c < len(levels) else math.inf) > bottom])
+            inner += HANG_CLEAR
+            for _, outer, low, high in hung:
+                if low < top and high + CHANNEL_GUESS + CAP_GAP > bottom:
+                    inner = max(inner, outer + CAP_GAP)
+            inner = snap(inner, STEP)
+
+            # the pads' tracks run to the axis, under nothing hung higher up
+            ceiling = bottoms[number + 1] if number + 1 < len(levels) else math.inf
+            if any(other < inner + width + CAP_GAP and low < ceiling and high > top for other, _, low, high in hung):
+                continue
+            # a few microns wider is worth a lower level, which leaves room above
+            score = (math.ceil((inner + width) / 4000), number)
+            if best is None or score < best[0]:
+                best = (score, inner, number)
+        _, inner, number = best
+        hung.append((inner, inner + width, tops[number] - height, tops[number]))
+        lanes[number + 1] = max(lanes[number + 1], inner + width)
+        plan.append((number, inner))
+    return plan
+
+
 # Routing: Metal3 risers from the pins, Metal4 tracks in the channels between levels,
 # Metal5 spines across levels. Channel c lies below level c.
 
@@ -625,13 +712,33 @@ def floorplan(layout, levels, router):
             y += heights[row] + TRACK_SPACE
         rows[channel] = (places, max(CHANNEL_MIN, y - TRACK_SPACE + CHANNEL_MARGIN) if heights else CHANNEL_MIN)
 
-    # stack the levels and channels from the bottom
-    y, bottoms = 0, {}
+    # stack the levels and channels from the bottom, raising a level until what hangs from it clears the rows below
+    lanes = {channel: max([max(-x1, x2) for x1, x2, _, _ in tracks.values()], default=0)
+             for channel, tracks in router.tracks.items()}
+    reach = [level.reach(layout) for level in levels]
+    y, bottoms, edges, hung = 0, {}, [], []
     for number, level in enumerate(levels):
         bottoms[number] = y
         y += rows[number][1]
         extent = level.extent(layout)
         level.offset = snap(y - extent.bottom)
+        for inner, outer, low in level.hung:
+            if reach[number] + HANG_CLEAR > inner or lanes[number] + HANG_CLEAR > inner:
+                raise RuntimeError(f"a capacitor hung at {inner} nm from the axis meets level {level.name}")
+            floor = 0
+            for j, (bottom, top) in enumerate(edges):
+                if reach[j] + HANG_CLEAR > inner:
+                    floor = max(floor, top + HANG_CLEAR)
+                if lanes[j] + HANG_CLEAR > inner:
+                    floor = max(floor, bottom)
+            for other_inner, other_outer, host in hung:
+                if other_inner < outer + CAP_GAP and inner < other_outer + CAP_GAP:
+                    if host + 1 >= number:
+                        raise RuntimeError(f"two capacitors hung at {inner} and {other_inner} nm from the axis overlap")
+                    floor = max(floor, edges[host + 1][0] + CAP_GAP)
+            level.offset = max(level.offset, snap(floor - low + 5, 10))
+            hung.append((inner, outer, number))
+        edges.append((level.offset + extent.bottom, level.offset + extent.top))
         y = level.offset + extent.top
     bottoms[len(levels)] = y
     track_y = {(channel, net): bottoms[channel] + rows[channel][0][row]
@@ -648,9 +755,9 @@ def floorplan(layout, levels, router):
 
     # draw the levels
     for level in levels:
-        for layer, box in level.shapes:
+        for layer, box in level.shapes + level.side_shapes:
             put(layer, box.moved(0, level.offset))
-        for child, x, y_place, flip in level.instances:
+        for child, x, y_place, flip in level.instances + level.side_instances:
             transform = db.Trans(db.Trans.M90, x, y_place + level.offset) if flip else db.Trans(x, y_place + level.offset)
             cell.insert(db.CellInstArray(child, transform))
 
@@ -775,17 +882,9 @@ def draw(layout):
         return level
 
     levels = []
+    limit = CENTRE
 
-    # mirror the Miller segments about the axis
-    miller = Level("miller")
-    x = -CAP_GAP // 2
-    for letter in "abcd":
-        x = capacitor(kit, miller, x, d[f"xcc{letter}p"], (f"z{letter}p", "outp"), -1)
-    mirrored(miller)
-    levels.append(miller)
-    limit = max(LEVEL_MIN, miller.extent(layout).width())
-
-    # mirror the zero, sense and load parts, then put the divider and the bias parts outside them
+    # mirror the zero, sense and load parts, then put the divider and the bias resistor outside them
     passive = Level("passive")
     x = -ITEM_GAP // 2
     for letter in "abcd":
@@ -796,13 +895,10 @@ def draw(layout):
     left = capacitor(kit, passive, x, d["xclp"], ("lp", "vss"), -1) + CAP_GAP - ITEM_GAP
     mirrored(passive)
     right = -left
-    for name in ("xrc1", "xrc2", "xgrb"):
+    for name in ("xrc1", "xrc2"):
         left = resistor(kit, passive, left, d[name], d[name].nets[:2], -1)
-    capacitor(kit, passive, left + ITEM_GAP - CAP_GAP, d["xcrep"], ("vrep", "vss"), -1)
-    for name in ("xrc3", "xrc4"):
+    for name in ("xrc3", "xrc4", "xgrb"):
         right = resistor(kit, passive, right, d[name], d[name].nets[:2])
-    right = capacitor(kit, passive, right, d["xcpc"], ("vpc", "vss"))
-    capacitor(kit, passive, right, d["xcbs"], ("vdd", "vbs"))
     levels.append(passive)
 
     # interleave the second-stage nmos in pairs, with the segment switches above them
@@ -844,6 +940,19 @@ def draw(layout):
     # split the tail into rows
     for row, chunk in enumerate(tail_rows(kit, d, limit)):
         levels.append(device_level(kit, f"tail{row}", [Segment(chunk, well="vdd")]))
+
+    # hang the Miller segments and the bias capacitors beside the rows, largest first
+    columns = [(d[f"xcc{letter}p"], (f"z{letter}p", "outp"), "mirror") for letter in "cadb"]
+    columns.append((d["xcrep"], ("vrep", "vss"), (d["xcpc"], ("vpc", "vss"))))
+    columns.append((d["xcbs"], ("vdd", "vbs"), None))
+    plan = column_plan(layout, levels, [span(kit, device) for device, _, _ in columns])
+    for (device, nets, right), (number, inner) in zip(columns, plan):
+        hang(kit, layout, levels[number], device, nets, inner, right)
+
+    # keep spines within reach of the devices of every level they cross
+    for level in levels:
+        reach = level.reach(layout)
+        level.blocked += [(-10 ** 9, -reach), (reach, 10 ** 9)]
 
     router = Router(levels)
     router.route()

@@ -91,6 +91,14 @@ def startup(folder):
     settled = clocked.last_exit(reads, values, vdd / 2, 10e-3)
     print(f"time_us = {settled * 1e6:.6g}")
 
+    # constant-gm bias of the second stage against its own final level
+    replica = wrdata.need(data, "vrep")
+    final = clocked.average(time, replica, time[-1] - 1e-6, time[-1])
+    levels = clocked.value_at(time, replica, reads)
+    started = clocked.last_exit(reads, levels, final, BIAS_BAND)
+    print(f"startup: second-stage bias settles to {final * 1e3:.2f} mV")
+    print(f"bias_time_us = {started * 1e6:.6g}")
+
 
 def power(folder):
     data = wrdata.read(folder / "power.txt")
@@ -276,6 +284,7 @@ def stability_figures(folder, suffix=""):
 
 BUDGET = 150e-6
 HOLD_LIMIT_MV = 5.0
+BIAS_BAND = 5e-3
 SHORTED = 1e-3
 NOISE_GAIN = 1.0
 SPLIT_TOLERANCE = 1e-3
@@ -283,7 +292,7 @@ PARASITIC_CEILING = 5e-12
 
 
 PERIOD = 500e-9
-SETTLED = 6.9e-6
+SETTLED = 7.9e-6
 TONE_START = 10.4e-6
 TONE_SAMPLES = 64
 TONE_CYCLES = 31

@@ -194,14 +194,33 @@ def test_startup_is_last_exit_and_needs_a_settled_end(tmp_path, monkeypatch, cap
     time = np.arange(0, 6e-6, 1e-9)
     clock = np.where((time % 500e-9) < 250e-9, 0.0, 1.2)
     common = 0.6 - 0.2 * np.exp(-time / 0.5e-6)
-    write_wrdata(tmp_path / "startup.txt", {"time": time, "vclk": clock, "vcm": common, "supply": np.full_like(time, 1.2)})
+    replica = 0.4 - 0.4 * np.exp(-time / 0.25e-6)
+    record = {"time": time, "vclk": clock, "vcm": common, "supply": np.full_like(time, 1.2), "vrep": replica}
+    write_wrdata(tmp_path / "startup.txt", record)
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     post.startup(tmp_path)
-    settled = figures(capsys)["time_us"]
+    found = figures(capsys)
     # the common mode enters the 10 mV band at 0.5 us * ln(20), read once a cycle
-    assert 1.49 < settled < 2.0
-    write_wrdata(tmp_path / "startup.txt", {"time": time, "vclk": clock, "vcm": common - 0.05, "supply": np.full_like(time, 1.2)})
+    assert 1.49 < found["time_us"] < 2.0
+    # the bias enters its 5 mV band at 0.25 us * ln(80)
+    assert 1.09 < found["bias_time_us"] < 1.6
+
+    # a slower bias reads later, so the two are not swapped
+    write_wrdata(tmp_path / "startup.txt", record | {"vrep": 0.4 - 0.4 * np.exp(-time / 0.6e-6)})
+    post.startup(tmp_path)
+    found = figures(capsys)
+    assert 2.6 < found["bias_time_us"] < 3.2 and 1.49 < found["time_us"] < 2.0
+
+    # an unsettled common mode, a bias still moving at the end or a missing bias record fails
+    write_wrdata(tmp_path / "startup.txt", record | {"vcm": common - 0.05})
     with pytest.raises(ValueError, match="outside"):
+        post.startup(tmp_path)
+    write_wrdata(tmp_path / "startup.txt", record | {"vrep": 0.3 + 0.05 * time / 1e-6})
+    with pytest.raises(ValueError, match="outside"):
+        post.startup(tmp_path)
+    del record["vrep"]
+    write_wrdata(tmp_path / "startup.txt", record)
+    with pytest.raises(Exception, match="vrep"):
         post.startup(tmp_path)
 
 
@@ -540,10 +559,10 @@ def settling_record(folder, tails, hold=500e-9):
     tails maps each gain to the error left 200 ns into its phase, from a 40 ns
     exponential, so the figure has a known answer.
     """
-    time = np.arange(0, 9.45e-6, 1e-9)
+    time = np.arange(0, 10.45e-6, 1e-9)
     clock = np.where(((time - 250e-9) % 500e-9) < 250e-9, 1.2, 0.0) * (time >= 250e-9)
     vod = np.zeros_like(time)
-    for gain, start in zip((1, 2, 4), (7.0e-6, 8.0e-6, 9.0e-6)):
+    for gain, start in zip((1, 2, 4), (8.0e-6, 9.0e-6, 10.0e-6)):
         clock[(time > start) & (time < start + hold)] = 0.0
         inside = (time >= start) & (time < start + 1e-6)
         elapsed = time[inside] - start
@@ -577,7 +596,7 @@ def test_settling_refuses_a_short_phase_or_record(tmp_path, monkeypatch):
         post.settling(tmp_path)
     settling_record(tmp_path, {1: 80e-6, 2: 40e-6, 4: 20e-6})
     text = (tmp_path / "settling.txt").read_text().splitlines()
-    (tmp_path / "settling.txt").write_text("\n".join(text[:8500]) + "\n")
+    (tmp_path / "settling.txt").write_text("\n".join(text[:9500]) + "\n")
     with pytest.raises(SystemExit, match="amplify phases"):
         post.settling(tmp_path)
     (tmp_path / "settling.txt").unlink()

@@ -1,6 +1,6 @@
 # Block benches
 
-The decks in this folder check single blocks. Each is a plain ngspice deck that loads the PDK corner files itself and includes the circuits from `../../circuit/`. The two decks below cover the analog core: the OTA with its CMFB, the bias block and the trim DAC.
+The decks in this folder check single blocks. Each is a plain ngspice deck that loads the PDK corner files itself and includes the circuits from `../../circuit/`. The decks below cover the analog core: the OTA with its CMFB, the bias block and the trim DAC, and the switches of the OTA's Cc segments.
 
 ## Running a deck
 
@@ -51,3 +51,15 @@ The OTA runs in unity differential feedback, so the differential output equals t
 | `range_low_mv`, `range_high_mv` | offset at codes 0 and 63 relative to mid-scale |
 
 A higher code must move v(outp) - v(outn) negative. The deck prints a FAIL line if any step has the wrong sign.
+
+## segment_switch.spice
+
+The deck runs at ss_cold as written, the corner where the Cc segment switches are weakest. Each switch sits with its source and drain at the o1 common mode (0.42 V, the second-stage bias that the startup bench prints at ss_cold) and its gate at the supply, beside its segment's Rz.
+
+| Printed | Meaning |
+|---|---|
+| `switch_b_ohm`, `switch_c_ohm`, `switch_d_ohm` | on-resistance of the switch of segments b, c and d |
+| `rz_b_ohm`, `rz_c_ohm`, `rz_d_ohm` | the segment's Rz |
+| `ratio_b`, `ratio_c`, `ratio_d` | switch over Rz, which must stay below 0.1 |
+
+At ss_cold the switches read 127, 90 and 127 ohm against 3.32, 2.21 and 2.88 kohm, ratios of 0.038, 0.041 and 0.044.
