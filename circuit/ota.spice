@@ -78,7 +78,7 @@ xsrn outn vcmfb vdd vdd sg13_lv_pmos w=111u l=1u ng=30           ; matches xsrp
 
 * compensate, segments switched with the gain
 * Every segment has Rz Cc = 8.1 ns, so any set of them in parallel keeps the
-* zero where one Rz Cc would. Cc is 12.5, 9.5, 5.6 and 3 pF at gains 1, 2, 4 and 8.
+* zero where one Rz Cc would. Cc is 11.5, 8.7, 5.6 and 3 pF at gains 1, 2, 4 and 8.
 xrzap o1p zap vss rppd w=2u l=20.2u b=0                          ; 2.7 kohm for 3 pF
 xrzan o1n zan vss rppd w=2u l=20.2u b=0                          ; matches xrzap
 xccap zap outp cap_cmim w=44.6u l=44.6u                          ; 3.0 pF, every gain
@@ -95,27 +95,27 @@ xscp o1p sel12 scp vss sg13_lv_nmos w=40u l=0.13u ng=6           ; under a tenth
 xscn o1n sel12 scn vss sg13_lv_nmos w=40u l=0.13u ng=6           ; matches xscp
 xhcp scp sel12 outp vdd sg13_lv_pmos w=1u l=0.13u ng=1           ; holds the idle segment at the output, inside the rails
 xhcn scn sel12 outn vdd sg13_lv_pmos w=1u l=0.13u ng=1           ; matches xhcp
-xrzcp scp zcp vss rppd w=2u l=15.4u b=0                          ; 2.1 kohm for 3.9 pF
-xrzcn scn zcn vss rppd w=2u l=15.4u b=0                          ; matches xrzcp
-xcccp zcp outp cap_cmim w=50.8u l=50.8u                          ; 3.9 pF, gains 1 and 2
-xcccn zcn outn cap_cmim w=50.8u l=50.8u                          ; matches xcccp
+xrzcp scp zcp vss rppd w=2u l=19.5u b=0                          ; 2.6 kohm for 3.1 pF
+xrzcn scn zcn vss rppd w=2u l=19.5u b=0                          ; matches xrzcp
+xcccp zcp outp cap_cmim w=45.3u l=45.3u                          ; 3.1 pF, gains 1 and 2, gain 2 crosses over no slower than gain 4
+xcccn zcn outn cap_cmim w=45.3u l=45.3u                          ; matches xcccp
 xsdp o1p sel1 sdp vss sg13_lv_nmos w=28u l=0.13u ng=4            ; under a tenth of its Rz at ss_cold
 xsdn o1n sel1 sdn vss sg13_lv_nmos w=28u l=0.13u ng=4            ; matches xsdp
 xhdp sdp sel1 outp vdd sg13_lv_pmos w=1u l=0.13u ng=1            ; holds the idle segment at the output, inside the rails
 xhdn sdn sel1 outn vdd sg13_lv_pmos w=1u l=0.13u ng=1            ; matches xhdp
-xrzdp sdp zdp vss rppd w=2u l=20.2u b=0                          ; 2.7 kohm for 3 pF
-xrzdn sdn zdn vss rppd w=2u l=20.2u b=0                          ; matches xrzdp
-xccdp zdp outp cap_cmim w=44.6u l=44.6u                          ; 3.0 pF, gain 1, which slews longest and stays a little faster than gain 4
-xccdn zdn outn cap_cmim w=44.6u l=44.6u                          ; matches xccdp
+xrzdp sdp zdp vss rppd w=2u l=21.5u b=0                          ; 2.9 kohm for 2.8 pF
+xrzdn sdn zdn vss rppd w=2u l=21.5u b=0                          ; matches xrzdp
+xccdp zdp outp cap_cmim w=43.1u l=43.1u                          ; 2.8 pF, gain 1, which slews longest and crosses over faster than gain 4
+xccdn zdn outn cap_cmim w=43.1u l=43.1u                          ; matches xccdp
 
 * load the outputs at gains 1 and 2
 * The extra load narrows the second stage's noise bandwidth where Cc is large.
-xslnp outp sel12 lp vss sg13_lv_nmos w=40u l=0.13u ng=4          ; with xslpp about 0.5 kohm at ss_cold, 1 ns on 2 pF
+xslnp outp sel12 lp vss sg13_lv_nmos w=40u l=0.13u ng=4          ; with xslpp about 0.5 kohm at ss_cold, 1.5 ns on 3 pF
 xslpp outp nsel12 lp vdd sg13_lv_pmos w=80u l=0.13u ng=8         ; twice the NMOS
 xslnn outn sel12 ln vss sg13_lv_nmos w=40u l=0.13u ng=4          ; matches xslnp
 xslpn outn nsel12 ln vdd sg13_lv_pmos w=80u l=0.13u ng=8         ; matches xslpp
-xclp lp vss cap_cmim w=36.5u l=36.5u                             ; 2 pF
-xcln ln vss cap_cmim w=36.5u l=36.5u                             ; matches xclp
+xclp lp vss cap_cmim w=44.6u l=44.6u                             ; 3 pF
+xcln ln vss cap_cmim w=44.6u l=44.6u                             ; matches xclp
 
 * divide the supply for the cascode gate
 xrc1 vdd vc1 vss rppd w=0.5u l=219.5u b=0                        ; long string, a few uA

@@ -345,3 +345,52 @@ covers it. No limit of the specification was eased to close a finding.
        clean-clone run of commit 3fab76f took 22.6 minutes on 8 cores, 151.7
        CPU minutes of benches and 152.2 of user time.
      - README's measured bench table from that run
+   * - H3
+     - One Cc of 5.6 pF served gains whose feedback factor spans 0.47 to
+       0.10. Gain 4 set Cc for settling, so gain 1 ran 2.6 times faster than
+       it needed and read 146.6 uV of noise at ff_hot, and the rppd Rz
+       followed the resistor corner while 1/gm2 followed the transistors.
+     - serious
+     - Cc is four segments per side, switched by the static gain selects:
+       12.5, 9.5, 5.6 and 3.0 pF at gains 1, 2, 4 and 8, each segment with
+       its own Rz at Rz Cc = 8.1 ns. A 2 pF load is switched onto each
+       output at gains 1 and 2. The OTA is redrawn with the segments, the
+       load and the constant-gm bias.
+     - noise, settling and stability benches at every gain and corner (rows
+       noise_aim, settling_gain1, settling_gain2, phase_margin_gain2,
+       phase_margin_gain4 and power_aim), @RUN@; make crossings
+       (doc/records.md, "Crossings")
+   * - H6
+     - The pending list called the gain-4 settling (271 uV) and the OTA's
+       gain (64.2 dB) at the crossing of fast transistors, 125 C and 1.14 V
+       with wcs passives out of reach with the compensation that the plan
+       had fixed.
+     - moderate
+     - Reopened with the compensation of H3 and K1, and the second-stage
+       NMOS at 3 um a finger, which keeps o1 between the loads' and the
+       cascodes' limits at every crossing.
+     - make crossings (doc/records.md, "Crossings"), @CROSS@
+   * - K1
+     - A triode MOS as the zero resistor would spread ten times or more over
+       the corners, against 1.3 times for 1/gm2, and 15 percent of Rz moved
+       ss_cold settling from 10 to 151 uV.
+     - serious
+     - Each segment keeps an rppd Rz. The second stage and its replica are
+       biased by a beta multiplier in the OTA whose resistor is the same
+       2 um rppd, so gm2 Rz holds over the corners. The cell starts from a
+       0.15 uA trickle from IBIAS and has no zero-current state. The segment
+       switches read 0.038 to 0.044 of their Rz at ss_cold.
+     - settling and stability benches at every gain, corner and crossing;
+       startup bench (row bias_startup) at every corner;
+       bench/blocks/segment_switch.spice at ss_cold
+   * - K2
+     - Gain 4 read 85.2 uV at ss_cold, so a loop a few percent slower
+       would spend the whole 122 uV, and gain 1 slews longer.
+     - serious
+     - The rule is one-sided. Gain 1 crosses over about 12 percent faster
+       than gain 4 and gain 2 about as fast, each with its own settling row.
+       Gain 1's Cc was first 14 pF and settled to 153.7 uV at the fast, hot,
+       low-supply crossing through a common-mode tail, so it was cut to
+       12.5 pF and the CMFB's sense capacitors raised to 500 fF.
+     - settling rows at gains 1, 2 and 4 at every corner, @RUN@; make
+       crossings

@@ -126,7 +126,7 @@ Cc trades settling at ss_cold against noise at ff_hot on the schematic:
 | 5.6 pF | 1.35 kohm | 44.8 uV | 146.9 uV | 62.5 deg |
 | 5.6 pF | 1.45 kohm | 61.6 uV | 147.7 uV | 64.3 deg |
 
-The last line was kept. The plan's aim of 135 uV at ff_hot is not reached with this OTA, and the noise row keeps less than 2 percent of margin on the schematic.
+The last line was kept. The plan's aim of 135 uV at ff_hot was not reached with one Cc for every gain. With the Cc segments ("Compensation that follows the gain" below) the extracted OTA reads 117.3 uV at ff_hot.
 
 ## OTA gain at the swing ends at ff_hot
 
@@ -154,7 +154,7 @@ At the crossing of fast transistors at 125 C and 1.14 V with wcs passives, the g
 | l = 12 um | 199 uV | 97.7 uV | 66.1 deg | 65.8 deg |
 | l = 13.5 um | 106 uV | 151 uV | 67.8 deg | 55.0 deg |
 
-No rppd value meets both. A zero resistor that tracks 1/gm2, such as a triode MOS biased from the second stage's replica, would follow both corners, and the plan's Rz is an rppd, so the case is listed as open.
+No rppd value meets both with a fixed second-stage current. The second stage is now biased at constant gm from an rppd, so gm2 Rz holds over the corners ("Constant-gm second stage" below), and the gain-4 step at this crossing settles to 49.8 uV on the schematic.
 
 ## Simulation time with the drawn core
 
@@ -175,7 +175,7 @@ Three changes were tried, each on the extracted OTA (scratch copies, `signoff si
 | second-stage NMOS at 3 um a finger | 67.5 dB | 75.1, 76.1, 70.0 dB | 151.2 uV |
 | second-stage NMOS at 2.5 um a finger, xcmd at 5.55 um | 67.3 dB | 74.9, 75.8, 70.7 dB | 149.0 uV |
 
-The NMOS was widened at the same current, with xrpn and xtbs widened by the same amount. Note that xtbs must follow xrpn. With xrpn alone at 2.5 um, the tail ran at 80 percent of its current and the gain-4 step at ss_cold settled to 237 uV. A wider NMOS lowers its saturation voltage only by moving toward weak inversion, which raises gm2 at the same current, and the noise rises with it. The 2.5 um NMOS meets every row at the three corners, but it leaves 1.0 uV of the noise row at ff_hot and moves away from the 135 uV aim, so it was not kept. The sense resistors add little because the loads and the cascode set the first stage's output resistance at this crossing. The case stays open.
+The NMOS was widened at the same current, with xrpn and xtbs widened by the same amount. Note that xtbs must follow xrpn. With xrpn alone at 2.5 um, the tail ran at 80 percent of its current and the gain-4 step at ss_cold settled to 237 uV. A wider NMOS lowers its saturation voltage only by moving toward weak inversion, which raises gm2 at the same current, and the noise rises with it. The 2.5 um NMOS meets every row at the three corners, but it leaves 1.0 uV of the noise row at ff_hot and moves away from the 135 uV aim, so it was not kept. The sense resistors add little because the loads and the cascode set the first stage's output resistance at this crossing. The case stayed open until the compensation was split into segments. Cc at gain 1 then no longer set the noise, and the 3 um NMOS came back with the constant-gm bias ("Window for o1 with a constant-gm second stage" below).
 
 At slow transistors, 125 C and 1.26 V, the CMFB block bench read 10.004 mV against 10 mV. The switched-capacitor CMFB is a level shift with no gain, so its error is the offset from vbp that the second stage needs on vcmfb. That offset was positive at every corner and crossing, from 1.1 mV at ff_hot to 10.0 mV here, so the PMOS was slightly strong everywhere.
 
@@ -274,6 +274,8 @@ Every device whose bulk is not on a supply rail was read for junctions that coul
 | xcma (first-stage common-mode pair) | cmt | cmt, VSS | the drain at VSS is the lowest potential on the chip, so it stays reverse-biased |
 | xcmb | cmt | cmt, ng | ng below cmt |
 
+The devices of the Cc segments, the output load and the constant-gm bias all have their bulk on a rail. An idle segment's switch node would float on its Cc and follow the output, and its NMOS drain junction would then be pushed below VSS once leakage had drained the node, so a 1 um PMOS holds every idle segment at the output, inside the rails.
+
 xcma is the only device with a junction at a fixed rail inside a well that moves. The rail is VSS and the junction's p side, so it cannot forward-bias, and its capacitance on cmt is in the extracted netlist.
 
 ## Input switch seen from the source
@@ -296,3 +298,52 @@ Since the well-hold PMOS moved to a well of its own on VDD, the first operating 
 
 The model's THD reads 2.1 dB above the whole circuit's at ss_cold_bcs (third harmonic -78.2 against -80.8 dBc), against the 2 dB agreement that `make thd` holds wherever the whole circuit reads above -90 dBc. A hand probe of the whole circuit had put part of the gap in the top plates, whose own third harmonic partly cancels that of the bottom plates. The charge that the opening top plate samples is Cs times the plate less its top plate, so a copy of the switch deck took the lag from the source to that difference in place of the plate alone. The third harmonic came out at -78.201 dBc at ss_cold_bcs and -76.922 dBc at ss_cold, unchanged to 0.001 dB (`signoff sim bench/records/filsa.toml switch` on the copy). The top plate lags by the top-plate switch's resistance times Cs, about 2.7 ns, and that lag does not change with the input level, so it delays the tone without distorting it. The part of the gap that the probe saw in the top plates must therefore come from the large-signal sampling event, which a small-signal deck at each level cannot see, and the rest from the amplify phase. The deck keeps the plate alone, and the case stays on the list of open items with its two attempts. Wherever the whole circuit reads above -90 dBc, the model errs on the high side.
 
+## Compensation that follows the gain
+
+One Cc of 5.6 pF served feedback factors from 0.47 at gain 1 to 0.18 at gain 4, so gain 4 set Cc for settling and gain 1 ran 2.6 times faster than it needed, with that much more noise (146.7 uV at ff_hot). Cc is now four segments per side: 3.0 pF always on, 2.6 pF at gains 1, 2 and 4, 3.9 pF at gains 1 and 2 and 3.0 pF at gain 1, which gives 12.5, 9.5, 5.6 and 3.0 pF at gains 1, 2, 4 and 8. Each segment has its own Rz with Rz Cc = 8.1 ns, so the parallel segments keep the zero of one Rz Cc. A 2 pF load on each output is switched in at gains 1 and 2.
+
+The gain-1 Cc was first 14 pF, so that beta gm1 / Cc matched gain 4's. At the crossing of fast transistors, 125 C and 1.14 V with wcs passives, the gain-1 step then settled to 153.7 uV (`signoff sim bench/records/filsa.toml settling --corner ff_hot_low --schematic`). The error came from the common mode. While the first stage slews, its bleed makes the two halves slew unequally, the o1 common mode rose 40 mV, the output common mode fell 81 mV, and the CMFB brought it back with a time constant near 100 ns. At 1.14 V the two output devices sit at different distances from triode, so the common-mode tail turns into a differential error. Hand runs on copies of that deck gave:
+
+| Change | Gain-1 error at the crossing |
+|---|---|
+| none | 153.7 uV |
+| first-stage common-mode amplifier at twice its current | 240.2 uV |
+| CMFB sense capacitors at 500 fF in place of 250 fF | 137.3 uV |
+| gain-1 Cc at 12.5 pF | 118.6 uV |
+| both of the last two | 103.7 uV |
+
+Both were kept. Gain 1 now crosses over about 12 percent faster than gain 4, which is allowed because gain 4 sets the slowest loop, and the noise at ff_hot rose from 116.7 to 118.0 uV on the schematic. The larger sense capacitors slowed the start from zero supply at ss_cold from 5.8 to 6.8 us.
+
+## Constant-gm second stage
+
+Rz is an rppd and follows the resistor corner, while 1/gm2 follows the transistors, so with a fixed second-stage current the zero moved away from its place at the crossings. The second stage and its replica are now biased by a beta multiplier in the OTA (xgmd, xgmk with K = 4, xgrb), whose resistor is the same 2 um rppd as the Rz segments. gm of the replica finger is then set by xgrb alone. In a probe of the cell alone the product of the finger's gm and an Rz segment spread by 15 percent over the corners and crossings, against 95 percent with the fixed 10 uA. The cell starts from a 0.15 uA trickle from IBIAS (xgst), so it has no zero-current state, and the startup bench prints the time that vrep needs to come within 5 mV of its final level.
+
+The first version drove the CMFB reference from the cell's own PMOS diode. The CMFB recharges its capacitors from that node in every amplify phase, and the kicks rang through the cell's loop: the gain-4 step at ff_hot settled to 230 uV with a 3 MHz ring (settling bench, schematic). An output branch of its own for vbs (xgon, xgop) and 1 pF on vbs and on vrep brought it to 118 uV, and the later changes below to 42.6 uV.
+
+## Window for o1 with a constant-gm second stage
+
+A constant-gm bias moves the current with the corner: 6.6 uA per finger at ss_cold and 18 uA at ff_hot in the cell alone. The o1 common mode is the second-stage NMOS's gate voltage at that current, and it must stay above the saturation voltage of the first-stage loads and below the cascode's limit. Core bench `ota_gain` on the schematic:
+
+| Second-stage finger | Gain at ff_hot | Gain at the fast, hot, low-supply crossing | Limit hit |
+|---|---|---|---|
+| 2 um | 57.1 dB | 59.5 dB | cascode in triode, o1 at 0.54 V at ff_hot |
+| 4 um | 68.3 dB | 63.2 dB | load in triode, 0.31 V against 0.33 V at the crossing |
+| 3 um | 70.0 dB | 67.6 dB | none |
+
+3 um fingers were kept. Wider loads would have lowered their saturation voltage, but they also shift the first-stage common-mode amplifier's balance unless xcmd follows, and they slow its loop.
+
+## CMFB reference from the constant-gm bias
+
+The switched-capacitor CMFB holds vcmfb at vbs plus the output's distance from vcmo, so the output common-mode error is the gate offset that the second-stage PMOS needs from vbs. With the vbs diode at 3.45 um the error was 22 to 33 mV (a ratio slip of 28/30 against the 28 NMOS fingers), at 4 um 7.5 to 14.5 mV over the corners and crossings, and at 4.3 um it is 2.5 to 6.8 mV at the three corners on the drawn CMFB (`signoff run signoff/core.toml`).
+
+## Cascode compensation tried
+
+Compensation through the cascode sources (Cc from each output to dp or dn, no Rz, the second stage back on IBIAS) was tried as the other arrangement with a zero that follows the transistors. The cascodes carry only 30 uA each, because the bleeds take most of the pair current, and with 14 pF at the cascode source the gain-1 step did not settle (an error of 0.17 V at 200 ns at tt), while the stability bench's held operating point differed from its transient by 156 mV at tt. The rppd segments with a constant-gm bias were kept.
+
+## Settling samples taken during start-up
+
+The settling deck took its gain-1 sample at 2.75 us and its gain-4 sample at 3.75 us, while the output common mode was still rising from the supply ramp. At ss_cold the output common mode sat 135 mV below vcmo at the gain-1 sample, and the error read the start-up. The start-up row allows 10 us, and the output common mode settles by 6.8 us at ss_cold, so the three samples now start at 7.75 us, each followed by an amplify phase of 750 ns, and each step is read at 200 ns against its value at 400 ns.
+
+## First-stage loop at the other gains
+
+The stability bench shows the differential and the CMFB loops at gains 2 and 4 as well. At those gains the first-stage common-mode loop's sweep starts inside a doublet of the 1 GH holds near 1 kHz, where its phase already reads 149 degrees, so the margin unwrapped from there read 429.6 degrees at gain 2 and ff_hot. That loop is read at gain 1 alone.
