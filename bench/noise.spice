@@ -1,4 +1,4 @@
-* Filsa input-referred noise at gain 1
+* Filsa input-referred noise
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -23,10 +23,13 @@ vgate clock_gate 0 pwl(0 1 5.1u 1 5.101u 0)
 bclock clock_source 0 v=v(clock_pulse)*v(clock_gate)
 rclock clock_source clk 100
 
-* Reset held, gain 1, inputs at the common mode
+* Reset held, inputs at the common mode, gain 1 unless the runner sets another
 rreset rstn 0 1k
-rgain0 gain0 0 1k
-rgain1 gain1 0 1k
+.param gain0_level=0 gain1_level=0
+vgain0 gain0_source 0 {gain0_level*vdd}
+vgain1 gain1_source 0 {gain1_level*vdd}
+rgain0 gain0_source gain0 1k
+rgain1 gain1_source gain1 1k
 * They rise with the supply, so the holds carry no current from the start
 .param in_start=0
 vinp inp_source 0 pwl(0 {in_start} {t_ramp} 0.6) ac 1

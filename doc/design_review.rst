@@ -352,8 +352,8 @@ covers it. No limit of the specification was eased to close a finding.
        followed the resistor corner while 1/gm2 followed the transistors.
      - serious
      - Cc is four segments per side, switched by the static gain selects:
-       12.5, 9.5, 5.6 and 3.0 pF at gains 1, 2, 4 and 8, each segment with
-       its own Rz at Rz Cc = 8.1 ns. A 2 pF load is switched onto each
+       11.5, 8.7, 5.6 and 3.0 pF at gains 1, 2, 4 and 8, each segment with
+       its own Rz at Rz Cc = 8.1 ns. A 3 pF load is switched onto each
        output at gains 1 and 2. The OTA is redrawn with the segments, the
        load and the constant-gm bias.
      - noise, settling and stability benches at every gain and corner (rows
@@ -387,10 +387,10 @@ covers it. No limit of the specification was eased to close a finding.
      - Gain 4 read 85.2 uV at ss_cold, so a loop a few percent slower
        would spend the whole 122 uV, and gain 1 slews longer.
      - serious
-     - The rule is one-sided. Gain 1 crosses over about 12 percent faster
-       than gain 4 and gain 2 about as fast, each with its own settling row.
-       Gain 1's Cc was first 14 pF and settled to 153.7 uV at the fast, hot,
-       low-supply crossing through a common-mode tail, so it was cut to
-       12.5 pF and the CMFB's sense capacitors raised to 500 fF.
+     - The rule is one-sided. Gains 1 and 2 cross over faster than gain 4,
+       each with its own settling row. Gain 1's Cc was first 14 pF and
+       settled to 153.7 uV at the fast, hot, low-supply crossing through a
+       common-mode tail, so it was cut to 11.5 pF and the CMFB's sense
+       capacitors raised to 500 fF.
      - settling rows at gains 1, 2 and 4 at every corner, @RUN@; make
        crossings

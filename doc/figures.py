@@ -15,7 +15,7 @@ from measure import clocked, samples, spectrum, wrdata  # noqa: E402
 CORNERS = {"tt": 1.2, "ss_cold": 1.14, "ff_hot": 1.26}
 STYLE = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
 SIZE = (6.0, 3.6)
-SETTLED = 2.9e-6
+SETTLED = 7.9e-6
 TONE_CYCLES = 497
 SAMPLE_RATE = 2e6
 
@@ -40,7 +40,7 @@ def folder(spec, bench, corner):
 def noise_density(spec, out, run):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        data = wrdata.read(folder(spec, "noise", corner) / "noise.txt")
+        data = wrdata.read(folder(spec, "noise", corner) / "gain1" / "noise.txt")
         frequency, density = wrdata.need(data, "frequency", "onoise_spectrum")
         axes.loglog(frequency, density * 1e9, STYLE[corner], label=corner)
     axes.set_xlabel("Frequency (Hz)")
@@ -52,25 +52,30 @@ def noise_density(spec, out, run):
 
 
 def settling(spec, out, run):
-    figure, axes = plt.subplots(figsize=SIZE)
+    figure, panels = plt.subplots(1, 3, figsize=(9.0, 3.4), sharey=True)
     for corner, vdd in CORNERS.items():
         data = wrdata.read(folder(spec, "settling", corner) / "settling.txt")
         time, clock, vod = wrdata.need(data, "time", "vclk", "vod")
         falls = clocked.crossings(time, clock, vdd / 2, rising=False)
-        step = falls[falls > SETTLED][2]
-        final = clocked.value_at(time, vod, step + 400e-9)
-        window = (time > step) & (time < step + 450e-9)
-        error = np.abs(vod[window] - final) * 1e6
-        axes.semilogy((time[window] - step) * 1e9, np.maximum(error, 0.1), STYLE[corner], label=corner)
-    axes.axvline(200, color="grey", linewidth=0.8)
-    axes.axhline(122, color="grey", linewidth=0.8)
-    axes.set_ylim(0.1, 1e6)
-    axes.set_xlabel("Time into the amplify phase (ns)")
-    axes.set_ylabel("Output error magnitude (uV)")
-    axes.set_title("Gain-4 full-scale step, differential output")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
-    save(figure, out / "settling_gain4.png", run)
+        steps = falls[falls > SETTLED][:3]
+        if steps.size != 3:
+            raise SystemExit(f"figures: {steps.size} settling steps at {corner}, three needed")
+        for axes, gain, step in zip(panels, (1, 2, 4), steps):
+            final = clocked.value_at(time, vod, step + 400e-9)
+            window = (time > step) & (time < step + 450e-9)
+            error = np.abs(vod[window] - final) * 1e6
+            axes.semilogy((time[window] - step) * 1e9, np.maximum(error, 0.1), STYLE[corner], label=corner)
+    for axes, gain in zip(panels, (1, 2, 4)):
+        axes.axvline(200, color="grey", linewidth=0.8)
+        axes.axhline(122, color="grey", linewidth=0.8)
+        axes.set_ylim(0.1, 1e6)
+        axes.set_xlabel("Time into amplify (ns)")
+        axes.set_title(f"Gain {gain}")
+        axes.grid(True, alpha=0.3)
+    panels[0].set_ylabel("Output error magnitude (uV)")
+    panels[0].legend()
+    figure.suptitle("Full-scale step, differential output")
+    save(figure, out / "settling.png", run)
 
 
 def ramp_error(spec, out, run):

@@ -207,35 +207,39 @@ def logged(folder, log, name):
     return float(found[-1])
 
 
-def track_parasitic(folder, unit):
-    """Cp at X in the held track phase: one side's capacitance, from the two in series, less Cs and Cf at gain 1."""
+def track_parasitic(folder, unit, gain=1):
+    """Cp at X in the held track phase: one side's capacitance, from the two in series, less Cs and Cf."""
     side = logged(folder, "track.log", "x_pf") * 1e-12
-    array = (8 + 8) * unit
+    array = (8 + 8 / gain) * unit
     if not math.isfinite(side) or not array < side < array + PARASITIC_CEILING:
         raise SystemExit(f"post: X reads {side * 1e12:.4g} pF a side in the track phase, "
                          f"against {array * 1e12:.4g} pF of Cs and Cf")
     return side - array
 
 
-def noise_figures(folder):
+def noise_figures(folder, gain=1):
+    """Input-referred noise at one gain; the stage split is read at gain 1 alone."""
     data = wrdata.read(folder / "noise.txt")
     frequency, density = wrdata.need(data, "frequency", "onoise_spectrum")
     celsius = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     if celsius != celsius:
         raise SystemExit("post: SIGNOFF_TEMP is not set")
+    suffix = "" if gain == 1 else f"_gain{gain}"
 
     # amplify phase from .noise, sampled charge from kT/C of the array in the held track phase
-    amplify = noise.integrate(frequency, density) / NOISE_GAIN
+    amplify = noise.integrate(frequency, density) / gain
     unit = logged(folder, "track.log", "unit_ff") * 1e-15
-    parasitic = track_parasitic(folder, unit)
-    sampled = noise.sampled_input_rms(8 * unit, 8 * unit, parasitic, celsius)
+    parasitic = track_parasitic(folder, unit, gain)
+    sampled = noise.sampled_input_rms(8 * unit, 8 * unit / gain, parasitic, celsius)
     total = noise.combine(sampled, amplify)
-    print(f"noise: unit capacitor {unit * 1e15:.1f} fF at {celsius:g} C")
-    print(f"cp_ff = {parasitic * 1e15:.6g}")
-    print(f"sampled_uv = {sampled * 1e6:.6g}")
-    print(f"amplify_uv = {amplify * 1e6:.6g}")
-    print(f"sampled_share_pct = {100 * (sampled / BUDGET) ** 2:.6g}")
-    print(f"input_uv = {total * 1e6:.6g}")
+    print(f"noise: gain {gain}, unit capacitor {unit * 1e15:.1f} fF at {celsius:g} C")
+    print(f"cp{suffix}_ff = {parasitic * 1e15:.6g}")
+    print(f"sampled{suffix}_uv = {sampled * 1e6:.6g}")
+    print(f"amplify{suffix}_uv = {amplify * 1e6:.6g}")
+    print(f"sampled_share{suffix}_pct = {100 * (sampled / BUDGET) ** 2:.6g}")
+    print(f"input{suffix}_uv = {total * 1e6:.6g}")
+    if gain != 1:
+        return
 
     # split the amplify phase with each OTA stage made noiseless in turn
     shares = {}
@@ -244,7 +248,7 @@ def noise_figures(folder):
         quiet_frequency, quiet_density = wrdata.need(quiet_data, "frequency", "onoise_spectrum")
         if not np.array_equal(quiet_frequency, frequency):
             raise SystemExit(f"post: the {stage}-stage noiseless sweep differs from the full one")
-        quiet = noise.integrate(quiet_frequency, quiet_density) / NOISE_GAIN
+        quiet = noise.integrate(quiet_frequency, quiet_density)
         shares[stage] = amplify ** 2 - quiet ** 2
         if shares[stage] < -SPLIT_TOLERANCE * amplify ** 2:
             raise SystemExit(f"post: {quiet * 1e6:.3f} uV with the {stage} stage noiseless, "
@@ -286,7 +290,6 @@ BUDGET = 150e-6
 HOLD_LIMIT_MV = 5.0
 BIAS_BAND = 5e-3
 SHORTED = 1e-3
-NOISE_GAIN = 1.0
 SPLIT_TOLERANCE = 1e-3
 PARASITIC_CEILING = 5e-12
 

@@ -264,15 +264,15 @@ def holds(bench, nodes):
 
 
 def gain_pins(circuit, setting):
-    """The stability circuit with its gain pins at one setting."""
+    """The circuit with its gain pins at one setting."""
     default = ".param gain0_level=0 gain1_level=0"
     if circuit.count(default) != 1:
-        raise SystemExit("twopass: the stability deck does not set its gain pins by one parameter line")
+        raise SystemExit("twopass: the deck does not set its gain pins by one parameter line")
     levels = GAIN_PINS[setting]
     return circuit.replace(default, f".param gain0_level={levels[0]} gain1_level={levels[1]}")
 
 
-def passes(folder, bench, start, circuit, transient, second, header, netlist, cells):
+def passes(folder, bench, start, circuit, transient, second, header, netlist, cells, split=True):
     """The transient, the held operating point and the small-signal runs of one state, in one folder."""
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -314,7 +314,7 @@ def passes(folder, bench, start, circuit, transient, second, header, netlist, ce
                                                 ".end", ""]))
 
     # run the noise again with each OTA stage noiseless, for the budget's split
-    if bench == "noise":
+    if bench == "noise" and split:
         models = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/models"
         library = folder / "quiet_cells.spice"
         library.write_text(quiet_library(models, folder))
@@ -346,18 +346,18 @@ def main(argv):
         netlist = str(opened)
     start = [f"* Filsa {bench}", f".include {netlist}", f".include {cells}"]
 
-    # noise at gain 1 in the run folder, each loop at every gain in a folder of its own
-    if bench == "noise":
-        passes(folder, bench, start, circuit, transient, second, header, netlist, cells)
-        post.noise_figures(folder)
-        return
+    # every gain in a folder of its own, the noise budget's stage split at gain 1
     for setting in GAIN_PINS:
         state = folder / f"gain{setting}"
-        passes(state, bench, start, gain_pins(circuit, setting), transient, second, header, netlist, cells)
-        post.stability_figures(state, "" if setting == 1 else f"_gain{setting}")
+        passes(state, bench, start, gain_pins(circuit, setting), transient, second, header, netlist, cells,
+               split=setting == 1)
+        if bench == "noise":
+            post.noise_figures(state, setting)
+        else:
+            post.stability_figures(state, "" if setting == 1 else f"_gain{setting}")
 
 
-# Gain pins (GAIN0, GAIN1) of each setting that the loops are shown at
+# Gain pins (GAIN0, GAIN1) of each setting that the benches run at
 GAIN_PINS = {1: (0, 0), 2: (1, 0), 4: (0, 1)}
 LOGIC = {"noise": "xfilsa."}
 WATCHED = {"stability": ("o1p", "o1n"), "noise": ("xfilsa.o1p", "xfilsa.o1n")}

@@ -621,3 +621,22 @@ def test_twopass_sets_the_gain_pins_once():
     assert ".param gain0_level=0 gain1_level=1" in twopass.gain_pins(circuit, 4)
     with pytest.raises(SystemExit, match="one parameter line"):
         twopass.gain_pins(circuit.replace(".param gain0_level=0 gain1_level=0", ""), 2)
+
+
+def test_noise_at_gain_2_refers_to_the_input_and_skips_the_split(tmp_path, monkeypatch, capsys):
+    frequency = np.logspace(0, 12, 1201)
+    write_wrdata(tmp_path / "noise.txt", {"frequency": frequency, "onoise_spectrum": rc_density(frequency)})
+    write_track(tmp_path, unit_ff=500.0, side_pf=6.75)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    post.noise_figures(tmp_path, 2)
+    found = figures(capsys)
+    sampled = math.sqrt(2 * BOLTZMANN * 300.15 * 6.75e-12) / 4e-12
+    assert found["cp_gain2_ff"] == pytest.approx(750, rel=1e-6)
+    assert found["amplify_gain2_uv"] == pytest.approx(64.37 / 2, abs=0.01)
+    assert found["sampled_gain2_uv"] == pytest.approx(sampled * 1e6, rel=1e-4)
+    assert found["input_gain2_uv"] == pytest.approx(math.hypot(64.37 / 2, sampled * 1e6), abs=0.02)
+    assert "input_uv" not in found and "first_stage_uv" not in found
+
+    # the gain-1 array would leave X below Cs and Cf
+    with pytest.raises(SystemExit, match="track phase"):
+        post.noise_figures(tmp_path, 1)

@@ -300,19 +300,23 @@ The model's THD reads 2.1 dB above the whole circuit's at ss_cold_bcs (third har
 
 ## Compensation that follows the gain
 
-One Cc of 5.6 pF served feedback factors from 0.47 at gain 1 to 0.18 at gain 4, so gain 4 set Cc for settling and gain 1 ran 2.6 times faster than it needed, with that much more noise (146.7 uV at ff_hot). Cc is now four segments per side: 3.0 pF always on, 2.6 pF at gains 1, 2 and 4, 3.9 pF at gains 1 and 2 and 3.0 pF at gain 1, which gives 12.5, 9.5, 5.6 and 3.0 pF at gains 1, 2, 4 and 8. Each segment has its own Rz with Rz Cc = 8.1 ns, so the parallel segments keep the zero of one Rz Cc. A 2 pF load on each output is switched in at gains 1 and 2.
+One Cc of 5.6 pF served feedback factors from 0.47 at gain 1 to 0.18 at gain 4, so gain 4 set Cc for settling and gain 1 ran 2.6 times faster than it needed, with that much more noise (146.7 uV at ff_hot). Cc is now four segments per side: 3.0 pF always on, 2.6 pF at gains 1, 2 and 4, 3.1 pF at gains 1 and 2 and 2.8 pF at gain 1, which gives 11.5, 8.7, 5.6 and 3.0 pF at gains 1, 2, 4 and 8. Each segment has its own Rz with Rz Cc = 8.1 ns, so the parallel segments keep the zero of one Rz Cc. A 3 pF load on each output is switched in at gains 1 and 2.
 
 The gain-1 Cc was first 14 pF, so that beta gm1 / Cc matched gain 4's. At the crossing of fast transistors, 125 C and 1.14 V with wcs passives, the gain-1 step then settled to 153.7 uV (`signoff sim bench/records/filsa.toml settling --corner ff_hot_low --schematic`). The error came from the common mode. While the first stage slews, its bleed makes the two halves slew unequally, the o1 common mode rose 40 mV, the output common mode fell 81 mV, and the CMFB brought it back with a time constant near 100 ns. At 1.14 V the two output devices sit at different distances from triode, so the common-mode tail turns into a differential error. Hand runs on copies of that deck gave:
 
 | Change | Gain-1 error at the crossing |
 |---|---|
-| none | 153.7 uV |
+| none, schematic | 153.7 uV |
 | first-stage common-mode amplifier at twice its current | 240.2 uV |
 | CMFB sense capacitors at 500 fF in place of 250 fF | 137.3 uV |
 | gain-1 Cc at 12.5 pF | 118.6 uV |
 | both of the last two | 103.7 uV |
+| both, with the OTA and the CMFB extracted (`make crossings`) | 126.6 uV |
+| extracted, gain-1 Cc at 11.0 pF | 89.7 uV |
+| extracted, gain-1 Cc at 11.5 pF | 101.4 uV |
+| extracted, gain-1 Cc at 11.5 pF and a 3 pF output load | 103.2 uV |
 
-Both were kept. Gain 1 now crosses over about 12 percent faster than gain 4, which is allowed because gain 4 sets the slowest loop, and the noise at ff_hot rose from 116.7 to 118.0 uV on the schematic. The larger sense capacitors slowed the start from zero supply at ss_cold from 5.8 to 6.8 us.
+The larger sense capacitors and the last line were kept. The noise at ff_hot on the schematic was 119.7 uV with the 2 pF load and 118.1 uV with 3 pF, against the aim of 120 uV, so the gain-1 Cc was not cut further. Gain 1 now crosses over 10 to 25 percent faster than gain 4 and gain 2 2 to 8 percent faster, which the one-sided rule allows (stability bench at the three corners). The larger sense capacitors slowed the start from zero supply at ss_cold from 5.8 to 6.8 us.
 
 ## Constant-gm second stage
 
@@ -347,3 +351,7 @@ The settling deck took its gain-1 sample at 2.75 us and its gain-4 sample at 3.7
 ## First-stage loop at the other gains
 
 The stability bench shows the differential and the CMFB loops at gains 2 and 4 as well. At those gains the first-stage common-mode loop's sweep starts inside a doublet of the 1 GH holds near 1 kHz, where its phase already reads 149 degrees, so the margin unwrapped from there read 429.6 degrees at gain 2 and ff_hot. That loop is read at gain 1 alone.
+
+## Noise at gains 2 and 4
+
+The noise bench runs its three passes at gains 2 and 4 as well. At tt the estimate is 71.9 and 63.1 uV at the input. At ff_hot it is 140.7 and 155.2 uV, and most of it lies between 1 and 100 kHz: at gain 4 the output carries 545 uV there against 64 uV at tt, while from 1 MHz up the two corners differ by less than 1.25 times (`signoff sim signoff/filsa.toml noise --corner ff_hot`, extracted core, per-decade integrals of gain4/noise.txt). At gain 1 the same band holds 24 uV at ff_hot. A per-device summary of that band at gain 4 and ff_hot puts the input pair, the bleeds, the first-stage loads, the off select gates of the idle feedback units and the off top-plate switches first. The idle units' select PMOS leaks 6.8 nS at 125 C, which closes a DC path from X to the output beside the small Cf. The held amplify phase of .noise has no reset, while the circuit resets X and the output in every track phase, so noise that far below the sample rate is not what a held sample carries. The cause was not traced further. The specification's noise row is at gain 1, so the gains 2 and 4 are printed and gate nothing, and the lower limit of the integral stays at 1 kHz at every gain.
