@@ -1,6 +1,6 @@
 # Records outside CI
 
-These runs are too long for CI or lie outside the three sign-off corners. The THD record was made on the circuit of commit 3721bde and the model of commit 61d523e. The crossings were made on commit da38374, and the rows that the second-stage PMOS of 111 um can move (the OTA's gain, the CMFB error, the trim step and the settling at ff_hot_low) again on commit fcdbd66, which has that PMOS. The trim test port, added between the two, is the only other circuit change. The OTA, the CMFB and the trim DAC are simulated from their extracted layout with the fingers merged, and the other blocks from their schematic. `make thd` and `make crossings` run them again and leave each run's table in `build/records`.
+These runs are too long for CI or lie outside the three sign-off corners. The THD record was made on the circuit of commit 3721bde and the model of commit 61d523e, before the compensation was split into segments, and has not been run again since. The crossings were made with `make crossings` on commit dd7f7ab, which has the segmented compensation and the constant-gm second stage. The OTA, the CMFB and the trim DAC are simulated from their extracted layout with the fingers merged, and the other blocks from their schematic. `make thd` and `make crossings` run them again and leave each run's table in `build/records`.
 
 ## Whole-circuit THD
 
@@ -40,25 +40,26 @@ The model agrees within 2 dB wherever the transistors read above -90 dBc, except
 
 ## Crossings
 
-`make crossings` runs each block's short benches once at the crossings that the specification's ranges allow: slow transistors, -40 C and 1.14 V with bcs passives (ss_cold_bcs), fast transistors, 125 C and 1.14 V with wcs passives (ff_hot_low), and slow transistors, 125 C and 1.26 V with typical passives (ss_hot_high). The calibration runs the nominal sample only.
+`make crossings` runs each block's short benches once at the crossings that the specification's ranges allow: slow transistors, -40 C and 1.14 V with bcs passives (ss_cold_bcs), fast transistors, 125 C and 1.14 V with wcs passives (ff_hot_low), and slow transistors, 125 C and 1.26 V with typical passives (ss_hot_high). The calibration runs the nominal sample only. The table below is that run's, on commit dd7f7ab, about 14 minutes on 8 cores.
 
 | Row | Limit | ss_cold_bcs | ff_hot_low | ss_hot_high |
 |---|---|---|---|---|
-| Input switch third harmonic | at most -76 dBc | -77.3 | -108.3 | -128.8 |
-| Start-up | at most 10 us | 3.72 | 5.16 | 3.57 |
-| Settling, gain 4, 200 ns | at most 122 uV | 30.7 | 271.0, missed | 6.4 |
-| Differential phase margin, gain 1 | at least 60 deg | 81.6 | 72.2 | 67.0 |
-| CMFB phase margin | at least 45 deg | 86.5 | 90.5 | 86.8 |
-| First-stage common-mode margin | at least 45 deg | 53.9 | 59.2 | 54.8 |
-| Offset after calibration, nominal | at most 1000 uV | 144 | 199 | 156 |
+| Input switch third harmonic | at most -76 dBc | -78.2 | -92.8 | -92.2 |
+| Input pin current at the ends of the range | at most 1 uA | 0.124 | 0.115 | 0.101 |
+| Input well against its pin | at most 20 mV | 0.000004 | 0.025 | 0.001 |
+| Start-up | at most 10 us | 5.60 | 7.13 | 5.04 |
+| Settling, gain 1, 200 ns | at most 122 uV | 20.6 | 101.9 | 50.7 |
+| Settling, gain 2, 200 ns | at most 122 uV | 4.4 | 89.9 | 32.9 |
+| Settling, gain 4, 200 ns | at most 122 uV | 25.6 | 37.8 | 36.0 |
+| Differential phase margin, gain 1 | at least 60 deg | 74.4 | 73.8 | 71.2 |
+| Differential phase margin, gain 2 | at least 60 deg | 83.7 | 82.0 | 79.6 |
+| Differential phase margin, gain 4 | at least 60 deg | 96.4 | 93.6 | 91.0 |
+| CMFB phase margin | at least 45 deg | 89.4 | 94.2 | 91.0 |
+| First-stage common-mode margin | at least 45 deg | 66.3 | 69.3 | 65.3 |
+| Offset after calibration, nominal | at most 1000 uV | 151 | 201 | 155 |
 | Cycles to DONE | at most 40 | 22.5 | 22.5 | 22.5 |
-| OTA gain over VCMO plus or minus 0.25 V | at least 66 dB | 75.1 | 64.2, missed | 71.0 |
-| CMFB common-mode error | at most 10 mV | 6.64 | 0.83 | 7.35 |
-| Trim DAC step error | at most 0.5 LSB | 0.064 | 0.007 | 0.008 |
+| OTA gain over VCMO plus or minus 0.25 V | at least 66 dB | 76.3 | 67.6 | 72.4 |
+| CMFB common-mode error | at most 10 mV | 5.66 | 1.86 | 1.96 |
+| Trim DAC step error | at most 0.5 LSB | 0.014 | 0.007 | 0.007 |
 
-Two cases miss, and each stands on the list of open items:
-
-- ff_hot_low, settling: the gain-4 step overshoots, because the rppd Rz follows the resistor corner and 1/gm2 the transistor corner (Design notes, "Settling at the fast, hot, low-supply crossing").
-- ff_hot_low, OTA gain: at 1.14 V and 125 C the low output at VCMO - 0.25 V leaves the second-stage NMOS little headroom, and the gain there is 64.2 dB (Design notes, "OTA gain and CMFB error at the other crossings").
-
-With the second-stage PMOS at 113 um the CMFB error at ss_hot_high was 10.004 mV, against 7.35 mV at 111 um.
+Every case is met. The gain-1 step at ff_hot_low is the closest, because the output common mode recovers slowly after the first stage slews and the low supply turns that tail into a differential error (Design notes, "Compensation that follows the gain"). The gain-4 step there read 271.0 uV with one Cc and a fixed second-stage current, and the OTA's gain 64.2 dB, on commit fcdbd66.
