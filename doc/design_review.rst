@@ -358,7 +358,7 @@ covers it. No limit of the specification was eased to close a finding.
        load and the constant-gm bias.
      - noise, settling and stability benches at every gain and corner (rows
        noise_aim, settling_gain1, settling_gain2, phase_margin_gain2,
-       phase_margin_gain4 and power_aim), @RUN@; make crossings
+       phase_margin_gain4 and power_aim), clean-clone CI run of commit 02217e2; make crossings
        (doc/records.md, "Crossings")
    * - H6
      - The pending list called the gain-4 settling (271 uV) and the OTA's
@@ -369,7 +369,7 @@ covers it. No limit of the specification was eased to close a finding.
      - Reopened with the compensation of H3 and K1, and the second-stage
        NMOS at 3 um a finger, which keeps o1 between the loads' and the
        cascodes' limits at every crossing.
-     - make crossings (doc/records.md, "Crossings"), @CROSS@
+     - make crossings (doc/records.md, "Crossings"), make crossings on commit dd7f7ab
    * - K1
      - A triode MOS as the zero resistor would spread ten times or more over
        the corners, against 1.3 times for 1/gm2, and 15 percent of Rz moved
@@ -387,10 +387,12 @@ covers it. No limit of the specification was eased to close a finding.
      - Gain 4 read 85.2 uV at ss_cold, so a loop a few percent slower
        would spend the whole 122 uV, and gain 1 slews longer.
      - serious
-     - The rule is one-sided. Gains 1 and 2 cross over faster than gain 4,
-       each with its own settling row. Gain 1's Cc was first 14 pF and
+     - The rule is one-sided. By beta gm1 / Cc gains 1 and 2 are 26 and 9
+       percent faster than gain 4. Measured, gain 2's crossover is 0.99 to
+       1.07 times gain 4's because of its 3 pF load. Each gain has its own
+       settling row. Gain 1's Cc was first 14 pF and
        settled to 153.7 uV at the fast, hot, low-supply crossing through a
        common-mode tail, so it was cut to 11.5 pF and the CMFB's sense
        capacitors raised to 500 fF.
-     - settling rows at gains 1, 2 and 4 at every corner, @RUN@; make
+     - settling rows at gains 1, 2 and 4 at every corner, clean-clone CI run of commit 02217e2; make
        crossings

@@ -1,6 +1,6 @@
 # Filsa
 
-Filsa is a fully differential switched-capacitor sample-and-hold with gains of 1, 2 and 4 on IHP SG13G2. It drives the 12-bit SAR converter of a data-acquisition chip at 2 MS/s, with 2 pF per side in place of the SAR's array, and calibrates its own offset after every reset. The input is sampled on a fixed 6 pF per side, sized once from the sqrt(kT/C) budget at 125 C, and each gain is made by switching feedback capacitance, so the sampled noise does not change with the gain. A 6-bit trim DAC in the OTA's first stage is set by a successive-approximation search that runs on the sample clock after reset release.
+Filsa is a fully differential switched-capacitor sample-and-hold with gains of 1, 2 and 4 on IHP SG13G2. It drives the 12-bit SAR converter of a data-acquisition chip at 2 MS/s, with 2 pF per side in place of the SAR's array, and calibrates its own offset after every reset. The input is sampled on a fixed 6 pF per side, sized once from the sqrt(kT/C) budget at 125 C, and each gain is made by switching feedback capacitance, so the sampled noise does not change with the gain. A 6-bit trim DAC in the OTA's first stage is set by a successive-approximation search that runs on the sample clock after reset release. The OTA's Miller capacitance is split into segments that the gain select switches (11.5, 8.7 and 5.6 pF at gains 1, 2 and 4), with a zero resistor in each segment, and its second stage is biased at constant gm from the same polysilicon resistor, so the zero follows the second stage over process, supply and temperature.
 
 Everything in the signal path is hand-written SPICE on the kit's sg13_lv transistors, cap_cmim capacitors and rppd resistors. The clock generator uses the kit's sg13g2_stdcell cells by instance. The search is synthesisable SystemVerilog, and it runs inside the same ngspice transient through d_cosim and Verilator. The OTA, its CMFB and the trim DAC are drawn by klayout.db scripts, and every whole-circuit bench simulates their extracted layout.
 
@@ -29,7 +29,7 @@ Everything in the signal path is hand-written SPICE on the kit's sg13_lv transis
                                    +------+
 ```
 
-CLK high is the track phase and CLK low the amplify phase. The top-plate switches open first, on an early phase, so the sampling instant does not depend on the input. The input transmission gates are 1300/1300 um, and the wells of their PMOS follow the input while tracking and return to VDD in the amplify phase. The devices that pull a well to VDD sit in a well of their own on VDD, so no junction at a supply lies inside a well that follows the input, and an input pin draws well under 1 uA. In the amplify phase the bottom plates of Cs are shorted and held at a half-supply tap of the array's own, so X cannot follow the output common mode. The output and the OTA's first stage are reset in every track phase. During calibration the inputs are disconnected, the OTA integrates its own offset for 250 ns while CLK is high, and the comparator decides at the falling edge.
+CLK high is the track phase and CLK low the amplify phase. The top-plate switches open first, on an early phase, so the sampling instant does not depend on the input. The gain select also switches the OTA's Cc segments and, at gains 1 and 2, a 3 pF load on each output. The input transmission gates are 1300/1300 um, and the wells of their PMOS follow the input while tracking and return to VDD in the amplify phase. The devices that pull a well to VDD sit in a well of their own on VDD, so no junction at a supply lies inside a well that follows the input, and an input pin draws well under 1 uA. In the amplify phase the bottom plates of Cs are shorted and held at a half-supply tap of the array's own, so X cannot follow the output common mode. The output and the OTA's first stage are reset in every track phase. During calibration the inputs are disconnected, the OTA integrates its own offset for 250 ns while CLK is high, and the comparator decides at the falling edge.
 
 ## Ports
 
@@ -49,33 +49,33 @@ CLK high is the track phase and CLK low the amplify phase. The top-plate switche
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 3fab76f (2026-12-25), which ended in SIGNOFF PASS for both `signoff/core.toml` and `signoff/filsa.toml` after 22.6 minutes of wall-clock time on 8 cores, with 287 pytest tests passed. The tables are the two runs' spec/table.md, copied as signoff wrote them. Later commits change only documents (this README, the datasheet, its curves, the design notes, the review table and the list of open items).
+Every figure below comes from one clean-clone run of `.ci/run` on commit 02217e2 (2026-12-26), which ended in SIGNOFF PASS for both `signoff/core.toml` and `signoff/filsa.toml` after 22.9 minutes of wall-clock time on 8 cores, with 292 pytest tests passed. The tables are the two runs' spec/table.md, copied as signoff wrote them. Later commits change only documents (this README, the datasheet, its curves and layout pictures, the design notes, the review table and the records).
 
-In the whole-circuit table the OTA, the CMFB and the trim DAC are simulated from their extracted layout, and the capacitor array, the comparator, the clock generator and the bias block from their schematic, which is why signoff marks the rows "on the schematic". The calibration logic runs through d_cosim. The THD, SNDR and agreement rows come from the real-number model, parameterised from block runs on the extracted core at each corner. The logic rows come from Icarus and the slack and route rows from the stock OpenROAD flow. `doc/datasheet.md` sets every row out with its source.
+In the whole-circuit table the OTA, the CMFB and the trim DAC are simulated from their extracted layout, and the capacitor array, the comparator, the clock generator and the bias block from their schematic, which is why signoff marks the rows "on the schematic". The calibration logic runs through d_cosim. The THD, SNDR and agreement rows come from the real-number model, parameterised from block runs on the extracted core at each corner. The logic rows come from Icarus and the slack and route rows from the stock OpenROAD flow. The noise at gains 2 and 4 is printed and gates nothing, because at ff_hot most of it lies far below the sample rate (Design notes, "Noise at gains 2 and 4"). `doc/datasheet.md` sets every row out with its source.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Input-referred noise at gain 1, estimate from .noise plus sampled kT/C | at most 150 | 146.65 | uV | ff_hot | 122.22 | 146.65 | met on the schematic |
-| Input-referred noise at gain 1, stretch goal | at most 110 | 146.65 | uV | ff_hot | 122.22 | 146.65 | missed on the schematic (stretch) |
-| Output error 200 ns into amplification, gain 4, full-scale step | at most 122 | 84.884 | uV | ss_cold | 25.852 | 84.884 | met on the schematic |
-| Input-referred offset after start-up calibration, magnitude | at most 1000 | 358.45 | uV | ff_hot sample 5 | 1.3199 | 358.45 | met on the schematic |
-| Input-referred offset before trim, printed | no limit | -419.08 | uV | tt sample 1 | -2392.9 | 1922.8 | measured on the schematic (stretch) |
+| Input-referred noise at gain 1, estimate from .noise plus sampled kT/C | at most 150 | 117.5 | uV | ff_hot | 85.952 | 117.5 | met on the schematic |
+| Input-referred noise at gain 1, stretch goal | at most 110 | 117.5 | uV | ff_hot | 85.952 | 117.5 | missed on the schematic (stretch) |
+| Output error 200 ns into amplification, gain 4, full-scale step | at most 122 | 67.816 | uV | ss_cold | 14.419 | 67.816 | met on the schematic |
+| Input-referred offset after start-up calibration, magnitude | at most 1000 | 409.48 | uV | ff_hot sample 6 | 13.216 | 409.48 | met on the schematic |
+| Input-referred offset before trim, printed | no limit | 1027.1 | uV | tt sample 1 | -1540.1 | 1642.2 | measured on the schematic (stretch) |
 | Clock cycles from reset release to the done flag | at most 40 | 22.505 | cycles | ss_cold sample 1 | 22.505 | 22.505 | met on the schematic |
-| Gain 1 error from nominal, magnitude | at most 1 | 0.069444 | % | ff_hot sample 5 | 0.013578 | 0.069444 | met on the schematic |
-| Gain 2 error from nominal, magnitude | at most 1 | 0.0904 | % | ff_hot sample 4 | 0.021418 | 0.0904 | met on the schematic |
-| Gain 4 error from nominal, magnitude | at most 1 | 0.17911 | % | ff_hot sample 4 | 0.035524 | 0.17911 | met on the schematic |
-| Phase margin of the differential loop at gain 1 | at least 60 | 62.063 | deg | ff_hot | 62.063 | 75.745 | met on the schematic |
-| Phase margin of the common-mode feedback loop | at least 45 | 87.145 | deg | ff_hot | 87.145 | 89.591 | met on the schematic |
-| OTA and CMFB start from zero supply: output common mode within 10 mV of target | at most 10 | 5.0871 | us | ss_cold | 3.9659 | 5.0871 | met on the schematic |
-| Supply power at 2 MS/s | at most 2 | 1.2512 | mW | tt | 1.2512 | 1.2512 | met on the schematic |
-| Held output against gain times input, typical, whole circuit | at most 0.5 | 0.080744 | %FS | tt | 0.080744 | 0.080744 | met on the schematic |
-| Held output against gain times input, every corner, whole circuit | at most 1 | 0.11763 | %FS | ff_hot | 0.071904 | 0.11763 | met on the schematic |
-| THD at gain 1, 0.8 Vpp differential, coherent tone at 970.7 kHz (model) | at most -70 | -76.081 | dBc | ss_cold | -98.25 | -76.081 | met on the schematic |
-| THD at gain 1, stretch goal (model) | at most -76 | -76.081 | dBc | ss_cold | -98.25 | -76.081 | met on the schematic (stretch) |
-| SNDR at gain 1, recorded (model) | no limit | 66.868 | dB | tt | 65.647 | 66.869 | measured on the schematic (stretch) |
-| Model against transistors on a 16-step ramp, largest difference | at most 0.05 | 0.013689 | %FS | ss_cold | 0.0074418 | 0.013689 | met on the schematic |
-| Residual offset, calibrated at 27 C, moved to -40 C | no limit | 106.02 | uV | tt sample 1 | 106.02 | 226.18 | measured on the schematic (stretch) |
-| Residual offset, calibrated at 27 C, moved to 125 C | no limit | 360.47 | uV | tt sample 1 | -203.52 | 360.47 | measured on the schematic (stretch) |
+| Gain 1 error from nominal, magnitude | at most 1 | 0.082312 | % | ff_hot sample 4 | 0.0010174 | 0.082312 | met on the schematic |
+| Gain 2 error from nominal, magnitude | at most 1 | 0.127 | % | ff_hot sample 4 | 0.012958 | 0.127 | met on the schematic |
+| Gain 4 error from nominal, magnitude | at most 1 | 0.19641 | % | ff_hot sample 9 | 0.03256 | 0.19641 | met on the schematic |
+| Phase margin of the differential loop at gain 1 | at least 60 | 71.998 | deg | ff_hot | 71.998 | 76.23 | met on the schematic |
+| Phase margin of the common-mode feedback loop | at least 45 | 90.482 | deg | ff_hot | 90.482 | 92.377 | met on the schematic |
+| OTA and CMFB start from zero supply: output common mode within 10 mV of target | at most 10 | 6.8133 | us | ss_cold | 5.0048 | 6.8133 | met on the schematic |
+| Supply power at 2 MS/s | at most 2 | 1.1984 | mW | tt | 1.1984 | 1.1984 | met on the schematic |
+| Held output against gain times input, typical, whole circuit | at most 0.5 | 0.085154 | %FS | tt | 0.085154 | 0.085154 | met on the schematic |
+| Held output against gain times input, every corner, whole circuit | at most 1 | 0.12016 | %FS | ff_hot | 0.076612 | 0.12016 | met on the schematic |
+| THD at gain 1, 0.8 Vpp differential, coherent tone at 970.7 kHz (model) | at most -70 | -76.082 | dBc | ss_cold | -97.97 | -76.082 | met on the schematic |
+| THD at gain 1, stretch goal (model) | at most -76 | -76.082 | dBc | ss_cold | -97.97 | -76.082 | met on the schematic (stretch) |
+| SNDR at gain 1, recorded (model) | no limit | 69.091 | dB | tt | 67.511 | 69.308 | measured on the schematic (stretch) |
+| Model against transistors on a 16-step ramp, largest difference | at most 0.05 | 0.017756 | %FS | ff_hot | 0.0023367 | 0.017756 | met on the schematic |
+| Residual offset, calibrated at 27 C, moved to -40 C | no limit | 51.258 | uV | tt sample 1 | -126.73 | 496.71 | measured on the schematic (stretch) |
+| Residual offset, calibrated at 27 C, moved to 125 C | no limit | 87.791 | uV | tt sample 1 | -273.69 | 822.25 | measured on the schematic (stretch) |
 | Self-checking cocotb bench against the model, failed checks | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Worst setup slack, slow corner | at least 0 | 198.29 | ns | tt | 198.29 | 198.29 | met |
@@ -83,19 +83,28 @@ In the whole-circuit table the OTA, the CMFB and the trim DAC are simulated from
 | Worst setup slack, fast corner | at least 0 | 198.73 | ns | tt | 198.73 | 198.73 | met |
 | Worst hold slack, fast corner | at least 0 | 0.198 | ns | tt | 0.198 | 0.198 | met |
 | Detailed-route violations of the hardened logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Phase margin of the OTA's first-stage common-mode loop, amplify phase at gain 1 | at least 45 | 53.571 | deg | ff_hot | 53.571 | 59.805 | met on the schematic |
-| Held output change with the sign of the previous sample, half an LSB of 12 bits on 1 V | at most 122 | 3.9232 | uV | ss_cold | 1.1791 | 3.9232 | met on the schematic |
+| Phase margin of the OTA's first-stage common-mode loop, amplify phase at gain 1 | at least 45 | 64.011 | deg | ff_hot | 64.011 | 71.765 | met on the schematic |
+| Output error 200 ns into amplification, gain 1, full-scale step | at most 122 | 40.399 | uV | ff_hot | 31.293 | 40.399 | met on the schematic |
+| Output error 200 ns into amplification, gain 2, full-scale step | at most 122 | 39.443 | uV | ff_hot | 13.224 | 39.443 | met on the schematic |
+| Phase margin of the differential loop at gain 2 | at least 60 | 79.842 | deg | ff_hot | 79.842 | 86.243 | met on the schematic |
+| Phase margin of the differential loop at gain 4 | at least 60 | 90.254 | deg | ff_hot | 90.254 | 101.27 | met on the schematic |
+| Input-referred noise at gain 2, estimate from .noise plus sampled kT/C, printed | no limit | 71.909 | uV | tt | 62.096 | 140.72 | measured on the schematic (stretch) |
+| Input-referred noise at gain 4, estimate from .noise plus sampled kT/C, printed | no limit | 63.088 | uV | tt | 54.189 | 155.17 | measured on the schematic (stretch) |
+| Input-referred noise at gain 1, estimate, the design's aim below the specification's 150 uV | at most 120 | 117.5 | uV | ff_hot | 85.952 | 117.5 | met on the schematic |
+| Supply power at 2 MS/s, the design's aim below the specification's 2 mW | at most 1.5 | 1.1984 | mW | tt | 1.1984 | 1.1984 | met on the schematic |
+| Second-stage constant-gm bias within 5 mV of its final level after a start from zero supply | at most 10 | 2.2334 | us | ss_cold | 1.1362 | 2.2334 | met on the schematic |
+| Held output change with the sign of the previous sample, half an LSB of 12 bits on 1 V | at most 122 | 1.1291 | uV | ff_hot | 0.97013 | 1.1291 | met on the schematic |
 | Third-harmonic share of the input switch's tracking error, 0.8 Vpp differential at 970.7 kHz | at most -76 | -76.919 | dBc | ss_cold | -99.414 | -76.919 | met on the schematic |
-| Current into an input pin held at 0.35 or 0.85 V, mean of the last 50 ns of the track phase, magnitude | at most 1 | 0.18094 | uA | ff_hot | 0.048214 | 0.18094 | met on the schematic |
-| Input switch well against its input pin at the end of the track phase, magnitude | at most 20 | 0.021613 | mV | ff_hot | 3.8645e-06 | 0.021613 | met on the schematic |
+| Current into an input pin held at 0.35 or 0.85 V, mean of the last 50 ns of the track phase, magnitude | at most 1 | 0.1262 | uA | ss_cold | 0.089336 | 0.1262 | met on the schematic |
+| Input switch well against its input pin at the end of the track phase, magnitude | at most 20 | 0.02161 | mV | ff_hot | 3.118e-06 | 0.02161 | met on the schematic |
 
 The drawn cells alone, extracted, with the project's own rule script:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| OTA open-loop differential gain, least over VCMO plus or minus 0.25 V per side | at least 66 | 69.578 | dB | ff_hot | 69.578 | 75.567 | met |
-| Output common mode against vcmo after settling, drawn CMFB, magnitude | at most 10 | 6.6207 | mV | ss_cold | 1.5678 | 6.6207 | met |
-| Trim DAC step between adjacent codes against the mean step, drawn trim DAC, worst of 63 | at most 0.5 | 0.063708 | LSB | ss_cold | 0.0044848 | 0.063708 | met |
+| OTA open-loop differential gain, least over VCMO plus or minus 0.25 V per side | at least 66 | 69.655 | dB | ff_hot | 69.655 | 77.07 | met |
+| Output common mode against vcmo after settling, drawn CMFB, magnitude | at most 10 | 6.7859 | mV | ss_cold | 2.5399 | 6.7859 | met |
+| Trim DAC step between adjacent codes against the mean step, drawn trim DAC, worst of 63 | at most 0.5 | 0.0096593 | LSB | ss_cold | 0.0029265 | 0.0096593 | met |
 | N+ active outside NWell farther than 20 um from a substrate tie (LU.b), every drawn cell | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | Metal1 space under 0.22 um beside a line wider than 0.3 um over a run above 1 um (M1.e), every drawn cell | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | Metal1 space under 0.6 um beside a line wider than 10 um over a run above 10 um (M1.f), every drawn cell | at most 0 | 0 | violations | tt | 0 | 0 | met |
@@ -128,7 +137,7 @@ You need the machine image with ngspice 45, Verilator, Icarus Verilog, Yosys, Op
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/filsa.toml` | models | every row of the specification, from `signoff/filsa.limits.toml`, a locked copy that is never edited here: the whole circuit's rows, the model's THD, SNDR and agreement, the drift, the logic's testbench and reset test and its hardening, and the project's own rows (memory, the input switch's third harmonic, the first-stage common-mode margin, the input current and the input well). Four planted faults (a CMFB reference on the wrong tap, an input gate's PMOS on the wrong phase, a well-hold PMOS with its bulk on the switched well, the search's keep decision inverted) must each fail their row |
+| `signoff/filsa.toml` | models | every row of the specification, from `signoff/filsa.limits.toml`, a locked copy that is never edited here: the whole circuit's rows, the model's THD, SNDR and agreement, the drift, the logic's testbench and reset test and its hardening, and the project's own rows (settling at gains 1 and 2, the differential margin at gains 2 and 4, the noise and power aims, the start of the second stage's constant-gm bias, memory, the input switch's third harmonic, the first-stage common-mode margin, the input current and the input well, and the noise at gains 2 and 4, printed). Four planted faults (a CMFB reference on the wrong tap, an input gate's PMOS on the wrong phase, a well-hold PMOS with its bulk on the switched well, the search's keep decision inverted) must each fail their row |
 | `signoff/core.toml` | analog | DRC, LVS and extraction of the drawn OTA, CMFB and trim DAC, one row on each block alone, and the project's own measure of LU.b and the wide-metal spacing rules; a planted missing via in the CMFB must fail LVS |
 
 Both run their benches at the three corners below, with a fixed-seed mismatch run of 10 samples where the specification asks for one.
@@ -153,52 +162,53 @@ The measured cost of each bench in the run above (one run on each of the 8 cores
 
 | Bench | Runs | Simulated | Minutes each | CPU minutes |
 |---|---|---|---|---|
-| calibration | 30 | supply ramp, 23 cycles to DONE, two offset samples, two levels at each gain, 16.3 us | 2.73 | 81.9 |
-| drift | 5 | calibration at 27 C to DONE, 12.6 us, then the code held at -40 C and at 125 C, 7.3 us each | 3.78 | 18.9 |
-| agreement | 3 | start-up, calibration, 48 held samples, 37.8 us, then the model's block runs and the model on the same ramp | 5.82 | 17.5 |
-| startup | 3 | supply ramp and 22 cycles, 12 us | 1.72 | 5.2 |
-| input_current | 3 | supply ramp, start-up and both ends of the input range on each pin, 8.1 us | 1.39 | 4.2 |
-| power | 3 | start-up and ten cycles of alternating input, 9.1 us | 1.36 | 4.1 |
-| noise | 3 | transient 6.1 us, then .noise to 1 THz three times (all devices, each OTA stage noiseless) and the held track phase for Cp | 1.36 | 4.1 |
-| settling | 3 | start-up, three samples, 4.5 us | 0.93 | 2.8 |
-| stability | 3 | transient 6.1 us, then six AC sweeps | 0.83 | 2.5 |
-| flow | 1 | the stock OpenROAD flow on the calibration logic (not a simulation) | 1.07 | 1.1 |
-| model | 3 | switch, amplifier and step block decks, the model on 1024 samples twice | 0.29 | 0.9 |
+| calibration | 30 | supply ramp, 23 cycles to DONE, two offset samples, two levels at each gain, 16.3 us | 2.29 | 68.7 |
+| drift | 5 | calibration at 27 C to DONE, 12.6 us, then the code held at -40 C and at 125 C, 7.3 us each | 3.63 | 18.2 |
+| agreement | 3 | start-up, calibration, 48 held samples, 37.8 us, then the model's block runs and the model on the same ramp | 5.71 | 17.1 |
+| noise | 3 | at each of gains 1, 2 and 4 a transient of 6.1 us, .noise to 1 THz and the held track phase for Cp, and at gain 1 .noise twice more with each OTA stage noiseless | 2.99 | 9.0 |
+| stability | 3 | at each of gains 1, 2 and 4 a transient of 6.1 us and six AC sweeps | 2.26 | 6.8 |
+| settling | 3 | start-up and three samples, each with an amplify phase of 750 ns, 10.45 us | 1.67 | 5.0 |
+| startup | 3 | supply ramp and 22 cycles, 12 us | 1.58 | 4.7 |
+| input_current | 3 | supply ramp, start-up and both ends of the input range on each pin, 8.1 us | 1.48 | 4.4 |
+| power | 3 | start-up and ten cycles of alternating input, 9.1 us | 1.34 | 4.0 |
+| model | 3 | switch, amplifier and step block decks, the model on 1024 samples twice | 0.40 | 1.2 |
+| flow | 1 | the stock OpenROAD flow on the calibration logic (not a simulation) | 1.01 | 1.0 |
 | switch | 3 | DC and AC of the input switch from its source at 21 levels | 0.03 | 0.1 |
 | logic | 1 | cocotb testbench and reset test in Icarus | 0.02 | 0.0 |
-| planted faults | 10 | the settling, model and input-current benches at three corners each, the logic bench once | 0.67 | 6.7 |
-| core benches | 10 | OTA gain, CMFB common mode and trim steps of the drawn cells, and the rule script | 0.18 | 1.8 |
+| planted faults | 10 | the settling, model and input-current benches at three corners each, the logic bench once | 1.02 | 10.2 |
+| core benches | 10 | OTA gain, CMFB common mode and trim steps of the drawn cells, and the rule script | 0.20 | 2.0 |
 
-The benches total 151.7 CPU minutes, 150.6 without the flow. The whole run, with the builds, extraction, DRC, LVS and pytest, took 152.2 minutes of user CPU time and 22.6 minutes of wall-clock time on 8 cores, so a 2-core machine needs about 80 minutes. The power bench also prints o1p - o1n at the end of each track phase, at most 38.8 uV (ss_cold).
+The benches total 152.4 CPU minutes, 151.4 without the flow. The whole run, with the builds, extraction, DRC, LVS and pytest, took 22.9 minutes of wall-clock time on 8 cores, so a 2-core machine needs about 80 minutes. The power bench also prints o1p - o1n at the end of each track phase, at most 14.2 uV (ss_cold).
 
 ## Noise
 
 The noise figure is an estimate, and the bench labels it so. ngspice has no periodic noise analysis and its devices are silent in a transient, so the bench adds two parts in power. The sampled part is the kT/C of the array, 2 kT (Cs + Cf + Cp) / Cs^2, with the unit capacitor and Cp measured at the corner in the state whose charge is sampled: a third pass holds the track phase, where X sits at VCMI through the top-plate switches, and reads the capacitance at X at 1 MHz with a differential probe. The bench prints Cp as cp_ff. The amplify-phase part comes from .noise, integrated from 1 kHz, at the output as the SAR samples it (a noiseless 50 ohm and 2 pF probe, 1.6 GHz).
 
-Cs was sized first, from the sampled term at 125 C with bcs capacitors. In the run above the sampled kT/C at ff_hot is 66.1 uV with Cp at 798 fF, which takes 19 percent of the power of the 150 uV budget (46.6 uV and 10 percent at ss_cold, where Cp reads 1.45 pF). The amplify phase takes 130.9 uV at ff_hot, and the total is 146.7 uV against the specification's 150 uV. The bench splits the amplify phase by running .noise again with each OTA stage on noiseless copies of the kit's cells (the PSP noise parameters and the r3_cmc noise switch at zero, copied into the run folder): at ff_hot the first stage gives 93.8 uV, the second stage with its zero resistor 85.6 uV, and the rest (switches, CMFB, bias) 31.6 uV.
+Cs was sized first, from the sampled term at 125 C with bcs capacitors. In the run above the sampled kT/C at ff_hot is 66.1 uV with Cp at 800 fF, which takes 19 percent of the power of the 150 uV budget (45.8 uV and 9 percent at ss_cold, where Cp reads 952 fF). The amplify phase takes 97.1 uV at ff_hot, and the total is 117.5 uV against the specification's 150 uV and the design's aim of 120 uV. The bench splits the amplify phase by running .noise again with each OTA stage on noiseless copies of the kit's cells (the PSP noise parameters and the r3_cmc noise switch at zero, copied into the run folder): at ff_hot the first stage gives 66.4 uV, the second stage with the Cc segments' switches and zero resistors 66.8 uV, and the rest (switches, CMFB, bias) 23.6 uV. With one Cc of 5.6 pF for every gain the same bench read 146.7 uV, with 93.8 and 85.6 uV from the two stages (clean-clone CI run of commit 3fab76f).
+
+The bench runs at gains 2 and 4 as well, where Cf and the feedback factor are smaller. At tt it reads 71.9 and 63.1 uV at the input. At ff_hot it reads 140.7 and 155.2 uV, most of it between 1 and 100 kHz, far below the sample rate, where the held amplify phase of .noise has no reset (Design notes, "Noise at gains 2 and 4"). These two figures are printed and gate nothing.
 
 The amplify phase has nodes that only capacitors and gates reach (X and the CMFB node), so the noise and stability benches run ngspice twice. A transient ends in a long amplify phase and writes every node voltage. The second run holds those nodes through 1 GH inductors at their transient values, X against its output and the CMFB node against the output common mode, replaces the calibration logic with sources at the levels that the transient left on its outputs, starts the operating point from the transient's node voltages, and runs .noise or the loop-gain sweeps. Both passes print their trim code, and a run fails when the codes differ or when its operating point differs from the transient by more than 5 mV. The stability bench also opens the OTA's first-stage common-mode loop at the load gates, in its own copy of the OTA netlist.
 
 ## Drawn core
 
-`layout/core.py` draws the OTA, the CMFB and the trim DAC with the kit's PCells, one cell per script in `layout/`, into `build/gds`. Each script reads its device sizes from the cell's file in `circuit/`, so a resize needs no edit of the layout. The OTA's input pair is a two-row common-centroid array (ABBA over BAAB) with a dummy at each row end, the other pairs are interleaved, and Cc, Rz and the common-mode sense parts are mirrored about the axis. The trim DAC's 63 unit sources form a common-centroid array with a ring of dummies.
+`layout/core.py` draws the OTA, the CMFB and the trim DAC with the kit's PCells, one cell per script in `layout/`, into `build/gds`. Each script reads its device sizes from the cell's file in `circuit/`, so a resize needs no edit of the layout. The OTA's input pair is a two-row common-centroid array (ABBA over BAAB) with a dummy at each row end, the other pairs are interleaved, and the Rz segments, the load capacitors and the common-mode sense parts are mirrored about the axis in the bottom row. The Cc segments and the 1 pF decoupling capacitors hang beside the device rows in mirrored pairs, and the constant-gm bias cell has a row of its own. The trim DAC's 63 unit sources form a common-centroid array with a ring of dummies.
 
 | Cell | Area | Picture |
 |---|---|---|
-| ota | 33,674 um2 (133.9 x 251.4 um) | `doc/ota_layout.png` |
-| cmfb | 2,805 um2 | `doc/cmfb_layout.png` |
+| ota | 78,362 um2 (292.9 x 267.5 um) | `doc/ota_layout.png` |
+| cmfb | 3,172 um2 (91.4 x 34.7 um) | `doc/cmfb_layout.png` |
 | trim_dac | 4,598 um2 | `doc/trim_dac_layout.png` |
 
 The areas are the figures of the `signoff/core.toml` run of the results above. The pictures are generated by `make pictures` (`layout/picture.py`) from the same GDS.
 
-The build extracts each cell with `signoff extract` (Magic), and `layout/merge.py` then merges the parallel fingers of that netlist into one device per group, keeping every extracted capacitor. Magic writes one transistor per finger (393 for the OTA), which made the start-up bench at tt 2.9 times slower (638 s against 223 s with the fingers merged, and the same figure). The merged netlist is the one that signoff checks against the schematic and simulates in both configurations. `layout/rules.py` measures LU.b and the wide-metal spacing rules on each drawn cell, and the `rules` bench of `signoff/core.toml` holds their violation counts at zero.
+The build extracts each cell with `signoff extract` (Magic), and `layout/merge.py` then merges the parallel fingers of that netlist into one device per group, keeping every extracted capacitor. Magic writes one transistor per finger (393 for the OTA of one Cc), which made the start-up bench at tt 2.9 times slower (638 s against 223 s with the fingers merged, and the same figure). The merged netlist is the one that signoff checks against the schematic and simulates in both configurations. `layout/rules.py` measures LU.b and the wide-metal spacing rules on each drawn cell, and the `rules` bench of `signoff/core.toml` holds their violation counts at zero.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met or not built yet, with its reason and best figure. Every acceptance row of the specification is built, and every binding row is met with the extracted core. The specification's later gain-8 setting with a bootstrapped input switch is not built yet and is listed. The project's own open items are these:
+`signoff/pending` lists every row that is not met or not built yet, with its reason and best figure. Every acceptance row of the specification is built, and every binding row is met with the extracted core. The specification's later gain-8 setting with a bootstrapped input switch is not built yet and is listed. The project's own open item is the model's THD at ss_cold_bcs, which reads 2.1 dB above the whole circuit against the 2 dB agreement that `make thd` holds wherever the whole circuit reads above -90 dBc (two recorded attempts; Records, "Whole-circuit THD"). `make thd` has not been run again since the compensation was split into segments.
 
-- three cases that analysis and at least three recorded attempts each show out of reach with the present compensation: the plan's noise aim of 135 uV at ff_hot, the settling at the crossing of fast transistors, 125 C and 1.14 V with wcs passives, and the OTA's gain at the same crossing (design notes)
-- the model's THD at ss_cold_bcs, which reads 2.1 dB above the whole circuit against the 2 dB agreement that `make thd` holds wherever the whole circuit reads above -90 dBc (one recorded attempt; Records, "Whole-circuit THD")
+`make crossings` meets every row at the three crossings, the settling at every gain and the OTA's gain among them (Records, "Crossings"), so the two crossing cases and the plan's old noise aim of 135 uV have left the list.
 
 ## Repository
 

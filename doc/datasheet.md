@@ -2,7 +2,7 @@
 
 Filsa is a fully differential switched-capacitor sample-and-hold with gains of 1, 2 and 4 on IHP SG13G2. It drives the 12-bit SAR converter of a data-acquisition chip at 2 MS/s, with 2 pF per side in place of the SAR's capacitor array. After every reset it calibrates the offset of its own amplifier, and a test port lets you load and read back the trim code.
 
-The input is sampled on a fixed 6 pF per side. That capacitance was sized once, from the sqrt(kT/C) noise budget at 125 C, and each gain is made by switching feedback capacitance, so the sampled noise does not depend on the gain. Acquisition time is paid for with switch width: the input transmission gates are 1300/1300 um.
+The input is sampled on a fixed 6 pF per side. That capacitance was sized once, from the sqrt(kT/C) noise budget at 125 C, and each gain is made by switching feedback capacitance, so the sampled noise does not depend on the gain. Acquisition time is paid for with switch width: the input transmission gates are 1300/1300 um. The OTA's compensation follows the gain, so each gain's loop crosses over near the same frequency and gain 1 integrates no more amplifier noise than it needs.
 
 ## Block diagram
 
@@ -49,7 +49,22 @@ The input is sampled on a fixed 6 pF per side. That capacitance was sized once, 
 
 CLK high is the track phase and CLK low the amplify phase. While CLK is high, the bottom plates of Cs follow INP and INN through the input transmission gates, the top plates (X+ and X-) are held at VCMI, and the OTA's outputs and its first stage are reset. An early phase opens the top-plate switches before the input gates, so the sampling instant does not depend on the input. The wells of the input gates' PMOS follow the input while CLK is high and return to VDD while it is low. The devices that pull them to VDD sit in a well of their own, so an input pin draws only leakage. While CLK is low, the bottom plates of both sides are shorted and held at a half-supply tap of the array, the OTA closes its loop through the selected feedback units, and the output settles to the gain times the sampled input. The SAR samples the output at the next rising edge of CLK, 250 ns into the amplify phase.
 
-GAIN1 and GAIN0 select the feedback capacitance: 00 is gain 1 (Cf = 6 pF), 01 gain 2 (3 pF) and 10 gain 4 (1.5 pF). Change them only in the track phase. 11 is reserved for a later gain of 8.
+GAIN1 and GAIN0 select the feedback capacitance and the OTA's compensation:
+
+| GAIN1 GAIN0 | Gain | Cf per side | Cc per side | Extra output load per side |
+|---|---|---|---|---|
+| 00 | 1 | 6 pF | 11.5 pF | 3 pF |
+| 01 | 2 | 3 pF | 8.7 pF | 3 pF |
+| 10 | 4 | 1.5 pF | 5.6 pF | none |
+| 11 | reserved for a later gain of 8 | 0.75 pF | 3.0 pF | none |
+
+Change them only in the track phase.
+
+## Compensation
+
+The OTA is a two-stage Miller amplifier whose Cc is split into four segments per side, each an rppd zero resistor in series with a cap_cmim, switched from the first-stage output by an NMOS that the gain decode drives. Every segment has the same Rz Cc of 8.1 ns, so any set of them in parallel keeps the zero where one Rz Cc would. An idle segment is held at the output by a small PMOS, so its switch node stays inside the rails. At gains 1 and 2 a transmission gate also adds 3 pF on each output, which narrows the second stage's noise bandwidth. By beta gm1 / Cc, gains 1 and 2 are 26 and 9 percent faster than gain 4, which sets the slowest loop, and every gain's loop crosses over between 10.2 and 13.0 MHz at every corner.
+
+The second stage and its replica are biased by a beta multiplier inside the OTA, whose resistor is the same rppd as the zero resistors, so gm2 Rz holds over process, supply and temperature and the zero stays where it was placed. The cell draws a small start-up current from IBIAS, so it has no zero-current state, and it comes within 5 mV of its final level 2.2 us after a start from zero supply at ss_cold. The CMFB takes its reference from a branch of that cell, so the output common mode follows the second stage's current.
 
 ## Calibration
 
@@ -63,47 +78,64 @@ The test port sets the trim code for test and reads it back. Hold TLOAD high and
 
 ## Characteristics
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 3fab76f (2026-12-25, SIGNOFF PASS for both configurations, 22.6 minutes on 8 cores). The OTA, the CMFB and the trim DAC are simulated from their extracted layout and the other blocks from their schematic (source "extracted core"). Rows of the model take its parameters from block runs on the extracted core at the same corner. The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs passives) and ff_hot (1.26 V, 125 C, bcs passives), with 10 fixed-seed mismatch samples where a row asks for them.
+Every figure below comes from one clean-clone run of `.ci/run` on commit 02217e2 (2026-12-26, SIGNOFF PASS for both configurations, 22.9 minutes on 8 cores). The OTA, the CMFB and the trim DAC are simulated from their extracted layout and the other blocks from their schematic (source "extracted core"). Rows of the model take its parameters from block runs on the extracted core at the same corner. The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs passives) and ff_hot (1.26 V, 125 C, bcs passives), with 10 fixed-seed mismatch samples where a row asks for them.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| Input-referred noise at gain 1 (estimate) | at most 150 uV | 146.7 uV (122.2 to 146.7) | ff_hot | extracted core, .noise and kT/C |
-| Noise, stretch | at most 110 uV | 146.7 uV, missed (stretch) | ff_hot | extracted core |
-| Settling at gain 4, 200 ns into the amplify phase | at most 122 uV | 84.9 uV (25.9 to 84.9) | ss_cold | extracted core |
-| Offset after start-up calibration, 10 samples a corner | at most 1 mV | 358 uV | ff_hot, sample 5 | extracted core with logic |
-| Offset before trim, printed | none | -2393 to +1923 uV | every corner | extracted core with logic |
+| Input-referred noise at gain 1 (estimate) | at most 150 uV | 117.5 uV (86.0 to 117.5) | ff_hot | extracted core, .noise and kT/C |
+| Noise, stretch | at most 110 uV | 117.5 uV, missed (stretch) | ff_hot | extracted core |
+| Settling at gain 4, 200 ns into the amplify phase | at most 122 uV | 67.8 uV (14.4 to 67.8) | ss_cold | extracted core |
+| Offset after start-up calibration, 10 samples a corner | at most 1 mV | 409 uV | ff_hot, sample 6 | extracted core with logic |
+| Offset before trim, printed | none | -1540 to +1642 uV | every corner | extracted core with logic |
 | Cycles from RSTN release to DONE | at most 40 | 22.5 | every corner and sample | extracted core with logic |
-| Gain 1 error, 10 samples a corner | at most 1 % | 0.069 % | ff_hot, sample 5 | extracted core with logic |
-| Gain 2 error | at most 1 % | 0.090 % | ff_hot, sample 4 | extracted core with logic |
-| Gain 4 error | at most 1 % | 0.179 % | ff_hot, sample 4 | extracted core with logic |
-| Phase margin, differential loop at gain 1 | at least 60 deg | 62.1 deg (62.1 to 75.7) | ff_hot | extracted core |
-| Phase margin, CMFB loop | at least 45 deg | 87.1 deg | ff_hot | extracted core |
-| Start-up from zero supply, output common mode within 10 mV | at most 10 us | 5.09 us (3.97 to 5.09) | ss_cold | extracted core |
-| Supply power at 2 MS/s | at most 2 mW | 1.25 mW | tt | extracted core with logic |
-| Held 16-step ramp against gain times input, typical | at most 0.5 %FS | 0.081 %FS | tt | extracted core with logic |
-| Held ramp, every corner | at most 1 %FS | 0.118 %FS | ff_hot | extracted core with logic |
-| THD at gain 1, 0.8 Vpp, 970.7 kHz | at most -70 dBc | -76.1 dBc (-98.3 to -76.1) | ss_cold | model |
+| Gain 1 error, 10 samples a corner | at most 1 % | 0.082 % | ff_hot, sample 4 | extracted core with logic |
+| Gain 2 error | at most 1 % | 0.127 % | ff_hot, sample 4 | extracted core with logic |
+| Gain 4 error | at most 1 % | 0.196 % | ff_hot, sample 9 | extracted core with logic |
+| Phase margin, differential loop at gain 1 | at least 60 deg | 72.0 deg (72.0 to 76.2) | ff_hot | extracted core |
+| Phase margin, CMFB loop | at least 45 deg | 90.5 deg | ff_hot | extracted core |
+| Start-up from zero supply, output common mode within 10 mV | at most 10 us | 6.81 us (5.00 to 6.81) | ss_cold | extracted core |
+| Supply power at 2 MS/s | at most 2 mW | 1.20 mW | tt | extracted core with logic |
+| Held 16-step ramp against gain times input, typical | at most 0.5 %FS | 0.085 %FS | tt | extracted core with logic |
+| Held ramp, every corner | at most 1 %FS | 0.120 %FS | ff_hot | extracted core with logic |
+| THD at gain 1, 0.8 Vpp, 970.7 kHz | at most -70 dBc | -76.1 dBc (-98.0 to -76.1) | ss_cold | model |
 | THD, stretch | at most -76 dBc | -76.1 dBc, met (stretch) | ss_cold | model |
-| SNDR at gain 1, recorded | none | 65.6 to 66.9 dB | every corner | model |
-| Model against transistors on the ramp | at most 0.05 %FS | 0.0137 %FS | ss_cold | model and extracted core |
-| Offset at -40 C with the 27 C code, printed | none | +106 to +226 uV | tt, 5 samples | extracted core with logic |
-| Offset at 125 C with the 27 C code, printed | none | -204 to +360 uV | tt, 5 samples | extracted core with logic |
+| SNDR at gain 1, recorded | none | 67.5 to 69.3 dB | every corner | model |
+| Model against transistors on the ramp | at most 0.05 %FS | 0.0178 %FS | ff_hot | model and extracted core |
+| Offset at -40 C with the 27 C code, printed | none | -127 to +497 uV | tt, 5 samples | extracted core with logic |
+| Offset at 125 C with the 27 C code, printed | none | -274 to +822 uV | tt, 5 samples | extracted core with logic |
 | Logic testbench failures | 0 | 0 of 649 checks | | logic in Icarus |
 | Unknown outputs after reset | 0 | 0 | | logic in Icarus |
 | Setup slack, slow / fast | at least 0 ns | 198.3 / 198.7 ns | Liberty corners | stock flow |
 | Hold slack, slow / fast | at least 0 ns | 0.487 / 0.198 ns | Liberty corners | stock flow |
 | Detailed-route violations | 0 | 0 | | stock flow |
-| First-stage common-mode margin (project) | at least 45 deg | 53.6 deg | ff_hot | extracted core |
-| Memory of the previous sample (project) | at most 122 uV | 3.9 uV | ss_cold | extracted core with logic |
+| Settling at gain 1, 200 ns (project) | at most 122 uV | 40.4 uV (31.3 to 40.4) | ff_hot | extracted core |
+| Settling at gain 2, 200 ns (project) | at most 122 uV | 39.4 uV (13.2 to 39.4) | ff_hot | extracted core |
+| Phase margin, differential loop at gain 2 (project) | at least 60 deg | 79.8 deg (79.8 to 86.2) | ff_hot | extracted core |
+| Phase margin, differential loop at gain 4 (project) | at least 60 deg | 90.3 deg (90.3 to 101.3) | ff_hot | extracted core |
+| Input-referred noise at gain 1, aim (project) | at most 120 uV | 117.5 uV | ff_hot | extracted core |
+| Input-referred noise at gain 2, printed (project) | none | 62.1 to 140.7 uV | every corner | extracted core |
+| Input-referred noise at gain 4, printed (project) | none | 54.2 to 155.2 uV | every corner | extracted core |
+| Supply power, aim (project) | at most 1.5 mW | 1.20 mW | tt | extracted core with logic |
+| Second-stage bias within 5 mV of its final level from zero supply (project) | at most 10 us | 2.23 us (1.14 to 2.23) | ss_cold | extracted core |
+| First-stage common-mode margin (project) | at least 45 deg | 64.0 deg | ff_hot | extracted core |
+| Memory of the previous sample (project) | at most 122 uV | 1.13 uV | ff_hot | extracted core with logic |
 | Input switch third harmonic, seen from the source (project) | at most -76 dBc | -76.92 dBc | ss_cold | switch schematic |
-| Input pin current at 0.35 or 0.85 V, end of the track phase (project) | at most 1 uA | 0.18 uA (0.05 to 0.18) | ff_hot | extracted core with logic |
+| Input pin current at 0.35 or 0.85 V, end of the track phase (project) | at most 1 uA | 0.13 uA (0.09 to 0.13) | ss_cold | extracted core with logic |
 | Input switch well against its pin, end of the track phase (project) | at most 20 mV | 0.022 mV | ff_hot | extracted core with logic |
 
-Every binding row is met at every corner. The figure column gives the worst value and, where it helps, the range over the corners.
+Every binding row is met at every corner. The figure column gives the worst value and, where it helps, the range over the corners. The supply power is 0.89 mW at ss_cold and 1.76 mW at ff_hot, where the constant-gm bias raises the second stage's current.
 
 ## Noise
 
-The noise figure is an estimate from .noise of the held amplify phase plus the sampled kT/C of the array, because ngspice has no periodic noise analysis. The sampled term is 2 kT (Cs + Cf + Cp) / Cs^2, with Cp read at X in a pass held in the track phase, the state whose charge the opening top plates sample. At ff_hot, where the budget is tightest, Cp is 798 fF, and the sampled kT/C is 66.1 uV and takes 19.4 percent of the power of the 150 uV limit. The amplify phase adds 130.9 uV, of which the OTA's first stage gives 93.8 uV, its second stage and zero resistor 85.6 uV, and the switches, the CMFB and the bias 31.6 uV, each found by running .noise again with that stage's devices made noiseless. The total is 146.7 uV. At ss_cold Cp reads 1.45 pF, because the outputs and the first stage are held less firmly by their reset switches at -40 C and move against X, so the feedback units count a tenth more.
+The noise figure is an estimate from .noise of the held amplify phase plus the sampled kT/C of the array, because ngspice has no periodic noise analysis. The sampled term is 2 kT (Cs + Cf + Cp) / Cs^2, with Cp read at X in a pass held in the track phase, the state whose charge the opening top plates sample. At ff_hot, where the budget is tightest, Cp is 800 fF, and the sampled kT/C at gain 1 is 66.1 uV and takes 19.4 percent of the power of the 150 uV limit. The amplify phase adds 97.1 uV, of which the OTA's first stage gives 66.4 uV, its second stage with the Cc segments' switches and zero resistors 66.8 uV, and the switches, the CMFB and the bias 23.6 uV, each found by running .noise again with that stage's devices made noiseless. The total is 117.5 uV. The segmented Cc is what brings it there: with one Cc of 5.6 pF for every gain the same bench read 146.7 uV (clean-clone CI run of commit 3fab76f).
+
+| Gain | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 | 97.8 uV | 86.0 uV | 117.5 uV |
+| 2 | 71.9 uV | 62.1 uV | 140.7 uV |
+| 4 | 63.1 uV | 54.2 uV | 155.2 uV |
+
+The sampled term shrinks with the gain, because Cf is smaller, while the amplify phase is divided by the gain. At ff_hot most of the estimate at gains 2 and 4 lies between 1 and 100 kHz, far below the sample rate, where the held amplify phase of .noise has no reset, so the figures at gains 2 and 4 are printed and not held to a limit.
 
 ![Output noise density](noise_density.png)
 
@@ -113,13 +145,13 @@ The calibration trims the offset at the temperature where RSTN is released. The 
 
 | Sample | Code | Offset at 27 C (calibration bench) | Offset at -40 C | Offset at 125 C |
 |---|---|---|---|---|
-| 1 | 30 | 206 uV | 106 uV | 360 uV |
-| 2 | 30 | 98 uV | 139 uV | 55 uV |
-| 3 | 28 | 171 uV | 137 uV | 222 uV |
-| 4 | 35 | 45 uV | 226 uV | -204 uV |
-| 5 | 37 | 94 uV | 107 uV | 85 uV |
+| 1 | 35 | 65 uV | 51 uV | 88 uV |
+| 2 | 35 | 240 uV | 144 uV | 387 uV |
+| 3 | 34 | 41 uV | 262 uV | -274 uV |
+| 4 | 27 | 266 uV | -127 uV | 822 uV |
+| 5 | 36 | 223 uV | 497 uV | -167 uV |
 
-The 27 C column is the calibration bench's offset for the same seed at tt, which is a separate run, so it is given for comparison only. The worst offset after a temperature move is 360 uV, inside the 1 mV that the specification sets for the offset after calibration.
+The 27 C column is the calibration bench's offset for the same seed at tt, which is a separate run, so it is given for comparison only. The worst offset after a temperature move is 822 uV, inside the 1 mV that the specification sets for the offset after calibration. It is larger than with the fixed second-stage current of the earlier design (at most 360 uV), and the cause has not been traced.
 
 If you need the offset held over temperature, calibrate at the operating temperature, or load a code measured there through the test port.
 
@@ -129,13 +161,13 @@ The specification judges THD on the model, whose parameters come from block runs
 
 | Corner | THD (noise off) | HD3 | HD5 | SNDR (noise on) | Ramp against transistors | Trim code, transistors / model |
 |---|---|---|---|---|---|---|
-| tt | -87.4 dBc | -87.5 dBc | -109.5 dBc | 66.9 dB | 0.0074 %FS | 31 / 31 |
-| ss_cold | -76.1 dBc | -76.9 dBc | -84.1 dBc | 66.9 dB | 0.0137 %FS | 31 / 31 |
-| ff_hot | -98.3 dBc | -98.3 dBc | -119.1 dBc | 65.6 dB | 0.0087 %FS | 31 / 31 |
+| tt | -87.4 dBc | -87.5 dBc | -109.5 dBc | 69.1 dB | 0.0023 %FS | 31 / 31 |
+| ss_cold | -76.1 dBc | -76.9 dBc | -84.1 dBc | 69.3 dB | 0.0077 %FS | 31 / 31 |
+| ff_hot | -98.0 dBc | -98.0 dBc | -118.5 dBc | 67.5 dB | 0.0178 %FS | 31 / 31 |
 
-SNDR is set by the noise: the 0.28 V rms tone against about 130 uV rms of sampled and amplify-phase noise. In the agreement bench the model holds the code that the transistors read back, and runs its own search beside it.
+SNDR is set by the noise: the 0.28 V rms tone against about 100 uV rms of sampled and amplify-phase noise. In the agreement bench the model holds the code that the transistors read back, and runs its own search beside it.
 
-The whole circuit cannot afford 1024 samples in CI, so `make thd` records a 64-sample coherent tone (31 cycles, 968.75 kHz) on the transistors outside CI, beside the model at the same corner (circuit of commit 3721bde, model of commit 61d523e).
+The whole circuit cannot afford 1024 samples in CI, so `make thd` records a 64-sample coherent tone (31 cycles, 968.75 kHz) on the transistors outside CI, beside the model at the same corner (circuit of commit 3721bde, model of commit 61d523e). That record predates the segmented compensation and has not been run again.
 
 | Corner | Whole circuit | Model | Model minus whole circuit |
 |---|---|---|---|
@@ -154,8 +186,8 @@ At every corner the distortion is the input switch's tracking lag seen from the 
 
 | Block | Area | Source |
 |---|---|---|
-| OTA | 33,674 um2 (133.9 x 251.4 um) | drawn, signoff/core.toml |
-| CMFB | 2,805 um2 | drawn, signoff/core.toml |
+| OTA | 78,362 um2 (292.9 x 267.5 um) | drawn, signoff/core.toml |
+| CMFB | 3,172 um2 (91.4 x 34.7 um) | drawn, signoff/core.toml |
 | trim DAC | 4,598 um2 | drawn, signoff/core.toml |
 | capacitor array | 22,637 um2 of capacitor plate | schematic, 32 units of 22.3 x 22.3 um and the 82 x 82 um tap capacitor |
 | calibration logic | 158 cells of 2,330 um2, in a 13,553 um2 die at 30 percent utilisation | stock flow, sg13g2_stdcell |
@@ -176,7 +208,7 @@ The calibration logic is synthesisable SystemVerilog (rtl/calibration.sv). In th
 
 The curves are drawn by `doc/figures.py` (`make figures`) from the waveform files of the run named above. The layout pictures are drawn by `layout/picture.py` (`make pictures`) from the same GDS.
 
-![Gain-4 settling](settling_gain4.png)
+![Settling at each gain](settling.png)
 
 ![Ramp error](ramp_error.png)
 
@@ -186,11 +218,4 @@ The curves are drawn by `doc/figures.py` (`make figures`) from the waveform file
 
 ## Open items
 
-Every binding row of the specification is met. The specification's later gain-8 setting, with a bootstrapped input switch, is not built yet: GAIN = 11 selects one feedback unit, but the setting has no switch, rows or model. These cases of the project's own stay open (design notes and records of the repository):
-
-- The plan's noise aim of 135 uV at ff_hot is not reached (146.7 uV against the 150 uV limit).
-- At the crossing of fast transistors, 125 C and 1.14 V with wcs passives, the gain-4 step settles to 271.0 uV against 122 uV, because the polysilicon zero resistor follows the resistor corner while the second stage's 1/gm follows the transistor corner.
-- At the same crossing the OTA's gain at the swing ends is 64.2 dB against 66 dB.
-- At ss_cold_bcs the model's THD reads 2.1 dB above the whole circuit's, against an agreement of 2 dB. The model errs on the high side.
-
-The first three are shown out of reach with the present compensation by analysis and at least three recorded attempts each.
+Every binding row is met. The specification's later gain-8 setting, with a bootstrapped input switch, is not built yet: GAIN = 11 selects one feedback unit and the 3 pF Cc segment, but the setting has no switch, rows or model. At ss_cold_bcs the model's THD reads 2.1 dB above the whole circuit's in the last `make thd` record, against an agreement of 2 dB, and the model errs on the high side there. That record predates the segmented compensation. The settling and the OTA's gain at the crossings of the corner ranges are met (records of the repository).

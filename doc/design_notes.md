@@ -316,13 +316,13 @@ The gain-1 Cc was first 14 pF, so that beta gm1 / Cc matched gain 4's. At the cr
 | extracted, gain-1 Cc at 11.5 pF | 101.4 uV |
 | extracted, gain-1 Cc at 11.5 pF and a 3 pF output load | 103.2 uV |
 
-The larger sense capacitors and the last line were kept. The noise at ff_hot on the schematic was 119.7 uV with the 2 pF load and 118.1 uV with 3 pF, against the aim of 120 uV, so the gain-1 Cc was not cut further. Gain 1 now crosses over 10 to 25 percent faster than gain 4 and gain 2 2 to 8 percent faster, which the one-sided rule allows (stability bench at the three corners). The larger sense capacitors slowed the start from zero supply at ss_cold from 5.8 to 6.8 us.
+The larger sense capacitors and the last line were kept. The noise at ff_hot on the schematic was 119.7 uV with the 2 pF load and 118.1 uV with 3 pF, against the aim of 120 uV, so the gain-1 Cc was not cut further. By beta gm1 / Cc, gain 1 is now 26 percent and gain 2 9 percent faster than gain 4, which the one-sided rule allows. In the clean-clone CI run of commit 02217e2 gain 1 crosses over 1.10 to 1.23 times as fast as gain 4, and gain 2, which also carries the 3 pF load, 0.99 to 1.07 times, so at ss_cold gain 2's measured crossover is 0.6 percent below gain 4's. Its settling row reads 13.2 to 39.4 uV there and at the other corners. The larger sense capacitors slowed the start from zero supply at ss_cold from 5.8 to 6.8 us.
 
 ## Constant-gm second stage
 
 Rz is an rppd and follows the resistor corner, while 1/gm2 follows the transistors, so with a fixed second-stage current the zero moved away from its place at the crossings. The second stage and its replica are now biased by a beta multiplier in the OTA (xgmd, xgmk with K = 4, xgrb), whose resistor is the same 2 um rppd as the Rz segments. gm of the replica finger is then set by xgrb alone. In a probe of the cell alone the product of the finger's gm and an Rz segment spread by 15 percent over the corners and crossings, against 95 percent with the fixed 10 uA. The cell starts from a 0.15 uA trickle from IBIAS (xgst), so it has no zero-current state, and the startup bench prints the time that vrep needs to come within 5 mV of its final level.
 
-The first version drove the CMFB reference from the cell's own PMOS diode. The CMFB recharges its capacitors from that node in every amplify phase, and the kicks rang through the cell's loop: the gain-4 step at ff_hot settled to 230 uV with a 3 MHz ring (settling bench, schematic). An output branch of its own for vbs (xgon, xgop) and 1 pF on vbs and on vrep brought it to 118 uV, and the later changes below to 42.6 uV.
+The first version drove the CMFB reference from the cell's own PMOS diode. The CMFB recharges its capacitors from that node in every amplify phase, and the kicks rang through the cell's loop: the gain-4 step at ff_hot settled to 230 uV with a 3 MHz ring (settling bench, schematic). An output branch of its own for vbs (xgon, xgop) and 1 pF on vbs and on vrep brought it to 118 uV on the schematic. With the final segments and the extracted core it reads 38.9 uV at ff_hot (clean-clone CI run of commit 02217e2).
 
 ## Window for o1 with a constant-gm second stage
 
@@ -355,3 +355,7 @@ The stability bench shows the differential and the CMFB loops at gains 2 and 4 a
 ## Noise at gains 2 and 4
 
 The noise bench runs its three passes at gains 2 and 4 as well. At tt the estimate is 71.9 and 63.1 uV at the input. At ff_hot it is 140.7 and 155.2 uV, and most of it lies between 1 and 100 kHz: at gain 4 the output carries 545 uV there against 64 uV at tt, while from 1 MHz up the two corners differ by less than 1.25 times (`signoff sim signoff/filsa.toml noise --corner ff_hot`, extracted core, per-decade integrals of gain4/noise.txt). At gain 1 the same band holds 24 uV at ff_hot. A per-device summary of that band at gain 4 and ff_hot puts the input pair, the bleeds, the first-stage loads, the off select gates of the idle feedback units and the off top-plate switches first. The idle units' select PMOS leaks 6.8 nS at 125 C, which closes a DC path from X to the output beside the small Cf. The held amplify phase of .noise has no reset, while the circuit resets X and the output in every track phase, so noise that far below the sample rate is not what a held sample carries. The cause was not traced further. The specification's noise row is at gain 1, so the gains 2 and 4 are printed and gate nothing, and the lower limit of the integral stays at 1 kHz at every gain.
+
+## Offset drift with the constant-gm second stage
+
+The drift bench calibrates at 27 C and holds the code at -40 C and 125 C. With the fixed second-stage current the offset after the move was -204 to +360 uV over its five samples (clean-clone CI run of commit 3fab76f). With the constant-gm second stage it is -274 to +822 uV (clean-clone CI run of commit 02217e2), the largest at 125 C in sample 4. The rows are printed and not gated, and every figure stays inside the 1 mV of the calibrated offset row. The second stage's current now moves with temperature (about 6.6 uA a finger at -40 C against 18 uA at 125 C in the cell alone), which moves the o1 common mode and the second stage's share of the offset, but the cause was not traced further.
