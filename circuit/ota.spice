@@ -47,7 +47,7 @@ xtrn vtr vtr vss vss sg13_lv_nmos w=2u l=2u ng=1                 ; one tail-refe
 * makes Rz and the Miller zero stays put over process, supply and temperature.
 xgmd vrep vrep vss vss sg13_lv_nmos w=3u l=2u ng=1               ; one second-stage finger, the 1/28 replica
 xgmk vgp vrep gms vss sg13_lv_nmos w=12u l=2u ng=4               ; four fingers, K = 4
-xgrb gms vss vss rppd w=2u l=100u b=0                            ; 13 kohm, 10 uA at tt, same width as the Rz segments
+xgrb gms vss vss rppd w=2u l=100u b=0                            ; 13 kohm, 8.6 uA at tt, same width as the Rz segments
 xgpd vgp vgp vdd vdd sg13_lv_pmos w=4u l=1u ng=1                 ; mirror of the loop
 xgpm vrep vgp vdd vdd sg13_lv_pmos w=4u l=1u ng=1                ; matches xgpd
 xgst vrep vbp vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1              ; 0.15 uA from IBIAS, leaves no zero-current state
@@ -73,7 +73,7 @@ xrst o1p rst o1n vss sg13_lv_nmos w=20u l=0.13u ng=4             ; 0.6 kohm at s
 * drive the outputs
 xdrp outp o1p vss vss sg13_lv_nmos w=84u l=2u ng=28              ; 28 replica fingers, 3 um each keeps o1 between the load and cascode limits at every crossing
 xdrn outn o1n vss vss sg13_lv_nmos w=84u l=2u ng=28              ; matches xdrp
-xsrp outp vcmfb vdd vdd sg13_lv_pmos w=111u l=1u ng=30           ; holds the CMFB offset from vbp inside 10 mV at every corner and crossing
+xsrp outp vcmfb vdd vdd sg13_lv_pmos w=111u l=1u ng=30           ; holds the CMFB offset from vbs inside 10 mV at every corner and crossing
 xsrn outn vcmfb vdd vdd sg13_lv_pmos w=111u l=1u ng=30           ; matches xsrp
 
 * compensate, segments switched with the gain

@@ -358,4 +358,4 @@ The noise bench runs its three passes at gains 2 and 4 as well. At tt the estima
 
 ## Offset drift with the constant-gm second stage
 
-The drift bench calibrates at 27 C and holds the code at -40 C and 125 C. With the fixed second-stage current the offset after the move was -204 to +360 uV over its five samples (clean-clone CI run of commit 3fab76f). With the constant-gm second stage it is -274 to +822 uV (clean-clone CI run of commit 02217e2), the largest at 125 C in sample 4. The rows are printed and not gated, and every figure stays inside the 1 mV of the calibrated offset row. The second stage's current now moves with temperature (about 6.6 uA a finger at -40 C against 18 uA at 125 C in the cell alone), which moves the o1 common mode and the second stage's share of the offset, but the cause was not traced further.
+The drift bench calibrates at 27 C and holds the code at -40 C and 125 C. With the fixed second-stage current the offset after the move was -204 to +360 uV over its five samples (clean-clone CI run of commit 3fab76f). With the constant-gm second stage it is -274 to +822 uV (clean-clone CI run of commit 02217e2), the largest at 125 C in sample 4. The rows are printed and not gated, and every figure stays inside the 1 mV of the calibrated offset row. The second stage's current now moves with temperature (5.5 uA a finger at ss_cold against 14.4 uA at ff_hot in the cell alone), which moves the o1 common mode and the second stage's share of the offset, but the cause was not traced further.
