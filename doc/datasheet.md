@@ -78,7 +78,7 @@ The test port sets the trim code for test and reads it back. Hold TLOAD high and
 
 ## Characteristics
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 02217e2 (2026-12-26, SIGNOFF PASS for both configurations, 22.9 minutes on 8 cores). The OTA, the CMFB and the trim DAC are simulated from their extracted layout and the other blocks from their schematic (source "extracted core"). Rows of the model take its parameters from block runs on the extracted core at the same corner. The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs passives) and ff_hot (1.26 V, 125 C, bcs passives), with 10 fixed-seed mismatch samples where a row asks for them.
+Every figure below comes from one clean-clone run of `.ci/run` on commit 02217e2 (2026-12-26, SIGNOFF PASS for both configurations, 22.9 minutes on 8 cores). A second run on commit f3c6c1c, which changes only comments in the OTA's netlist, gave the same figures. The OTA, the CMFB and the trim DAC are simulated from their extracted layout and the other blocks from their schematic (source "extracted core"). Rows of the model take its parameters from block runs on the extracted core at the same corner. The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs passives) and ff_hot (1.26 V, 125 C, bcs passives), with 10 fixed-seed mismatch samples where a row asks for them.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
