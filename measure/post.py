@@ -276,8 +276,8 @@ def stability_figures(folder, suffix=""):
     """Margins of the loops in one state; suffix names a gain other than 1.
 
     The first-stage common-mode loop is read at gain 1 alone. At the other
-    gains its sweep starts inside a doublet of the 1 GH holds near 1 kHz, so
-    its phase has no clean start to unwrap from.
+    gains its phase already turns by about 120 degrees between 1 and 3 kHz,
+    at the start of the sweep, so the unwrap has no clean start.
     """
     loops = (("dm", "pm_dm"), ("cm", "pm_cm"), ("cm1", "pm_inner"))
     for prefix, name in loops if not suffix else loops[:2]:

@@ -350,7 +350,7 @@ The settling deck took its gain-1 sample at 2.75 us and its gain-4 sample at 3.7
 
 ## First-stage loop at the other gains
 
-The stability bench shows the differential and the CMFB loops at gains 2 and 4 as well. At those gains the first-stage common-mode loop's sweep starts inside a doublet of the 1 GH holds near 1 kHz, where its phase already reads 149 degrees, so the margin unwrapped from there read 429.6 degrees at gain 2 and ff_hot. That loop is read at gain 1 alone.
+The stability bench shows the differential and the CMFB loops at gains 2 and 4 as well. At those gains the first-stage common-mode loop's phase reads 149 degrees at 1 kHz and 267 degrees at 2.5 kHz, at the very start of the sweep, so the margin unwrapped from there read 429.6 degrees at gain 2 and ff_hot, which is 69.6 degrees less one turn. The cause of that low-frequency turn was not traced. That loop is read at gain 1 alone, where its sweep starts cleanly.
 
 ## Noise at gains 2 and 4
 
