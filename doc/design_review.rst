@@ -379,7 +379,7 @@ covers it. No limit of the specification was eased to close a finding.
        biased by a beta multiplier in the OTA whose resistor is the same
        2 um rppd, so gm2 Rz holds over the corners. The cell starts from a
        0.15 uA trickle from IBIAS and has no zero-current state. The segment
-       switches read 0.038 to 0.044 of their Rz at ss_cold.
+       switches read 0.032 to 0.041 of their Rz at ss_cold.
      - settling and stability benches at every gain, corner and crossing;
        startup bench (row bias_startup) at every corner;
        bench/blocks/segment_switch.spice at ss_cold
