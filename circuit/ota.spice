@@ -78,7 +78,7 @@ xsrn outn vcmfb vdd vdd sg13_lv_pmos w=111u l=1u ng=30           ; matches xsrp
 
 * compensate, segments switched with the gain
 * Every segment has Rz Cc = 8.1 ns, so any set of them in parallel keeps the
-* zero where one Rz Cc would. Cc is 11.5, 8.7, 5.6 and 3 pF at gains 1, 2, 4 and 8.
+* zero where one Rz Cc would. Cc is 11.5, 7.5, 4.6 and 3 pF at gains 1, 2, 4 and 8.
 xrzap o1p zap vss rppd w=2u l=20.2u b=0                          ; 2.7 kohm for 3 pF
 xrzan o1n zan vss rppd w=2u l=20.2u b=0                          ; matches xrzap
 xccap zap outp cap_cmim w=44.6u l=44.6u                          ; 3.0 pF, every gain
@@ -87,26 +87,26 @@ xsbp o1p sel124 sbp vss sg13_lv_nmos w=28u l=0.13u ng=4          ; under a tenth
 xsbn o1n sel124 sbn vss sg13_lv_nmos w=28u l=0.13u ng=4          ; matches xsbp
 xhbp sbp sel124 outp vdd sg13_lv_pmos w=1u l=0.13u ng=1          ; holds the idle segment at the output, inside the rails
 xhbn sbn sel124 outn vdd sg13_lv_pmos w=1u l=0.13u ng=1          ; matches xhbp
-xrzbp sbp zbp vss rppd w=2u l=23.3u b=0                          ; 3.1 kohm for 2.6 pF
-xrzbn sbn zbn vss rppd w=2u l=23.3u b=0                          ; matches xrzbp
-xccbp zbp outp cap_cmim w=41.5u l=41.5u                          ; 2.6 pF, gains 1, 2 and 4
-xccbn zbn outn cap_cmim w=41.5u l=41.5u                          ; matches xccbp
+xrzbp sbp zbp vss rppd w=2u l=38u b=0                            ; 4.9 kohm for 1.6 pF
+xrzbn sbn zbn vss rppd w=2u l=38u b=0                            ; matches xrzbp
+xccbp zbp outp cap_cmim w=32.6u l=32.6u                          ; 1.6 pF, gains 1, 2 and 4, 4.6 pF at gain 4 keeps its step inside 122 uV at slow, hot, low supply
+xccbn zbn outn cap_cmim w=32.6u l=32.6u                          ; matches xccbp
 xscp o1p sel12 scp vss sg13_lv_nmos w=40u l=0.13u ng=6           ; under a tenth of its Rz at ss_cold
 xscn o1n sel12 scn vss sg13_lv_nmos w=40u l=0.13u ng=6           ; matches xscp
 xhcp scp sel12 outp vdd sg13_lv_pmos w=1u l=0.13u ng=1           ; holds the idle segment at the output, inside the rails
 xhcn scn sel12 outn vdd sg13_lv_pmos w=1u l=0.13u ng=1           ; matches xhcp
-xrzcp scp zcp vss rppd w=2u l=19.5u b=0                          ; 2.6 kohm for 3.1 pF
-xrzcn scn zcn vss rppd w=2u l=19.5u b=0                          ; matches xrzcp
-xcccp zcp outp cap_cmim w=45.3u l=45.3u                          ; 3.1 pF, gains 1 and 2, gain 2 crosses over no slower than gain 4
-xcccn zcn outn cap_cmim w=45.3u l=45.3u                          ; matches xcccp
+xrzcp scp zcp vss rppd w=2u l=20.8u b=0                          ; 2.7 kohm for 2.9 pF
+xrzcn scn zcn vss rppd w=2u l=20.8u b=0                          ; matches xrzcp
+xcccp zcp outp cap_cmim w=43.9u l=43.9u                          ; 2.9 pF, gains 1 and 2, 7.5 pF at gain 2 keeps beta gm1 / Cc a little above gain 4's
+xcccn zcn outn cap_cmim w=43.9u l=43.9u                          ; matches xcccp
 xsdp o1p sel1 sdp vss sg13_lv_nmos w=28u l=0.13u ng=4            ; under a tenth of its Rz at ss_cold
 xsdn o1n sel1 sdn vss sg13_lv_nmos w=28u l=0.13u ng=4            ; matches xsdp
 xhdp sdp sel1 outp vdd sg13_lv_pmos w=1u l=0.13u ng=1            ; holds the idle segment at the output, inside the rails
 xhdn sdn sel1 outn vdd sg13_lv_pmos w=1u l=0.13u ng=1            ; matches xhdp
-xrzdp sdp zdp vss rppd w=2u l=21.5u b=0                          ; 2.9 kohm for 2.8 pF
-xrzdn sdn zdn vss rppd w=2u l=21.5u b=0                          ; matches xrzdp
-xccdp zdp outp cap_cmim w=43.1u l=43.1u                          ; 2.8 pF, gain 1, which slews longest and crosses over faster than gain 4
-xccdn zdn outn cap_cmim w=43.1u l=43.1u                          ; matches xccdp
+xrzdp sdp zdp vss rppd w=2u l=15u b=0                            ; 2.0 kohm for 4.0 pF
+xrzdn sdn zdn vss rppd w=2u l=15u b=0                            ; matches xrzdp
+xccdp zdp outp cap_cmim w=51.6u l=51.6u                          ; 4.0 pF, gain 1, whose 11.5 pF sets the noise
+xccdn zdn outn cap_cmim w=51.6u l=51.6u                          ; matches xccdp
 
 * load the outputs at gains 1 and 2
 * The extra load narrows the second stage's noise bandwidth where Cc is large.

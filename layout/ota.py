@@ -942,7 +942,7 @@ def draw(layout):
         levels.append(device_level(kit, f"tail{row}", [Segment(chunk, well="vdd")]))
 
     # hang the Miller segments and the bias capacitors beside the rows, largest first
-    columns = [(d[f"xcc{letter}p"], (f"z{letter}p", "outp"), "mirror") for letter in "cadb"]
+    columns = [(d[f"xcc{letter}p"], (f"z{letter}p", "outp"), "mirror") for letter in "dacb"]
     columns.append((d["xcrep"], ("vrep", "vss"), (d["xcpc"], ("vpc", "vss"))))
     columns.append((d["xcbs"], ("vdd", "vbs"), None))
     plan = column_plan(layout, levels, [span(kit, device) for device, _, _ in columns])

@@ -23,9 +23,9 @@ xsd dd vdd sd 0 sg13_lv_nmos w=28u l=0.13u ng=4
 vrb rb 0 1
 vrc rc 0 1
 vrd rd 0 1
-xrzb rb 0 0 rppd w=2u l=23.3u b=0
-xrzc rc 0 0 rppd w=2u l=19.5u b=0
-xrzd rd 0 0 rppd w=2u l=21.5u b=0
+xrzb rb 0 0 rppd w=2u l=38u b=0
+xrzc rc 0 0 rppd w=2u l=20.8u b=0
+xrzd rd 0 0 rppd w=2u l=15u b=0
 
 .control
 set num_threads=1
