@@ -41,6 +41,9 @@ signoff: all
 test: setup all pytest signoff
 
 # Records outside CI, each run's table in build/records; doc/records.md keeps them
+# The crossings take slow and fast transistors against the other passives, and
+# then the settling at every corner's own passives at both ends of the supply
+# and temperature ranges.
 RECORDS := build/records
 CROSSINGS := ss_cold_bcs ff_hot_low ss_hot_high
 CORE_BENCHES := ota_gain cmfb_cm trim_step
@@ -61,6 +64,9 @@ crossings: setup all
 		signoff sim bench/records/core.toml $(CORE_BENCHES) --corner $$corner -j $(SIGNOFF_JOBS) --out $(RECORDS)/core_$$corner; \
 		cat $(RECORDS)/cross_$$corner/spec/table.md $(RECORDS)/core_$$corner/spec/table.md; \
 	done
+	signoff sim bench/records/filsa.toml settling --corner tt,ss_cold,ff_hot --at vdd=1.14,1.26 --at temp=-40,125 \
+		-j $(SIGNOFF_JOBS) --out $(RECORDS)/cross_supply_temperature
+	cat $(RECORDS)/cross_supply_temperature/spec/values.csv
 
 # Datasheet curves from the sign-off run in build/signoff, named by RUN
 figures: setup

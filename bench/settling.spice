@@ -57,7 +57,7 @@ save v(clk) v(outp) v(outn) v(xfilsa.xp) v(xfilsa.xn) v(xfilsa.vcmi)
 * Run start-up and the three samples, each with a long amplify phase
 * A 2 ns step limit reads the settling error within 0.1 uV of a 1 ns one.
 echo "settling: full-scale steps at gains 1, 2 and 4, X common mode at each gain"
-tran 1n 10.45u 0 2n
+tran 1n 10.75u 0 2n
 let vod = v(outp) - v(outn)
 let vclk = v(clk)
 let xcm = (v(xfilsa.xp) + v(xfilsa.xn))/2

@@ -132,26 +132,40 @@ def settling(folder):
     falls = clocked.crossings(time, clock, vdd / 2, rising=False)
     rises = clocked.crossings(time, clock, vdd / 2, rising=True)
     steps = falls[falls > SETTLED][:3]
-    if steps.size != 3 or time[-1] < steps[-1] + 400e-9:
-        raise SystemExit(f"settling: {steps.size} amplify phases after {SETTLED * 1e6:g} us, three of 400 ns needed")
+    if steps.size != 3 or time[-1] < steps[-1] + LINE_END:
+        raise SystemExit(f"settling: {steps.size} amplify phases after {SETTLED * 1e6:g} us, "
+                         f"three of {LINE_END * 1e9:g} ns needed")
     for step in steps:
-        if np.any((rises > step) & (rises < step + 400e-9)):
-            raise SystemExit(f"settling: the amplify phase at {step * 1e6:.3f} us ends within 400 ns")
+        if np.any((rises > step) & (rises < step + LINE_END)):
+            raise SystemExit(f"settling: the amplify phase at {step * 1e6:.3f} us ends within {LINE_END * 1e9:g} ns")
 
     # X common mode 200 ns into each amplify phase
     for setting, fall in zip((1, 2, 4), steps):
         shift = clocked.value_at(time, common_x - vcmi, fall + 200e-9)
         print(f"x_cm_gain{setting}_mv = {shift * 1e3:.6g}")
 
-    # each step against its value 400 ns into the phase, over 20 time
-    # constants, and before junction leakage at 125 C droops the output by
-    # tens of microvolts
+    # each step against its value 400 ns into the phase, over 20 time constants
     for setting, step in zip((1, 2, 4), steps):
         early = clocked.value_at(time, vod, step + 200e-9)
         final = clocked.value_at(time, vod, step + 400e-9)
         name = "error_uv" if setting == 4 else f"error_gain{setting}_uv"
         print(f"settling: gain {setting} step to {final * 1e3:.3f} mV, {early * 1e3:.4f} mV at 200 ns")
         print(f"{name} = {abs(early - final) * 1e6:.6g}")
+
+    # read each step against a line fitted from 400 to 700 ns as well
+    # Junction leakage at 125 C droops the held output by up to 1 mV/us at
+    # 1.14 V, which the 400 ns value takes in. This figure leaves it out and
+    # is printed beside the row's.
+    for setting, step in zip((1, 2, 4), steps):
+        window = (time >= step + 400e-9) & (time <= step + LINE_END)
+        if np.count_nonzero(window) < 10:
+            raise SystemExit(f"settling: {np.count_nonzero(window)} points from 400 to {LINE_END * 1e9:g} ns "
+                             f"into the amplify phase at {step * 1e6:.3f} us, 10 needed")
+        slope, start = np.polyfit(time[window] - step, vod[window], 1)
+        early = clocked.value_at(time, vod, step + 200e-9)
+        name = "error_line_uv" if setting == 4 else f"error_line_gain{setting}_uv"
+        print(f"settling: gain {setting} output moves {slope:.1f} uV/us from 400 to {LINE_END * 1e9:g} ns")
+        print(f"{name} = {abs(early - (start + slope * 200e-9)) * 1e6:.6g}")
 
 
 def thd(folder):
@@ -296,6 +310,7 @@ PARASITIC_CEILING = 5e-12
 
 PERIOD = 500e-9
 SETTLED = 7.9e-6
+LINE_END = 700e-9
 TONE_START = 10.4e-6
 TONE_SAMPLES = 64
 TONE_CYCLES = 31

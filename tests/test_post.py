@@ -553,20 +553,21 @@ def test_input_current_refuses_a_short_or_garbled_record(tmp_path, monkeypatch):
         post.input_current(tmp_path)
 
 
-def settling_record(folder, tails, hold=500e-9):
+def settling_record(folder, tails, hold=500e-9, droop=0.0):
     """Three amplify phases held low for `hold`, each step decaying to its final value.
 
     tails maps each gain to the error left 200 ns into its phase, from a 40 ns
-    exponential, so the figure has a known answer.
+    exponential, so the figure has a known answer. droop (V/s) tilts every
+    phase's final value by a straight line.
     """
-    time = np.arange(0, 10.45e-6, 1e-9)
+    time = np.arange(0, 10.75e-6, 1e-9)
     clock = np.where(((time - 250e-9) % 500e-9) < 250e-9, 1.2, 0.0) * (time >= 250e-9)
     vod = np.zeros_like(time)
     for gain, start in zip((1, 2, 4), (8.0e-6, 9.0e-6, 10.0e-6)):
         clock[(time > start) & (time < start + hold)] = 0.0
         inside = (time >= start) & (time < start + 1e-6)
         elapsed = time[inside] - start
-        vod[inside] = 0.5 + tails[gain] * np.exp(-(elapsed - 200e-9) / 40e-9)
+        vod[inside] = 0.5 + tails[gain] * np.exp(-(elapsed - 200e-9) / 40e-9) + droop * elapsed
     write_wrdata(folder / "settling.txt", {"time": time, "vclk": clock, "vod": vod,
                                            "xcm": np.full_like(time, 0.42), "vcmi": np.full_like(time, 0.42)})
 
@@ -580,6 +581,8 @@ def test_settling_reads_each_gain_against_its_own_final_value(tmp_path, monkeypa
     assert found["error_gain1_uv"] == pytest.approx(80 * (1 - late), rel=0.02)
     assert found["error_gain2_uv"] == pytest.approx(40 * (1 - late), rel=0.02)
     assert found["error_uv"] == pytest.approx(20 * (1 - late), rel=0.02)
+    assert found["error_line_gain1_uv"] == pytest.approx(80, rel=0.02)
+    assert found["error_line_uv"] == pytest.approx(20, rel=0.02)
     assert found["x_cm_gain4_mv"] == pytest.approx(0.0, abs=1e-9)
 
     # the gains are read in their order, not by size
@@ -589,14 +592,34 @@ def test_settling_reads_each_gain_against_its_own_final_value(tmp_path, monkeypa
     assert found["error_gain1_uv"] < found["error_gain2_uv"] < found["error_uv"]
 
 
+def test_settling_line_leaves_out_a_droop_that_the_final_value_reads(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    late = math.exp(-200e-9 / 40e-9)
+
+    # a falling output adds 200 ns of droop to the row's figure, not to the line's
+    settling_record(tmp_path, {1: 30e-6, 2: 30e-6, 4: 20e-6}, droop=-1e3)
+    post.settling(tmp_path)
+    found = figures(capsys)
+    assert found["error_uv"] == pytest.approx(20 * (1 - late) + 200, rel=0.02)
+    assert found["error_line_uv"] == pytest.approx(20, rel=0.02)
+    assert found["error_line_gain2_uv"] == pytest.approx(30, rel=0.02)
+
+    # a rising one subtracts from it
+    settling_record(tmp_path, {1: 30e-6, 2: 30e-6, 4: 20e-6}, droop=1e3)
+    post.settling(tmp_path)
+    found = figures(capsys)
+    assert found["error_uv"] == pytest.approx(200 - 20 * (1 - late), rel=0.02)
+    assert found["error_line_uv"] == pytest.approx(20, rel=0.02)
+
+
 def test_settling_refuses_a_short_phase_or_record(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     settling_record(tmp_path, {1: 80e-6, 2: 40e-6, 4: 20e-6}, hold=200e-9)
-    with pytest.raises(SystemExit, match="ends within 400 ns"):
+    with pytest.raises(SystemExit, match="ends within 700 ns"):
         post.settling(tmp_path)
     settling_record(tmp_path, {1: 80e-6, 2: 40e-6, 4: 20e-6})
     text = (tmp_path / "settling.txt").read_text().splitlines()
-    (tmp_path / "settling.txt").write_text("\n".join(text[:9500]) + "\n")
+    (tmp_path / "settling.txt").write_text("\n".join(text[:10600]) + "\n")
     with pytest.raises(SystemExit, match="amplify phases"):
         post.settling(tmp_path)
     (tmp_path / "settling.txt").unlink()
