@@ -65,8 +65,8 @@ crossings: setup all
 		cat $(RECORDS)/cross_$$corner/spec/table.md $(RECORDS)/core_$$corner/spec/table.md; \
 	done
 	signoff sim bench/records/filsa.toml settling --corner tt,ss_cold,ff_hot --at vdd=1.14,1.26 --at temp=-40,125 \
-		-j $(SIGNOFF_JOBS) --out $(RECORDS)/cross_supply_temperature
-	cat $(RECORDS)/cross_supply_temperature/spec/values.csv
+		-j $(SIGNOFF_JOBS) --out $(RECORDS)/cross_supply_temperature; \
+		status=$$?; cat $(RECORDS)/cross_supply_temperature/spec/values.csv; exit $$status
 
 # Datasheet curves from the sign-off run in build/signoff, named by RUN
 figures: setup
