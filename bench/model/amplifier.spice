@@ -128,9 +128,12 @@ eservop servop 0 vol='v(vcmi) - 0.5*(v(swing) - v(outp) + v(outn))'
 eservon servon 0 vol='v(vcmi) + 0.5*(v(swing) - v(outp) + v(outn))'
 lholdp xp servop 1g
 lholdn xn servon 1g
+* Keep the CMFB servo inside the rails. Unbounded, the first operating point
+* at ss_cold with the planted input-gate fault found a latched state, vcmfb at
+* 54 V and both outputs near VDD.
 vcommon_base common_base 0 0.6
 vcommon_gain common_gain 0 100
-ecommon servoc 0 vol='v(common_base) + v(common_gain)*((v(outp) + v(outn))/2 - v(vcmo))'
+ecommon servoc 0 vol='max(0, min(vdd, v(common_base) + v(common_gain)*((v(outp) + v(outn))/2 - v(vcmo))))'
 lholdc vcmfb servoc 1g
 
 * Output noise as the SAR samples it, through a noiseless 50 ohm and 2 pF
