@@ -48,8 +48,10 @@ set wr_vecnames
 save v(clk) v(inp) v(inn) i(vinp) i(vinn) v(xfilsa.xarray.wellp) v(xfilsa.xarray.welln)
 
 * Run the ramp, start-up and the two levels
+* A 10 ns step limit read each pin's current within 0.3 nA of a 2 ns one at
+* tt and ss_cold, in four fifths of the time.
 echo "input_current: full scale on each pin, then reversed"
-tran 1n 8.1u 0 2n
+tran 1n 8.1u 0 10n
 let vclk = v(clk)
 let vin_p = v(inp)
 let vin_n = v(inn)

@@ -15,19 +15,26 @@
 
 * Sample clock; v_clock = 0 stops it in the amplify phase for the operating point
 .param v_clock={vdd}
-* The clock stays low from 5 us, so the amplify phase reaches its DC state
+* The clock stays low from 5, 7 and 9 us, so the amplify phase of each gain in
+* turn reaches its DC state, with two track phases at the next gain between them
 vclock clock_pulse 0 pulse(0 {v_clock} 250n 1n 1n 249n 500n)
-vgate clock_gate 0 pwl(0 1 5.1u 1 5.101u 0)
+vgate clock_gate 0 pwl(0 1 5.1u 1 5.101u 0 6.2u 0 6.201u 1 7.1u 1 7.101u 0 8.2u 0 8.201u 1 9.1u 1 9.101u 0)
 bclock clock_source 0 v=v(clock_pulse)*v(clock_gate)
 rclock clock_source clk 100
 
-* Static pins: no calibration, trim at mid-scale, gain 1 unless the runner sets another
+* Static pins: no calibration, trim at mid-scale
 rcal cal 0 1k
+* The transient steps the gain from 1 to 2 to 4, 10 ns into the first track
+* phase after each held amplify phase; the runner sets gain_sweep = 0 and holds
+* the pins at one setting for the operating point
+.param gain_sweep=1
 .param gain0_level=0 gain1_level=0
-vgain0 gain0_source 0 {gain0_level*vdd}
-vgain1 gain1_source 0 {gain1_level*vdd}
+bgain0 gain0_source 0 v=v(vdd)*({gain_sweep}*(u(time-6.26u)-u(time-8.26u)) + {(1-gain_sweep)*gain0_level})
+bgain1 gain1_source 0 v=v(vdd)*({gain_sweep}*u(time-8.26u) + {(1-gain_sweep)*gain1_level})
 rgain0 gain0_source gain0 1k
 rgain1 gain1_source gain1 1k
+cgain0 gain0 0 1p
+cgain1 gain1 0 1p
 
 rtrim5 vdd trim5 1k
 rntrim5 ntrim5 0 1k
@@ -97,10 +104,21 @@ set num_threads=1
 set xtrtol=7
 save v(outp) v(outn)
 
-* Run into a long amplify phase and keep every node voltage
-echo "stability: transient to the amplify phase"
-tran 1n 6.1u 0 2n
-wrnodev nodes.txt
+* Run into a long amplify phase at gains 1, 2 and 4 in turn, and keep every
+* node voltage at the end of each
+* A 10 ns step limit left the kept voltages of the outputs, X and o1 within
+* 3 uV of a 2 ns one, in three quarters of the time (gain 1 at tt).
+echo "stability: transient to the amplify phase at gains 1, 2 and 4"
+stop when time > 6.1u
+tran 1n 10.1u 0 10n
+wrnodev nodes_gain1.txt
+delete all
+stop when time > 8.1u
+resume
+wrnodev nodes_gain2.txt
+delete all
+resume
+wrnodev nodes_gain4.txt
 .endc
 
 .end

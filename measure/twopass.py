@@ -263,6 +263,17 @@ def holds(bench, nodes):
     return values
 
 
+def held_state(nodes, setting):
+    """Fail unless the kept voltages are a held amplify phase with the gain pins at the setting."""
+    supply = nodes["vdd"]
+    for pin, level in zip(("gain0", "gain1"), GAIN_PINS[setting]):
+        if abs(nodes[pin] - level * supply) > 0.1 * supply:
+            raise SystemExit(f"twopass: {pin} at {nodes[pin]:.3f} V in the state kept for gain {setting}")
+    if nodes["clk"] > 0.1 * supply:
+        raise SystemExit(f"twopass: clk at {nodes['clk']:.3f} V in the state kept for gain {setting}, "
+                         "not in the amplify phase")
+
+
 def gain_pins(circuit, setting):
     """The circuit with its gain pins at one setting."""
     default = ".param gain0_level=0 gain1_level=0"
@@ -272,14 +283,9 @@ def gain_pins(circuit, setting):
     return circuit.replace(default, f".param gain0_level={levels[0]} gain1_level={levels[1]}")
 
 
-def passes(folder, bench, start, circuit, transient, second, header, netlist, cells, split=True):
-    """The transient, the held operating point and the small-signal runs of one state, in one folder."""
+def passes(folder, bench, start, circuit, nodes, second, header, netlist, cells, split=True):
+    """The held operating point and the small-signal runs of one state of the transient, in one folder."""
     folder.mkdir(parents=True, exist_ok=True)
-
-    # run the transient into a long amplify phase
-    print(f"twopass: {bench} transient in {folder.name}")
-    run(folder, "transient", "\n".join(start + [circuit, f".include {header}", transient, ".end", ""]))
-    nodes = node_voltages(folder / "nodes.txt")
     code = trim_code(nodes, nodes["vdd"])
     print(f"trim_code_transient = {code}")
 
@@ -289,7 +295,7 @@ def passes(folder, bench, start, circuit, transient, second, header, netlist, ce
         print(f"twopass: {name} = {value * 1e3:.4f} mV")
     nodeset = [f".nodeset v({node}) = {value!r}" for node, value in nodes.items()]
     overrides = [".param " + " ".join(f"{name}={value!r}" for name, value in values.items()),
-                 f".param v_start={nodes['vdd']!r} i_start=10u in_start=0.6 v_clock=0"]
+                 f".param v_start={nodes['vdd']!r} i_start=10u in_start=0.6 v_clock=0 gain_sweep=0"]
     if bench in LOGIC:
         circuit = hold_logic(circuit, nodes, LOGIC[bench])
     run(folder, "small_signal", "\n".join(start + [circuit, *nodeset, *overrides, f".include {header}", second, ".end", ""]))
@@ -346,10 +352,16 @@ def main(argv):
         netlist = str(opened)
     start = [f"* Filsa {bench}", f".include {netlist}", f".include {cells}"]
 
+    # one transient into a long amplify phase at each gain in turn
+    print(f"twopass: {bench} transient at gains {', '.join(str(setting) for setting in GAIN_PINS)}")
+    run(folder, "transient", "\n".join(start + [circuit, f".include {header}", transient, ".end", ""]))
+
     # every gain in a folder of its own, the noise budget's stage split at gain 1
     for setting in GAIN_PINS:
         state = folder / f"gain{setting}"
-        passes(state, bench, start, gain_pins(circuit, setting), transient, second, header, netlist, cells,
+        nodes = node_voltages(folder / f"nodes_gain{setting}.txt")
+        held_state(nodes, setting)
+        passes(state, bench, start, gain_pins(circuit, setting), nodes, second, header, netlist, cells,
                split=setting == 1)
         if bench == "noise":
             post.noise_figures(state, setting)

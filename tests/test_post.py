@@ -308,6 +308,15 @@ def test_twopass_node_voltages_and_holds(tmp_path):
         twopass.node_voltages(tmp_path / "empty.txt")
 
 
+def test_twopass_kept_state_must_be_held_at_its_gain():
+    held = {"vdd": 1.2, "clk": 0.0, "gain0": 1.2, "gain1": 0.0}
+    twopass.held_state(held, 2)
+    with pytest.raises(SystemExit, match="gain0 at 1.200 V in the state kept for gain 4"):
+        twopass.held_state(held, 4)
+    with pytest.raises(SystemExit, match="not in the amplify phase"):
+        twopass.held_state({**held, "clk": 1.2}, 2)
+
+
 GAIN_ERRORS = {1: 0.3e-2, 2: -0.5e-2, 4: 0.8e-2}
 
 
