@@ -29,18 +29,18 @@ Everything in the signal path is hand-written SPICE on the kit's sg13_lv transis
                                    +------+
 ```
 
-CLK high is the track phase and CLK low the amplify phase. The top-plate switches open first, on an early phase, so the sampling instant does not depend on the input. The gain select also switches the OTA's Cc segments and, at gains 1 and 2, a 3 pF load on each output. The input transmission gates are 1300/1300 um, and the wells of their PMOS follow the input while tracking and return to VDD in the amplify phase. The devices that pull a well to VDD sit in a well of their own on VDD, so no junction at a supply lies inside a well that follows the input, and an input pin draws well under 1 uA. In the amplify phase the bottom plates of Cs are shorted and held at a half-supply tap of the array's own, so X cannot follow the output common mode. The output and the OTA's first stage are reset in every track phase. During calibration the inputs are disconnected, the OTA integrates its own offset for 250 ns while CLK is high, and the comparator decides at the falling edge.
+CLK high is the track phase and CLK low the amplify phase. The top-plate switches open first, on an early phase, so the sampling instant does not depend on the input. The gain select also switches the OTA's Cc segments and, at gains 1 and 2, a 3 pF load on each output. The input transmission gates are 1300/1300 um, and the wells of their PMOS follow the input while tracking and return to VDD in the amplify phase. The devices that pull a well to VDD sit in a well of their own on VDD, so no junction at a supply lies inside a well that follows the input, and at the end of the track phase an input pin draws only leakage. Every track phase also draws the charge of Cs from the pin. In the amplify phase the bottom plates of Cs are shorted and held at a half-supply tap of the array's own, so X cannot follow the output common mode. The output and the OTA's first stage are reset in every track phase. During calibration the inputs are disconnected, the OTA integrates its own offset for 250 ns while CLK is high, and the comparator decides at the falling edge.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.2 V nominal, 1.14 to 1.26 V |
-| INP, INN | input | differential input, common mode 0.6 V, full scale plus or minus 0.5 V divided by the gain; each pin draws at most 0.18 uA at the ends of its range |
+| INP, INN | input | differential input, common mode 0.6 V, full scale plus or minus 0.5 V divided by the gain; leakage at most 0.13 uA at the end of the track phase (ss_cold), and each track phase also draws the charge of Cs from the pin |
 | OUTP, OUTN | output | common mode VDD/2, each side VDD/2 plus or minus 0.25 V at full scale, 2 pF load per side |
 | CLK | input | 2 MHz sample clock, 50 percent duty; high is the track phase |
 | RSTN | input | active low; its release starts the calibration |
-| GAIN0, GAIN1 | input | static; 00 gain 1, 01 gain 2, 10 gain 4, 11 reserved for gain 8 |
+| GAIN0, GAIN1 | input | gain select, 00 gain 1, 01 gain 2, 10 gain 4, 11 reserved for gain 8; change them only in a track phase, and discard the sample of that cycle |
 | IBIAS | input | 10 uA bias current, sunk to VSS by the bench |
 | DONE | output | calibration done; rises on the 23rd clock edge after RSTN is released (two synchroniser edges and 21 logic cycles) |
 | TLOAD | input | trim override, active high, with a 210 kohm pull-down; hold it high over at least two rising CLK edges. The code on TCODE lands on the third rising edge after TLOAD rises (the fifth after RSTN is released, if TLOAD is already high), any search ends and DONE rises. The code is then held until the next reset. |

@@ -34,11 +34,11 @@ The input is sampled on a fixed 6 pF per side. That capacitance was sized once, 
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.2 V nominal, 1.14 to 1.26 V |
-| INP, INN | input | differential input, common mode 0.6 V, full scale plus or minus 0.5 V divided by the gain; each pin draws at most 0.18 uA at the ends of its range (ff_hot) |
+| INP, INN | input | differential input, common mode 0.6 V, full scale plus or minus 0.5 V divided by the gain; leakage at most 0.13 uA at the end of the track phase (ss_cold), and each track phase also draws the charge of Cs from the pin |
 | OUTP, OUTN | output | common mode VDD/2, each side VDD/2 plus or minus 0.25 V at full scale, for a load of 2 pF per side |
 | CLK | input | 2 MHz sample clock, 50 percent duty; high is the track phase |
 | RSTN | input | active low; its release starts the calibration |
-| GAIN0, GAIN1 | input | gain select, changed only in the track phase |
+| GAIN0, GAIN1 | input | gain select; change them only in a track phase, and discard the sample of that cycle |
 | IBIAS | input | 10 uA bias current, sunk to VSS |
 | DONE | output | calibration done, on the 23rd rising CLK edge after RSTN is released |
 | TLOAD | input | trim override request, active high, 210 kohm pull-down |
@@ -47,7 +47,7 @@ The input is sampled on a fixed 6 pF per side. That capacitance was sized once, 
 
 ## Operation
 
-CLK high is the track phase and CLK low the amplify phase. While CLK is high, the bottom plates of Cs follow INP and INN through the input transmission gates, the top plates (X+ and X-) are held at VCMI, and the OTA's outputs and its first stage are reset. An early phase opens the top-plate switches before the input gates, so the sampling instant does not depend on the input. The wells of the input gates' PMOS follow the input while CLK is high and return to VDD while it is low. The devices that pull them to VDD sit in a well of their own, so an input pin draws only leakage. While CLK is low, the bottom plates of both sides are shorted and held at a half-supply tap of the array, the OTA closes its loop through the selected feedback units, and the output settles to the gain times the sampled input. The SAR samples the output at the next rising edge of CLK, 250 ns into the amplify phase.
+CLK high is the track phase and CLK low the amplify phase. While CLK is high, the bottom plates of Cs follow INP and INN through the input transmission gates, the top plates (X+ and X-) are held at VCMI, and the OTA's outputs and its first stage are reset. An early phase opens the top-plate switches before the input gates, so the sampling instant does not depend on the input. The wells of the input gates' PMOS follow the input while CLK is high and return to VDD while it is low. The devices that pull them to VDD sit in a well of their own, so at the end of the track phase an input pin draws only leakage. Every track phase also draws the charge of Cs from the pin, so a source or anti-alias filter must supply it. While CLK is low, the bottom plates of both sides are shorted and held at a half-supply tap of the array, the OTA closes its loop through the selected feedback units, and the output settles to the gain times the sampled input. The SAR samples the output at the next rising edge of CLK, 250 ns into the amplify phase.
 
 GAIN1 and GAIN0 select the feedback capacitance and the OTA's compensation:
 
@@ -58,7 +58,7 @@ GAIN1 and GAIN0 select the feedback capacitance and the OTA's compensation:
 | 10 | 4 | 1.5 pF | 5.6 pF | none |
 | 11 | reserved for a later gain of 8 | 0.75 pF | 3.0 pF | none |
 
-Change them only in the track phase.
+Change them only in a track phase, and discard the sample of that cycle.
 
 ## Compensation
 
