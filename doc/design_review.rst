@@ -352,13 +352,13 @@ covers it. No limit of the specification was eased to close a finding.
        followed the resistor corner while 1/gm2 followed the transistors.
      - serious
      - Cc is four segments per side, switched by the static gain selects:
-       11.5, 8.7, 5.6 and 3.0 pF at gains 1, 2, 4 and 8, each segment with
-       its own Rz at Rz Cc = 8.1 ns. A 3 pF load is switched onto each
+       11.5, 7.5, 4.6 and 3.0 pF at gains 1, 2, 4 and 8 (N1), each segment
+       with its own Rz at Rz Cc = 8.1 ns. A 3 pF load is switched onto each
        output at gains 1 and 2. The OTA is redrawn with the segments, the
        load and the constant-gm bias.
      - noise, settling and stability benches at every gain and corner (rows
        noise_aim, settling_gain1, settling_gain2, phase_margin_gain2,
-       phase_margin_gain4 and power_aim), clean-clone CI run of commit 02217e2; make crossings
+       phase_margin_gain4 and power_aim), clean-clone CI run of commit 5c46a51; make crossings
        (doc/records.md, "Crossings")
    * - H6
      - The pending list called the gain-4 settling (271 uV) and the OTA's
@@ -379,7 +379,7 @@ covers it. No limit of the specification was eased to close a finding.
        biased by a beta multiplier in the OTA whose resistor is the same
        2 um rppd, so gm2 Rz holds over the corners. The cell starts from a
        0.15 uA trickle from IBIAS and has no zero-current state. The segment
-       switches read 0.032 to 0.041 of their Rz at ss_cold.
+       switches read 0.024 to 0.059 of their Rz at ss_cold.
      - settling and stability benches at every gain, corner and crossing;
        startup bench (row bias_startup) at every corner;
        bench/blocks/segment_switch.spice at ss_cold
@@ -387,12 +387,18 @@ covers it. No limit of the specification was eased to close a finding.
      - Gain 4 read 85.2 uV at ss_cold, so a loop a few percent slower
        would spend the whole 122 uV, and gain 1 slews longer.
      - serious
-     - The rule is one-sided. By beta gm1 / Cc gains 1 and 2 are 26 and 9
-       percent faster than gain 4. Measured, gain 2's crossover is 0.99 to
-       1.07 times gain 4's because of its 3 pF load. Each gain has its own
-       settling row. Gain 1's Cc was first 14 pF and
+     - The rule is one-sided. By beta gm1 / Cc gains 1 and 2 are each 4
+       percent faster than gain 4 (N1). Measured, their crossovers are 0.82
+       to 1.00 times gain 4's because of their 3 pF load. Each gain has its
+       own settling row. Gain 1's Cc was first 14 pF and
        settled to 153.7 uV at the fast, hot, low-supply crossing through a
        common-mode tail, so it was cut to 11.5 pF and the CMFB's sense
        capacitors raised to 500 fF.
-     - settling rows at gains 1, 2 and 4 at every corner, clean-clone CI run of commit 02217e2; make
+     - settling rows at gains 1, 2 and 4 at every corner, clean-clone CI run of commit 5c46a51; make
        crossings
+   * - N1
+     - Gain 4, slowest by beta gm1 / Cc, read 149.8 uV at ss
+       transistors, 1.14 V, 125 C, wcs passives.
+     - serious
+     - Cc 4.6 pF at gain 4, 7.5 pF at gain 2.
+     - row settling_slow_hot, CI run 5c46a51; make crossings

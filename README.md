@@ -1,6 +1,6 @@
 # Filsa
 
-Filsa is a fully differential switched-capacitor sample-and-hold with gains of 1, 2 and 4 on IHP SG13G2. It drives the 12-bit SAR converter of a data-acquisition chip at 2 MS/s, with 2 pF per side in place of the SAR's array, and calibrates its own offset after every reset. The input is sampled on a fixed 6 pF per side, sized once from the sqrt(kT/C) budget at 125 C, and each gain is made by switching feedback capacitance, so the sampled noise does not change with the gain. A 6-bit trim DAC in the OTA's first stage is set by a successive-approximation search that runs on the sample clock after reset release. The OTA's Miller capacitance is split into segments that the gain select switches (11.5, 8.7 and 5.6 pF at gains 1, 2 and 4), with a zero resistor in each segment, and its second stage is biased at constant gm from the same polysilicon resistor, so the zero follows the second stage over process, supply and temperature.
+Filsa is a fully differential switched-capacitor sample-and-hold with gains of 1, 2 and 4 on IHP SG13G2. It drives the 12-bit SAR converter of a data-acquisition chip at 2 MS/s, with 2 pF per side in place of the SAR's array, and calibrates its own offset after every reset. The input is sampled on a fixed 6 pF per side, sized once from the sqrt(kT/C) budget at 125 C, and each gain is made by switching feedback capacitance, so the sampled noise does not change with the gain. A 6-bit trim DAC in the OTA's first stage is set by a successive-approximation search that runs on the sample clock after reset release. The OTA's Miller capacitance is split into segments that the gain select switches (11.5, 7.5 and 4.6 pF at gains 1, 2 and 4), with a zero resistor in each segment, and its second stage is biased at constant gm from the same polysilicon resistor, so the zero follows the second stage over process, supply and temperature.
 
 Everything in the signal path is hand-written SPICE on the kit's sg13_lv transistors, cap_cmim capacitors and rppd resistors. The clock generator uses the kit's sg13g2_stdcell cells by instance. The search is synthesisable SystemVerilog, and it runs inside the same ngspice transient through d_cosim and Verilator. The OTA, its CMFB and the trim DAC are drawn by klayout.db scripts, and every whole-circuit bench simulates their extracted layout.
 
@@ -49,33 +49,33 @@ CLK high is the track phase and CLK low the amplify phase. The top-plate switche
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 02217e2 (2026-12-26), which ended in SIGNOFF PASS for both `signoff/core.toml` and `signoff/filsa.toml` after 22.9 minutes of wall-clock time on 8 cores, with 292 pytest tests passed. The tables are the two runs' spec/table.md, copied as signoff wrote them. Later commits change only documents (this README, the datasheet, its curves and layout pictures, the design notes, the review table and the records) and comments (in `circuit/ota.spice` and one docstring in `measure/post.py`). A second clean-clone run on commit f3c6c1c, which has the netlist's comments, gave the same two tables to the last digit and SIGNOFF PASS for both configurations in 22.8 minutes on 8 cores.
+Every figure below comes from one clean-clone run of `.ci/run` on commit 5c46a51 (2026-12-26), which ended in SIGNOFF PASS for both `signoff/core.toml` and `signoff/filsa.toml` after 24.4 minutes of wall-clock time on 8 cores, with 294 pytest tests passed. The tables are the two runs' spec/table.md, copied as signoff wrote them. Later commits change only documents (this README, the datasheet, its curves and the OTA's layout picture, the design notes, the review table, the records and the notes of the block benches) and the wording of one open item in `signoff/pending`.
 
 In the whole-circuit table the OTA, the CMFB and the trim DAC are simulated from their extracted layout, and the capacitor array, the comparator, the clock generator and the bias block from their schematic, which is why signoff marks the rows "on the schematic". The calibration logic runs through d_cosim. The THD, SNDR and agreement rows come from the real-number model, parameterised from block runs on the extracted core at each corner. The logic rows come from Icarus and the slack and route rows from the stock OpenROAD flow. The noise at gains 2 and 4 is printed and gates nothing, because at ff_hot most of it lies far below the sample rate (Design notes, "Noise at gains 2 and 4"). `doc/datasheet.md` sets every row out with its source.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Input-referred noise at gain 1, estimate from .noise plus sampled kT/C | at most 150 | 117.5 | uV | ff_hot | 85.952 | 117.5 | met on the schematic |
-| Input-referred noise at gain 1, stretch goal | at most 110 | 117.5 | uV | ff_hot | 85.952 | 117.5 | missed on the schematic (stretch) |
-| Output error 200 ns into amplification, gain 4, full-scale step | at most 122 | 67.816 | uV | ss_cold | 14.419 | 67.816 | met on the schematic |
-| Input-referred offset after start-up calibration, magnitude | at most 1000 | 409.48 | uV | ff_hot sample 6 | 13.216 | 409.48 | met on the schematic |
-| Input-referred offset before trim, printed | no limit | 1027.1 | uV | tt sample 1 | -1540.1 | 1642.2 | measured on the schematic (stretch) |
+| Input-referred noise at gain 1, estimate from .noise plus sampled kT/C | at most 150 | 117.43 | uV | ff_hot | 85.962 | 117.43 | met on the schematic |
+| Input-referred noise at gain 1, stretch goal | at most 110 | 117.43 | uV | ff_hot | 85.962 | 117.43 | missed on the schematic (stretch) |
+| Output error 200 ns into amplification, gain 4, full-scale step | at most 122 | 38.038 | uV | ff_hot | 13.572 | 38.038 | met on the schematic |
+| Input-referred offset after start-up calibration, magnitude | at most 1000 | 407.07 | uV | ff_hot sample 5 | 12.8 | 407.07 | met on the schematic |
+| Input-referred offset before trim, printed | no limit | -1501.3 | uV | tt sample 1 | -1761.9 | 1204.5 | measured on the schematic (stretch) |
 | Clock cycles from reset release to the done flag | at most 40 | 22.505 | cycles | ss_cold sample 1 | 22.505 | 22.505 | met on the schematic |
-| Gain 1 error from nominal, magnitude | at most 1 | 0.082312 | % | ff_hot sample 4 | 0.0010174 | 0.082312 | met on the schematic |
-| Gain 2 error from nominal, magnitude | at most 1 | 0.127 | % | ff_hot sample 4 | 0.012958 | 0.127 | met on the schematic |
-| Gain 4 error from nominal, magnitude | at most 1 | 0.19641 | % | ff_hot sample 9 | 0.03256 | 0.19641 | met on the schematic |
-| Phase margin of the differential loop at gain 1 | at least 60 | 71.998 | deg | ff_hot | 71.998 | 76.23 | met on the schematic |
-| Phase margin of the common-mode feedback loop | at least 45 | 90.482 | deg | ff_hot | 90.482 | 92.377 | met on the schematic |
-| OTA and CMFB start from zero supply: output common mode within 10 mV of target | at most 10 | 6.8133 | us | ss_cold | 5.0048 | 6.8133 | met on the schematic |
-| Supply power at 2 MS/s | at most 2 | 1.1984 | mW | tt | 1.1984 | 1.1984 | met on the schematic |
-| Held output against gain times input, typical, whole circuit | at most 0.5 | 0.085154 | %FS | tt | 0.085154 | 0.085154 | met on the schematic |
-| Held output against gain times input, every corner, whole circuit | at most 1 | 0.12016 | %FS | ff_hot | 0.076612 | 0.12016 | met on the schematic |
+| Gain 1 error from nominal, magnitude | at most 1 | 0.079015 | % | ff_hot sample 4 | 0.0014745 | 0.079015 | met on the schematic |
+| Gain 2 error from nominal, magnitude | at most 1 | 0.12232 | % | ff_hot sample 4 | 0.015943 | 0.12232 | met on the schematic |
+| Gain 4 error from nominal, magnitude | at most 1 | 0.2064 | % | ff_hot sample 9 | 0.034549 | 0.2064 | met on the schematic |
+| Phase margin of the differential loop at gain 1 | at least 60 | 71.707 | deg | ff_hot | 71.707 | 75.853 | met on the schematic |
+| Phase margin of the common-mode feedback loop | at least 45 | 90.361 | deg | ff_hot | 90.361 | 92.259 | met on the schematic |
+| OTA and CMFB start from zero supply: output common mode within 10 mV of target | at most 10 | 6.7895 | us | ss_cold | 5.0013 | 6.7895 | met on the schematic |
+| Supply power at 2 MS/s | at most 2 | 1.1986 | mW | tt | 1.1986 | 1.1986 | met on the schematic |
+| Held output against gain times input, typical, whole circuit | at most 0.5 | 0.086387 | %FS | tt | 0.086387 | 0.086387 | met on the schematic |
+| Held output against gain times input, every corner, whole circuit | at most 1 | 0.12127 | %FS | ff_hot | 0.077184 | 0.12127 | met on the schematic |
 | THD at gain 1, 0.8 Vpp differential, coherent tone at 970.7 kHz (model) | at most -70 | -76.082 | dBc | ss_cold | -97.97 | -76.082 | met on the schematic |
 | THD at gain 1, stretch goal (model) | at most -76 | -76.082 | dBc | ss_cold | -97.97 | -76.082 | met on the schematic (stretch) |
-| SNDR at gain 1, recorded (model) | no limit | 69.091 | dB | tt | 67.511 | 69.308 | measured on the schematic (stretch) |
-| Model against transistors on a 16-step ramp, largest difference | at most 0.05 | 0.017756 | %FS | ff_hot | 0.0023367 | 0.017756 | met on the schematic |
-| Residual offset, calibrated at 27 C, moved to -40 C | no limit | 51.258 | uV | tt sample 1 | -126.73 | 496.71 | measured on the schematic (stretch) |
-| Residual offset, calibrated at 27 C, moved to 125 C | no limit | 87.791 | uV | tt sample 1 | -273.69 | 822.25 | measured on the schematic (stretch) |
+| SNDR at gain 1, recorded (model) | no limit | 69.095 | dB | tt | 67.516 | 69.312 | measured on the schematic (stretch) |
+| Model against transistors on a 16-step ramp, largest difference | at most 0.05 | 0.01727 | %FS | ff_hot | 0.0032127 | 0.01727 | met on the schematic |
+| Residual offset, calibrated at 27 C, moved to -40 C | no limit | -111.81 | uV | tt sample 1 | -111.81 | 312.51 | measured on the schematic (stretch) |
+| Residual offset, calibrated at 27 C, moved to 125 C | no limit | 471.39 | uV | tt sample 1 | -19.216 | 711.07 | measured on the schematic (stretch) |
 | Self-checking cocotb bench against the model, failed checks | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Worst setup slack, slow corner | at least 0 | 198.29 | ns | tt | 198.29 | 198.29 | met |
@@ -83,27 +83,28 @@ In the whole-circuit table the OTA, the CMFB and the trim DAC are simulated from
 | Worst setup slack, fast corner | at least 0 | 198.73 | ns | tt | 198.73 | 198.73 | met |
 | Worst hold slack, fast corner | at least 0 | 0.198 | ns | tt | 0.198 | 0.198 | met |
 | Detailed-route violations of the hardened logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Phase margin of the OTA's first-stage common-mode loop, amplify phase at gain 1 | at least 45 | 64.011 | deg | ff_hot | 64.011 | 71.765 | met on the schematic |
-| Output error 200 ns into amplification, gain 1, full-scale step | at most 122 | 40.399 | uV | ff_hot | 31.293 | 40.399 | met on the schematic |
-| Output error 200 ns into amplification, gain 2, full-scale step | at most 122 | 39.443 | uV | ff_hot | 13.224 | 39.443 | met on the schematic |
-| Phase margin of the differential loop at gain 2 | at least 60 | 79.842 | deg | ff_hot | 79.842 | 86.243 | met on the schematic |
-| Phase margin of the differential loop at gain 4 | at least 60 | 90.254 | deg | ff_hot | 90.254 | 101.27 | met on the schematic |
-| Input-referred noise at gain 2, estimate from .noise plus sampled kT/C, printed | no limit | 71.909 | uV | tt | 62.096 | 140.72 | measured on the schematic (stretch) |
-| Input-referred noise at gain 4, estimate from .noise plus sampled kT/C, printed | no limit | 63.088 | uV | tt | 54.189 | 155.17 | measured on the schematic (stretch) |
-| Input-referred noise at gain 1, estimate, the design's aim below the specification's 150 uV | at most 120 | 117.5 | uV | ff_hot | 85.952 | 117.5 | met on the schematic |
-| Supply power at 2 MS/s, the design's aim below the specification's 2 mW | at most 1.5 | 1.1984 | mW | tt | 1.1984 | 1.1984 | met on the schematic |
-| Second-stage constant-gm bias within 5 mV of its final level after a start from zero supply | at most 10 | 2.2334 | us | ss_cold | 1.1362 | 2.2334 | met on the schematic |
-| Held output change with the sign of the previous sample, half an LSB of 12 bits on 1 V | at most 122 | 1.1291 | uV | ff_hot | 0.97013 | 1.1291 | met on the schematic |
+| Phase margin of the OTA's first-stage common-mode loop, amplify phase at gain 1 | at least 45 | 63.954 | deg | ff_hot | 63.954 | 71.723 | met on the schematic |
+| Output error 200 ns into amplification, gain 1, full-scale step | at most 122 | 41.067 | uV | ff_hot | 31.579 | 41.067 | met on the schematic |
+| Output error 200 ns into amplification, gain 4, full-scale step, slow transistors at 1.14 V and 125 C with wcs passives | at most 122 | 30.813 | uV | ss_cold temp=125 | 30.813 | 30.813 | met on the schematic |
+| Output error 200 ns into amplification, gain 2, full-scale step | at most 122 | 31.911 | uV | ff_hot | 12.064 | 31.911 | met on the schematic |
+| Phase margin of the differential loop at gain 2 | at least 60 | 78.776 | deg | ff_hot | 78.776 | 86.16 | met on the schematic |
+| Phase margin of the differential loop at gain 4 | at least 60 | 89.475 | deg | ff_hot | 89.475 | 101.1 | met on the schematic |
+| Input-referred noise at gain 2, estimate from .noise plus sampled kT/C, printed | no limit | 73.862 | uV | tt | 64.169 | 141.99 | measured on the schematic (stretch) |
+| Input-referred noise at gain 4, estimate from .noise plus sampled kT/C, printed | no limit | 65.73 | uV | tt | 56.83 | 155.25 | measured on the schematic (stretch) |
+| Input-referred noise at gain 1, estimate, the design's aim below the specification's 150 uV | at most 120 | 117.43 | uV | ff_hot | 85.962 | 117.43 | met on the schematic |
+| Supply power at 2 MS/s, the design's aim below the specification's 2 mW | at most 1.5 | 1.1986 | mW | tt | 1.1986 | 1.1986 | met on the schematic |
+| Second-stage constant-gm bias within 5 mV of its final level after a start from zero supply | at most 10 | 2.2329 | us | ss_cold | 1.1348 | 2.2329 | met on the schematic |
+| Held output change with the sign of the previous sample, half an LSB of 12 bits on 1 V | at most 122 | 1.3396 | uV | ff_hot | 0.8197 | 1.3396 | met on the schematic |
 | Third-harmonic share of the input switch's tracking error, 0.8 Vpp differential at 970.7 kHz | at most -76 | -76.919 | dBc | ss_cold | -99.414 | -76.919 | met on the schematic |
-| Current into an input pin held at 0.35 or 0.85 V, mean of the last 50 ns of the track phase, magnitude | at most 1 | 0.1262 | uA | ss_cold | 0.089336 | 0.1262 | met on the schematic |
-| Input switch well against its input pin at the end of the track phase, magnitude | at most 20 | 0.02161 | mV | ff_hot | 3.118e-06 | 0.02161 | met on the schematic |
+| Current into an input pin held at 0.35 or 0.85 V, mean of the last 50 ns of the track phase, magnitude | at most 1 | 0.13037 | uA | ss_cold | 0.093663 | 0.13037 | met on the schematic |
+| Input switch well against its input pin at the end of the track phase, magnitude | at most 20 | 0.021608 | mV | ff_hot | 3.9878e-06 | 0.021608 | met on the schematic |
 
 The drawn cells alone, extracted, with the project's own rule script:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | OTA open-loop differential gain, least over VCMO plus or minus 0.25 V per side | at least 66 | 69.655 | dB | ff_hot | 69.655 | 77.07 | met |
-| Output common mode against vcmo after settling, drawn CMFB, magnitude | at most 10 | 6.7859 | mV | ss_cold | 2.5399 | 6.7859 | met |
+| Output common mode against vcmo after settling, drawn CMFB, magnitude | at most 10 | 6.7868 | mV | ss_cold | 2.5276 | 6.7868 | met |
 | Trim DAC step between adjacent codes against the mean step, drawn trim DAC, worst of 63 | at most 0.5 | 0.0096593 | LSB | ss_cold | 0.0029265 | 0.0096593 | met |
 | N+ active outside NWell farther than 20 um from a substrate tie (LU.b), every drawn cell | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | Metal1 space under 0.22 um beside a line wider than 0.3 um over a run above 1 um (M1.e), every drawn cell | at most 0 | 0 | violations | tt | 0 | 0 | met |
@@ -137,7 +138,7 @@ You need the machine image with ngspice 45, Verilator, Icarus Verilog, Yosys, Op
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/filsa.toml` | models | every row of the specification, from `signoff/filsa.limits.toml`, a locked copy that is never edited here: the whole circuit's rows, the model's THD, SNDR and agreement, the drift, the logic's testbench and reset test and its hardening, and the project's own rows (settling at gains 1 and 2, the differential margin at gains 2 and 4, the noise and power aims, the start of the second stage's constant-gm bias, memory, the input switch's third harmonic, the first-stage common-mode margin, the input current and the input well, and the noise at gains 2 and 4, printed). Four planted faults (a CMFB reference on the wrong tap, an input gate's PMOS on the wrong phase, a well-hold PMOS with its bulk on the switched well, the search's keep decision inverted) must each fail their row |
+| `signoff/filsa.toml` | models | every row of the specification, from `signoff/filsa.limits.toml`, a locked copy that is never edited here: the whole circuit's rows, the model's THD, SNDR and agreement, the drift, the logic's testbench and reset test and its hardening, and the project's own rows (settling at gains 1 and 2, settling at gain 4 with slow transistors at 1.14 V and 125 C and wcs passives, the differential margin at gains 2 and 4, the noise and power aims, the start of the second stage's constant-gm bias, memory, the input switch's third harmonic, the first-stage common-mode margin, the input current and the input well, and the noise at gains 2 and 4, printed). Four planted faults (a CMFB reference on the wrong tap, an input gate's PMOS on the wrong phase, a well-hold PMOS with its bulk on the switched well, the search's keep decision inverted) must each fail their row |
 | `signoff/core.toml` | analog | DRC, LVS and extraction of the drawn OTA, CMFB and trim DAC, one row on each block alone, and the project's own measure of LU.b and the wide-metal spacing rules; a planted missing via in the CMFB must fail LVS |
 
 Both run their benches at the three corners below, with a fixed-seed mismatch run of 10 samples where the specification asks for one.
@@ -156,39 +157,39 @@ signoff sim signoff/filsa.toml settling --corner tt
 
 ## Benches
 
-Most benches are plain ngspice decks in `bench/` that include the whole circuit, `circuit/filsa.spice`, ramp the supply from zero, feed the clock through 100 ohm with 1 ns edges, the inputs through 50 ohm, and IBIAS from a current source with 10 Mohm and 1 pF. A Python script in `measure/` reads the waveforms that the deck writes and prints the figures. The noise, stability, drift, model and agreement benches are commands in `measure/` that write their own decks around the cells that signoff supplies. The model bench simulates block decks (`bench/model/`) and then the real-number model in Icarus. The logic bench (`bench/logic/`) runs cocotb and Icarus, and the flow bench runs `flow/harden.sh`. The drawn cells' own benches are in `bench/core/`. Every whole-circuit deck except the THD record sets `xtrtol` back to ngspice's default trtol of 7, which ngspice lowers to 1 whenever XSPICE devices are present. The only XSPICE devices are the logic's bridges and d_cosim, which hold no charge, and the change halved the time points while the held outputs moved by a few microvolts at most (calibration at tt and ss_cold, drift, agreement, start-up, power and settling at tt, each against the same run with trtol 1).
+Most benches are plain ngspice decks in `bench/` that include the whole circuit, `circuit/filsa.spice`, ramp the supply from zero, feed the clock through 100 ohm with 1 ns edges, the inputs through 50 ohm, and IBIAS from a current source with 10 Mohm and 1 pF. That board, `bench/board.spice`, also sets ngspice's charge tolerance to 5e-14, five times its default, for about a fifth fewer Newton iterations (Design notes, "Time steps for CI time"). A Python script in `measure/` reads the waveforms that the deck writes and prints the figures. The noise, stability, drift, model and agreement benches are commands in `measure/` that write their own decks around the cells that signoff supplies. The model bench simulates block decks (`bench/model/`) and then the real-number model in Icarus. The logic bench (`bench/logic/`) runs cocotb and Icarus, and the flow bench runs `flow/harden.sh`. The drawn cells' own benches are in `bench/core/`. Every whole-circuit deck except the THD record sets `xtrtol` back to ngspice's default trtol of 7, which ngspice lowers to 1 whenever XSPICE devices are present. The only XSPICE devices are the logic's bridges and d_cosim, which hold no charge, and the change halved the time points while the held outputs moved by a few microvolts at most (calibration at tt and ss_cold, drift, agreement, start-up, power and settling at tt, each against the same run with trtol 1).
 
 The measured cost of each bench in the run above (one run on each of the 8 cores, `make signoff`), each run's minutes taken from the times of the files in its run folder:
 
 | Bench | Runs | Simulated | Minutes each | CPU minutes |
 |---|---|---|---|---|
-| calibration | 30 | supply ramp, 23 cycles to DONE, two offset samples, two levels at each gain, 16.3 us | 2.29 | 68.7 |
-| drift | 5 | calibration at 27 C to DONE, 12.6 us, then the code held at -40 C and at 125 C, 7.3 us each | 3.63 | 18.2 |
-| agreement | 3 | start-up, calibration, 48 held samples, 37.8 us, then the model's block runs and the model on the same ramp | 5.71 | 17.1 |
-| noise | 3 | at each of gains 1, 2 and 4 a transient of 6.1 us, .noise to 1 THz and the held track phase for Cp, and at gain 1 .noise twice more with each OTA stage noiseless | 2.99 | 9.0 |
-| stability | 3 | at each of gains 1, 2 and 4 a transient of 6.1 us and six AC sweeps | 2.26 | 6.8 |
-| settling | 3 | start-up and three samples, each with an amplify phase of 750 ns, 10.45 us | 1.67 | 5.0 |
-| startup | 3 | supply ramp and 22 cycles, 12 us | 1.58 | 4.7 |
-| input_current | 3 | supply ramp, start-up and both ends of the input range on each pin, 8.1 us | 1.48 | 4.4 |
-| power | 3 | start-up and ten cycles of alternating input, 9.1 us | 1.34 | 4.0 |
-| model | 3 | switch, amplifier and step block decks, the model on 1024 samples twice | 0.40 | 1.2 |
-| flow | 1 | the stock OpenROAD flow on the calibration logic (not a simulation) | 1.01 | 1.0 |
-| switch | 3 | DC and AC of the input switch from its source at 21 levels | 0.03 | 0.1 |
+| calibration | 30 | supply ramp, 23 cycles to DONE, two offset samples, two levels at each gain, 16.3 us | 2.63 | 78.9 |
+| drift | 5 | calibration at 27 C to DONE, 12.6 us, then the code held at -40 C and at 125 C, 7.3 us each | 3.69 | 18.4 |
+| agreement | 3 | start-up, calibration, 48 held samples, 37.8 us, then the model's block runs and the model on the same ramp | 5.96 | 17.9 |
+| settling | 4 | start-up and three samples, each with an amplify phase of 750 ns, 10.75 us; the fourth run is ss_cold moved to 125 C | 1.99 | 8.0 |
+| startup | 3 | supply ramp and 22 cycles, 12 us | 1.77 | 5.3 |
+| noise | 3 | one transient of 10.1 us through a held amplify phase at gains 1, 2 and 4 in turn, then at each gain .noise to 1 THz and the held track phase for Cp, and at gain 1 .noise twice more with each OTA stage noiseless | 1.68 | 5.1 |
+| power | 3 | start-up and ten cycles of alternating input, 9.1 us | 1.69 | 5.1 |
+| input_current | 3 | supply ramp, start-up and both ends of the input range on each pin, 8.1 us | 1.31 | 3.9 |
+| stability | 3 | one transient of 10.1 us through a held amplify phase at gains 1, 2 and 4 in turn, then six AC sweeps at each gain | 1.05 | 3.2 |
+| model | 3 | switch, amplifier and step block decks, the model on 1024 samples twice | 0.45 | 1.4 |
+| flow | 1 | the stock OpenROAD flow on the calibration logic (not a simulation) | 1.40 | 1.4 |
+| switch | 3 | DC and AC of the input switch from its source at 21 levels | 0.04 | 0.1 |
 | logic | 1 | cocotb testbench and reset test in Icarus | 0.02 | 0.0 |
-| planted faults | 10 | the settling, model and input-current benches at three corners each, the logic bench once | 1.02 | 10.2 |
-| core benches | 10 | OTA gain, CMFB common mode and trim steps of the drawn cells, and the rule script | 0.20 | 2.0 |
+| planted faults | 10 | the settling, model and input-current benches at three corners each, the logic bench once | 1.07 | 10.7 |
+| core benches | 10 | OTA gain, CMFB common mode and trim steps of the drawn cells, and the rule script | 0.21 | 2.1 |
 
-The benches total 152.4 CPU minutes, 151.4 without the flow. The whole run, with the builds, extraction, DRC, LVS and pytest, took 22.9 minutes of wall-clock time on 8 cores, so a 2-core machine needs about 80 minutes. The power bench also prints o1p - o1n at the end of each track phase, at most 14.2 uV (ss_cold).
+The benches total 161.3 CPU minutes, 159.9 without the flow. The whole run, with the builds, extraction, DRC, LVS and pytest, took 24.4 minutes of wall-clock time on 8 cores, so a 2-core machine needs about 85 minutes. The machine's own speed moves these figures: the clean-clone run of commit f10d67d, whose noise and stability benches still ran a transient for each gain, took 223.8 CPU minutes and 35.4 minutes, and in the same hour eight calibration decks of the run of commit 2679f62, run again unchanged, took a quarter longer than they had in that run (Design notes, "Time steps for CI time"). The power bench also prints o1p - o1n at the end of each track phase, at most 17.3 uV (ss_cold).
 
 ## Noise
 
 The noise figure is an estimate, and the bench labels it so. ngspice has no periodic noise analysis and its devices are silent in a transient, so the bench adds two parts in power. The sampled part is the kT/C of the array, 2 kT (Cs + Cf + Cp) / Cs^2, with the unit capacitor and Cp measured at the corner in the state whose charge is sampled: a third pass holds the track phase, where X sits at VCMI through the top-plate switches, and reads the capacitance at X at 1 MHz with a differential probe. The bench prints Cp as cp_ff. The amplify-phase part comes from .noise, integrated from 1 kHz, at the output as the SAR samples it (a noiseless 50 ohm and 2 pF probe, 1.6 GHz).
 
-Cs was sized first, from the sampled term at 125 C with bcs capacitors. In the run above the sampled kT/C at ff_hot is 66.1 uV with Cp at 800 fF, which takes 19 percent of the power of the 150 uV budget (45.8 uV and 9 percent at ss_cold, where Cp reads 952 fF). The amplify phase takes 97.1 uV at ff_hot, and the total is 117.5 uV against the specification's 150 uV and the design's aim of 120 uV. The bench splits the amplify phase by running .noise again with each OTA stage on noiseless copies of the kit's cells (the PSP noise parameters and the r3_cmc noise switch at zero, copied into the run folder): at ff_hot the first stage gives 66.4 uV, the second stage with the Cc segments' switches and zero resistors 66.8 uV, and the rest (switches, CMFB, bias) 23.6 uV. With one Cc of 5.6 pF for every gain the same bench read 146.7 uV, with 93.8 and 85.6 uV from the two stages (clean-clone CI run of commit 3fab76f).
+Cs was sized first, from the sampled term at 125 C with bcs capacitors. In the run above the sampled kT/C at ff_hot is 66.1 uV with Cp at 800 fF, which takes 19 percent of the power of the 150 uV budget (45.8 uV and 9 percent at ss_cold, where Cp reads 954 fF). The amplify phase takes 97.0 uV at ff_hot, and the total is 117.4 uV against the specification's 150 uV and the design's aim of 120 uV. The bench splits the amplify phase by running .noise again with each OTA stage on noiseless copies of the kit's cells (the PSP noise parameters and the r3_cmc noise switch at zero, copied into the run folder): at ff_hot the first stage gives 66.4 uV, the second stage with the Cc segments' switches and zero resistors 66.8 uV, and the rest (switches, CMFB, bias) 23.6 uV. With one Cc of 5.6 pF for every gain the same bench read 146.7 uV, with 93.8 and 85.6 uV from the two stages (clean-clone CI run of commit 3fab76f).
 
-The bench runs at gains 2 and 4 as well, where Cf and the feedback factor are smaller. At tt it reads 71.9 and 63.1 uV at the input. At ff_hot it reads 140.7 and 155.2 uV, most of it between 1 and 100 kHz, far below the sample rate, where the held amplify phase of .noise has no reset (Design notes, "Noise at gains 2 and 4"). These two figures are printed and gate nothing.
+The bench runs at gains 2 and 4 as well, where Cf and the feedback factor are smaller. At tt it reads 73.9 and 65.7 uV at the input. At ff_hot it reads 142.0 and 155.3 uV, most of it between 1 and 100 kHz, far below the sample rate, where the held amplify phase of .noise has no reset (Design notes, "Noise at gains 2 and 4"). These two figures are printed and gate nothing.
 
-The amplify phase has nodes that only capacitors and gates reach (X and the CMFB node), so the noise and stability benches run ngspice twice. A transient ends in a long amplify phase and writes every node voltage. The second run holds those nodes through 1 GH inductors at their transient values, X against its output and the CMFB node against the output common mode, replaces the calibration logic with sources at the levels that the transient left on its outputs, starts the operating point from the transient's node voltages, and runs .noise or the loop-gain sweeps. Both passes print their trim code, and a run fails when the codes differ or when its operating point differs from the transient by more than 5 mV. The stability bench also opens the OTA's first-stage common-mode loop at the load gates, in its own copy of the OTA netlist.
+The amplify phase has nodes that only capacitors and gates reach (X and the CMFB node), so the noise and stability benches run ngspice twice. One transient holds a long amplify phase at gains 1, 2 and 4 in turn, with two track phases at the next gain between them, and writes every node voltage at the end of each. The second run holds those nodes through 1 GH inductors at their transient values, X against its output and the CMFB node against the output common mode, replaces the calibration logic with sources at the levels that the transient left on its outputs, starts the operating point from the transient's node voltages, and runs .noise or the loop-gain sweeps. Both passes print their trim code, and a run fails when the codes differ, when its operating point differs from the transient by more than 5 mV, or when a kept state is not an amplify phase with the gain pins at its setting. The stability bench also opens the OTA's first-stage common-mode loop at the load gates, in its own copy of the OTA netlist.
 
 ## Drawn core
 
@@ -196,7 +197,7 @@ The amplify phase has nodes that only capacitors and gates reach (X and the CMFB
 
 | Cell | Area | Picture |
 |---|---|---|
-| ota | 78,362 um2 (292.9 x 267.5 um) | `doc/ota_layout.png` |
+| ota | 72,514 um2 (273.7 x 264.9 um) | `doc/ota_layout.png` |
 | cmfb | 3,172 um2 (91.4 x 34.7 um) | `doc/cmfb_layout.png` |
 | trim_dac | 4,598 um2 | `doc/trim_dac_layout.png` |
 
@@ -206,9 +207,9 @@ The build extracts each cell with `signoff extract` (Magic), and `layout/merge.p
 
 ## Open items
 
-`signoff/pending` lists every row that is not met or not built yet, with its reason and best figure. Every acceptance row of the specification is built, and every binding row is met with the extracted core. The specification's later gain-8 setting with a bootstrapped input switch is not built yet and is listed. The project's own open item is the model's THD at ss_cold_bcs, which reads 2.1 dB above the whole circuit against the 2 dB agreement that `make thd` holds wherever the whole circuit reads above -90 dBc (two recorded attempts; Records, "Whole-circuit THD"). `make thd` has not been run again since the compensation was split into segments.
+`signoff/pending` lists every row that is not met or not built yet, with its reason and best figure. Every acceptance row of the specification is built, and every binding row is met with the extracted core. The specification's later gain-8 setting with a bootstrapped input switch is not built yet and is listed. The project's own open items are two. The model's THD at ss_cold_bcs reads 2.1 dB above the whole circuit against the 2 dB agreement that `make thd` holds wherever the whole circuit reads above -90 dBc (two recorded attempts; Records, "Whole-circuit THD"), and `make thd` has not been run again since the compensation was split into segments. At fast transistors, 1.14 V and 125 C with bcs passives, a crossing of the specification's ranges outside the sign-off corners, the gain-1 and gain-2 steps read 136.1 and 146.5 uV at 200 ns against 122 uV (Records, "Crossings").
 
-`make crossings` meets every row at the three crossings, the settling at every gain and the OTA's gain among them (Records, "Crossings"), so the two crossing cases and the plan's old noise aim of 135 uV have left the list.
+`make crossings` meets every row at the three crossings of transistors against passives, the settling at every gain and the OTA's gain among them. Its settling sweep over 1.14 and 1.26 V and -40 and 125 C, at tt, ss and ff transistors with their own passives, holds the gain-4 step within 122 uV at every crossing against a line fitted to the held output from 400 to 700 ns, at most 35.3 uV. At fast transistors, 1.14 V and 125 C the held output droops by 0.73 mV/us with wcs passives and 0.84 mV/us with bcs passives, so against its value 400 ns into the phase, as the settling rows read it, the gain-4 step reads 118.6 and 210.6 uV there. The droop has not been traced, and it is listed with the gain-1 and gain-2 steps.
 
 ## Repository
 

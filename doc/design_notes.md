@@ -300,7 +300,7 @@ The model's THD reads 2.1 dB above the whole circuit's at ss_cold_bcs (third har
 
 ## Compensation that follows the gain
 
-One Cc of 5.6 pF served feedback factors from 0.47 at gain 1 to 0.18 at gain 4, so gain 4 set Cc for settling and gain 1 ran 2.6 times faster than it needed, with that much more noise (146.7 uV at ff_hot). Cc is now four segments per side: 3.0 pF always on, 2.6 pF at gains 1, 2 and 4, 3.1 pF at gains 1 and 2 and 2.8 pF at gain 1, which gives 11.5, 8.7, 5.6 and 3.0 pF at gains 1, 2, 4 and 8. Each segment has its own Rz with Rz Cc = 8.1 ns, so the parallel segments keep the zero of one Rz Cc. A 3 pF load on each output is switched in at gains 1 and 2.
+One Cc of 5.6 pF served feedback factors from 0.47 at gain 1 to 0.18 at gain 4, so gain 4 set Cc for settling and gain 1 ran 2.6 times faster than it needed, with that much more noise (146.7 uV at ff_hot). Cc was split into four segments per side: 3.0 pF always on, 2.6 pF at gains 1, 2 and 4, 3.1 pF at gains 1 and 2 and 2.8 pF at gain 1, which gave 11.5, 8.7, 5.6 and 3.0 pF at gains 1, 2, 4 and 8 (the split in use is given in "Gain-4 step at slow transistors and 125 C" below). Each segment has its own Rz with Rz Cc = 8.1 ns, so the parallel segments keep the zero of one Rz Cc. A 3 pF load on each output is switched in at gains 1 and 2.
 
 The gain-1 Cc was first 14 pF, so that beta gm1 / Cc matched gain 4's. At the crossing of fast transistors, 125 C and 1.14 V with wcs passives, the gain-1 step then settled to 153.7 uV (`signoff sim bench/records/filsa.toml settling --corner ff_hot_low --schematic`). The error came from the common mode. While the first stage slews, its bleed makes the two halves slew unequally, the o1 common mode rose 40 mV, the output common mode fell 81 mV, and the CMFB brought it back with a time constant near 100 ns. At 1.14 V the two output devices sit at different distances from triode, so the common-mode tail turns into a differential error. Hand runs on copies of that deck gave:
 
@@ -316,7 +316,7 @@ The gain-1 Cc was first 14 pF, so that beta gm1 / Cc matched gain 4's. At the cr
 | extracted, gain-1 Cc at 11.5 pF | 101.4 uV |
 | extracted, gain-1 Cc at 11.5 pF and a 3 pF output load | 103.2 uV |
 
-The larger sense capacitors and the last line were kept. The noise at ff_hot on the schematic was 119.7 uV with the 2 pF load and 118.1 uV with 3 pF, against the aim of 120 uV, so the gain-1 Cc was not cut further. By beta gm1 / Cc, gain 1 is now 26 percent and gain 2 9 percent faster than gain 4, which the one-sided rule allows. In the clean-clone CI run of commit 02217e2 gain 1 crosses over 1.10 to 1.23 times as fast as gain 4, and gain 2, which also carries the 3 pF load, 0.99 to 1.07 times, so at ss_cold gain 2's measured crossover is 0.6 percent below gain 4's. Its settling row reads 13.2 to 39.4 uV there and at the other corners. The larger sense capacitors slowed the start from zero supply at ss_cold from 5.8 to 6.8 us.
+The larger sense capacitors and the last line were kept. The noise at ff_hot on the schematic was 119.7 uV with the 2 pF load and 118.1 uV with 3 pF, against the aim of 120 uV, so the gain-1 Cc was not cut further. By beta gm1 / Cc, gain 1 was then 26 percent and gain 2 9 percent faster than gain 4, which the one-sided rule allows. In the clean-clone CI run of commit 02217e2 gain 1 crossed over 1.10 to 1.23 times as fast as gain 4, and gain 2, which also carries the 3 pF load, 0.99 to 1.07 times, and gain 2's settling row read 13.2 to 39.4 uV. The larger sense capacitors slowed the start from zero supply at ss_cold from 5.8 to 6.8 us.
 
 ## Constant-gm second stage
 
@@ -354,8 +354,51 @@ The stability bench shows the differential and the CMFB loops at gains 2 and 4 a
 
 ## Noise at gains 2 and 4
 
-The noise bench runs its three passes at gains 2 and 4 as well. At tt the estimate is 71.9 and 63.1 uV at the input. At ff_hot it is 140.7 and 155.2 uV, and most of it lies between 1 and 100 kHz: at gain 4 the output carries 545 uV there against 64 uV at tt, while from 1 MHz up the two corners differ by less than 1.25 times (`signoff sim signoff/filsa.toml noise --corner ff_hot`, extracted core, per-decade integrals of gain4/noise.txt). At gain 1 the same band holds 24 uV at ff_hot. A per-device summary of that band at gain 4 and ff_hot puts the input pair, the bleeds, the first-stage loads, the off select gates of the idle feedback units and the off top-plate switches first. The idle units' select PMOS leaks 6.8 nS at 125 C, which closes a DC path from X to the output beside the small Cf. The held amplify phase of .noise has no reset, while the circuit resets X and the output in every track phase, so noise that far below the sample rate is not what a held sample carries. The cause was not traced further. The specification's noise row is at gain 1, so the gains 2 and 4 are printed and gate nothing, and the lower limit of the integral stays at 1 kHz at every gain.
+The noise bench runs its three passes at gains 2 and 4 as well. With the Cc split of commit 02217e2, at tt the estimate was 71.9 and 63.1 uV at the input. At ff_hot it was 140.7 and 155.2 uV, and most of it lay between 1 and 100 kHz: at gain 4 the output carried 545 uV there against 64 uV at tt, while from 1 MHz up the two corners differed by less than 1.25 times (`signoff sim signoff/filsa.toml noise --corner ff_hot`, extracted core, per-decade integrals of gain4/noise.txt). At gain 1 the same band holds 24 uV at ff_hot. A per-device summary of that band at gain 4 and ff_hot puts the input pair, the bleeds, the first-stage loads, the off select gates of the idle feedback units and the off top-plate switches first. The idle units' select PMOS leaks 6.8 nS at 125 C, which closes a DC path from X to the output beside the small Cf. The held amplify phase of .noise has no reset, while the circuit resets X and the output in every track phase, so noise that far below the sample rate is not what a held sample carries. The cause was not traced further. The specification's noise row is at gain 1, so the gains 2 and 4 are printed and gate nothing, and the lower limit of the integral stays at 1 kHz at every gain.
 
 ## Offset drift with the constant-gm second stage
 
-The drift bench calibrates at 27 C and holds the code at -40 C and 125 C. With the fixed second-stage current the offset after the move was -204 to +360 uV over its five samples (clean-clone CI run of commit 3fab76f). With the constant-gm second stage it is -274 to +822 uV (clean-clone CI run of commit 02217e2), the largest at 125 C in sample 4. The rows are printed and not gated, and every figure stays inside the 1 mV of the calibrated offset row. The second stage's current now moves with temperature (5.5 uA a finger at ss_cold against 14.4 uA at ff_hot in the cell alone), which moves the o1 common mode and the second stage's share of the offset, but the cause was not traced further.
+The drift bench calibrates at 27 C and holds the code at -40 C and 125 C. With the fixed second-stage current the offset after the move was -204 to +360 uV over its five samples (clean-clone CI run of commit 3fab76f). With the constant-gm second stage it was -274 to +822 uV (clean-clone CI run of commit 02217e2), the largest at 125 C in sample 4. With the Cc segments of the gain-4 fix it is -112 to +711 uV, the largest at 125 C in sample 5 (clean-clone CI run of commit 5c46a51), and the samples' trim codes moved from 35, 35, 34, 27 and 36 to 27, 32, 34, 32 and 31; that move was not traced. The rows are printed and not gated, and every figure stays inside the 1 mV of the calibrated offset row. The second stage's current now moves with temperature (5.5 uA a finger at ss_cold against 14.4 uA at ff_hot in the cell alone), which moves the o1 common mode and the second stage's share of the offset, but the cause was not traced further.
+
+## Gain-4 step at slow transistors and 125 C
+
+At slow transistors, 1.14 V and 125 C with wcs passives, a crossing of the specification's ranges that none of the three sign-off corners reaches, the gain-4 step settled to 149.8 uV at 200 ns against 122 uV (`signoff sim signoff/filsa.toml settling --corner ss_cold --at temp=125`, extracted core, commit 45bf1ab). From 25 ns on, its error fell by one neper every 23 to 24 ns. The gain-4 loop crossed over there at 7.7 MHz with 92 degrees of margin (stability bench at the same corner), and the input pair ran at a gm/Id of 11.3 at its fixed 170 uA. The Miller zero, at 1/(Cc (Rz - 1/gm2)), lies well below the second pole, so its time constant adds to the loop's, and the tail decays at about 1/wu + Cc (Rz - 1/gm2). Both terms grow with Cc. The wcs cap_cmim raise Cc, and the wcs rppd raise Rz and lower the second stage's constant-gm current. The segments gave gain 4 5.6 pF, so by beta gm1 / Cc gains 1 and 2 ran 26 and 9 percent faster than gain 4, and gain 4 was the slowest loop at every corner.
+
+Runs on copies, with the segments changed in the schematic and in the extracted OTA's netlist alike (settling bench):
+
+| Change | Gain 4 at the failing corner | Gain 4 at ss_cold | Gain 4 at ff_hot | Gain 1 at the failing corner |
+|---|---|---|---|---|
+| none | 149.8 uV | 67.8 uV | 38.9 uV | 107.4 uV |
+| Rz of the 3.0 and 2.6 pF segments at two thirds | 13.7 uV | 29.0 uV | 48.9 uV | 115.0 uV |
+| every Rz at 0.8 times | 55.0 uV | 37.5 uV | 45.8 uV | 117.0 uV |
+| 4.6 pF at gain 4, from segments of 1.6 and 4.1 pF in place of 2.6 and 3.1 pF | 39.1 uV | 48.5 uV | 37.3 uV | 107.8 uV |
+| 4.6 pF at gain 4 as above, with the Rz of both its segments at two thirds | 10.8 uV | 39.3 uV | 40.8 uV | 113.6 uV |
+| 4.8 pF at gain 4 and 7.7 pF at gain 2 | 48.9 uV | 40.2 uV | 38.3 uV | 108.0 uV |
+| 4.6 pF at gain 4 and 7.5 pF at gain 2 | 34.9 uV | 36.7 uV | 37.1 uV | 107.9 uV |
+
+Smaller zero resistors break the equal Rz Cc of the segments, which keeps the zero in place at every gain, and they cost gain 1 at the failing corner. With 4.6 pF at gain 4 alone, gain 2 fell 9 percent below gain 4 by beta gm1 / Cc, against the one-sided rule. The last line was kept. The segments are 3.0, 1.6, 2.9 and 4.0 pF, each with its Rz scaled to the same Rz Cc, which gives 11.5, 7.5, 4.6 and 3.0 pF at gains 1, 2, 4 and 8. By beta gm1 / Cc gains 1 and 2 now run 4 percent faster than gain 4, and gains 1 and 8 keep their Cc. Measured, gain 1 crosses over 0.82 to 0.99 times as fast as gain 4 and gain 2 0.87 to 1.00 times, because both also carry the 3 pF load (clean-clone CI run of commit 5c46a51). The OTA was redrawn with the segments hung largest first, and the row settling_slow_hot reads 30.8 uV in that run.
+
+The faster gain-4 loop also uncovered a droop that the old figure hid. At fast transistors, 125 C and 1.14 V the held output falls by 0.73 mV/us with wcs passives and 0.84 mV/us with bcs passives, and the row's figure takes the final value 400 ns into the phase, so it reads 200 ns of that droop. With wcs passives the old step was still 104.7 uV short of a line fitted from 400 to 700 ns at 200 ns, which cancelled most of the droop, and the figure read 37.8 uV. The step is now 28.7 uV from that line, and the figure reads 118.6 uV. With bcs passives it reads 210.6 uV, and 35.3 uV against the line (Records, "Crossings"). The settling bench prints the error against that line for each gain beside the row's figure. The droop itself was not traced. The gain-1 and gain-2 steps at fast transistors, 1.14 V and 125 C with bcs passives miss 122 uV, as they did before the change, and are listed as open items.
+
+## Planted input-gate fault latched the model's amplifier deck
+
+With the OTA redrawn for the new Cc segments, the clean-clone CI run of commit 2679f62 failed its faults check. Under the planted input-gate fault the first operating point of the model bench's amplifier deck at ss_cold ended in a latched state, with vcmfb at 54 V through the unbounded CMFB servo and both outputs at 1.106 V, 535.8 mV from vcmo. The bench refused that state, as it must, so the THD row gave no value instead of failing. The servo is now held between the rails, and the same operating point lands 0.35 mV from vcmo. Without the fault the model bench gave the same figures as before.
+
+## Time steps for CI time
+
+The clean-clone CI run of commit 2679f62 took 33.2 minutes on 8 cores and 218 CPU minutes of benches, over the 30 minutes and 200 CPU minutes that CI allows. Run side by side, a calibration at tt took 3.11 minutes on the circuit of commit 45bf1ab and 3.12 minutes on the new one, so the time came from the machine, not the change. In that calibration 85 percent of the 16,681 time points fell within 30 ns after a clock edge, 26 percent of them were rejected, and device evaluation took 88 percent of the time.
+
+| Setting (calibration at tt) | Newton iterations | Result |
+|---|---|---|
+| ngspice's defaults beside reltol 1e-4 and trtol 7 | 67,404 | reference |
+| KLU in place of Sparse | not counted | 5 percent slower |
+| gear in place of trap | 83,941 | 22,724 time points against 16,681 |
+| 1 ns edges on the logic's output bridges | 67,263 | |
+| trtol 10 | 60,962 | offset 0.25 uV off |
+| chgtol 3e-14 | 56,670 | |
+| chgtol 5e-14 | 51,943 | |
+| chgtol 1e-13 | 43,980 | offset 0.02 uV off |
+
+With chgtol at 1e-13 (commit 94508b0) the clean-clone CI run stopped 3 of its whole-circuit runs at ss_cold with 'timestep too small' at node ibias, 4 to 5 ns after a rising clock edge, and at 5e-14 one of ten calibration samples at ss_cold stopped the same way. A probe of one of them showed clkd ringing from point to point by 0.3 mV on steps that had grown to 1.8 ns, up to the next edge of the clock generator, where Newton failed at every step size. clkd is the clock generator's buffer into the logic's bridge, whose input holds no charge, and the netlist gave that route no estimated wire load, so the node had only its own drain junctions. gmin at 1e-10, itl4 at 100, 1 Mohm or 10 pF on IBIAS and wider bridge thresholds left the failure in place. Damping the trapezoidal rule (xmu at 0.49) cleared those cases, but the next CI run then stopped at ff_hot. With 20 fF on clkd and on rstn_in, the reset buffer's output into the same bridge, as on the other routes between blocks, those cases ran through at chgtol 1e-13 without damping, but the clean-clone CI run of commit 5e677ec then stopped two calibration samples and the agreement ramp at ss_cold the same way. A probe of calibration sample 4 showed the clock generator's own ckb alternating in sign from point to point, from 2.3 mV down to 63 uV, with ck and the gates it drives, on steps that had grown to 1.4 ns, 4.2 ns after the rising edge, where Newton failed at every step size. A node of a few femtofarads holds far less charge than either tolerance, so neither chgtol nor a wire load of that size bounds its ringing. At chgtol 5e-14, with the loads kept, both failing calibration samples, the other eight calibration samples at ss_cold, ff_hot sample 1 and the agreement ramp at ss_cold ran through, and the two failing samples took 223 and 227 s against 286 and 265 s with the default. The bench board takes chgtol at 5e-14.
+
+The clean-clone CI run of that change (commit f10d67d) passed, in 35.4 minutes on 8 cores with 206 CPU minutes of spec benches, still over both limits. Eight ss_cold calibration decks of the run of commit 2679f62, run again side by side on the same machine, took 2,096 s in all against 1,691 s in that run, so part of the excess was the machine's own speed, which does not hold from one run to the next. The noise and stability benches had spent most of their time in three transients of 6.1 us per corner, one for each gain, each simulating the same start from zero supply. One transient of 10.1 us now holds a 1.1 us amplify phase at gains 1, 2 and 4 in turn, with two track phases at the next gain between them, and keeps the node voltages at the end of each. Those transients and the input-current bench also take a 10 ns step limit in place of 2 ns. At tt the noise moved from 73.8526 to 73.8616 uV at gain 2 and from 65.7182 to 65.7301 uV at gain 4, and the margins from 80.1601 to 80.1223 degrees at gain 2 and from 92.8246 to 92.76 degrees at gain 4, with gain 1 unchanged to the last digit; the pin current moved by 0.3 nA at tt and ss_cold. The settling bench keeps its 2 ns limit: at 10 ns its rows moved by up to 1.9 uV and its line figures by up to 15 uV at ss_cold. The clean-clone CI run of commit 5c46a51 then passed in 24.4 minutes on 8 cores, with 161.3 CPU minutes of benches, faults and core benches, and the noise and stability benches took 5.1 and 3.2 CPU minutes against 17.4 and 10.2 in the run of commit f10d67d.

@@ -62,4 +62,4 @@ The deck runs at ss_cold as written, the corner where the Cc segment switches ar
 | `rz_b_ohm`, `rz_c_ohm`, `rz_d_ohm` | the segment's Rz |
 | `ratio_b`, `ratio_c`, `ratio_d` | switch over Rz, which must stay below 0.1 |
 
-At ss_cold the switches read 127, 90 and 127 ohm against 3.32, 2.78 and 3.06 kohm, ratios of 0.038, 0.032 and 0.041 (the deck as committed, run by hand on commit d6dc390).
+At ss_cold the switches read 127, 90 and 127 ohm against 5.39, 2.97 and 2.15 kohm, ratios of 0.024, 0.030 and 0.059 (the deck as committed, run by hand on commit 8290eb5).
