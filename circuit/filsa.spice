@@ -104,8 +104,8 @@ cwphi2 phi2 vss 20f
 cwphi2b phi2b vss 20f
 cwcmp cmp vss 5f
 cwcal cal vss 20f
-* The logic's clock and reset inputs see no load but these routes. Without
-* one, clkd rang from step to step under the trapezoidal rule.
+* The logic's clock and reset inputs: the bridges into the logic hold no
+* charge, so these routes carry only their own wire
 cwclkd clkd vss 20f
 cwrstn rstn_in vss 20f
 cwsel124 sel124 vss 20f

@@ -49,7 +49,7 @@ CLK high is the track phase and CLK low the amplify phase. The top-plate switche
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 5c46a51 (2026-12-26), which ended in SIGNOFF PASS for both `signoff/core.toml` and `signoff/filsa.toml` after 24.4 minutes of wall-clock time on 8 cores, with 294 pytest tests passed. The tables are the two runs' spec/table.md, copied as signoff wrote them. Later commits change only documents (this README, the datasheet, its curves and the OTA's layout picture, the design notes, the review table, the records and the notes of the block benches) and the wording of one open item in `signoff/pending`. A second clean-clone run on commit 9781ba4, which has those documents and that wording, gave the same two tables to the last digit and SIGNOFF PASS for both configurations in 27.3 minutes on 8 cores, with 179.2 CPU minutes of benches, faults and core benches.
+Every figure below comes from one clean-clone run of `.ci/run` on commit 5c46a51 (2026-12-26), which ended in SIGNOFF PASS for both `signoff/core.toml` and `signoff/filsa.toml` after 24.4 minutes of wall-clock time on 8 cores, with 294 pytest tests passed. The tables are the two runs' spec/table.md, copied as signoff wrote them. Later commits change only documents (this README, the datasheet, its curves and the OTA's layout picture, the design notes, the review table, the records and the notes of the block benches), the wording of one open item in `signoff/pending`, and one comment in `circuit/filsa.spice`. A second clean-clone run on commit 9781ba4, which has those documents and that wording, gave the same two tables to the last digit and SIGNOFF PASS for both configurations in 27.3 minutes on 8 cores, with 179.2 CPU minutes of benches, faults and core benches.
 
 In the whole-circuit table the OTA, the CMFB and the trim DAC are simulated from their extracted layout, and the capacitor array, the comparator, the clock generator and the bias block from their schematic, which is why signoff marks the rows "on the schematic". The calibration logic runs through d_cosim. The THD, SNDR and agreement rows come from the real-number model, parameterised from block runs on the extracted core at each corner. The logic rows come from Icarus and the slack and route rows from the stock OpenROAD flow. The noise at gains 2 and 4 is printed and gates nothing, because at ff_hot most of it lies far below the sample rate (Design notes, "Noise at gains 2 and 4"). `doc/datasheet.md` sets every row out with its source.
 
