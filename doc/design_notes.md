@@ -402,3 +402,19 @@ The clean-clone CI run of commit 2679f62 took 33.2 minutes on 8 cores and 218 CP
 With chgtol at 1e-13 (commit 94508b0) the clean-clone CI run stopped 3 of its whole-circuit runs at ss_cold with 'timestep too small' at node ibias, 4 to 5 ns after a rising clock edge, and at 5e-14 one of ten calibration samples at ss_cold stopped the same way. A probe of one of them showed clkd ringing from point to point by 0.3 mV on steps that had grown to 1.8 ns, up to the next edge of the clock generator, where Newton failed at every step size. clkd is the clock generator's buffer into the logic's bridge, whose input holds no charge, and the netlist gave that route no estimated wire load, so the node had only its own drain junctions. gmin at 1e-10, itl4 at 100, 1 Mohm or 10 pF on IBIAS and wider bridge thresholds left the failure in place. Damping the trapezoidal rule (xmu at 0.49) cleared those cases, but the next CI run then stopped at ff_hot. With 20 fF on clkd and on rstn_in, the reset buffer's output into the same bridge, as on the other routes between blocks, those cases ran through at chgtol 1e-13 without damping, but the clean-clone CI run of commit 5e677ec then stopped two calibration samples and the agreement ramp at ss_cold the same way. A probe of calibration sample 4 showed the clock generator's own ckb alternating in sign from point to point, from 2.3 mV down to 63 uV, with ck and the gates it drives, on steps that had grown to 1.4 ns, 4.2 ns after the rising edge, where Newton failed at every step size. A node of a few femtofarads holds far less charge than either tolerance, so neither chgtol nor a wire load of that size bounds its ringing. At chgtol 5e-14, with the loads kept, both failing calibration samples, the other eight calibration samples at ss_cold, ff_hot sample 1 and the agreement ramp at ss_cold ran through, and the two failing samples took 223 and 227 s against 286 and 265 s with the default. The bench board takes chgtol at 5e-14.
 
 The clean-clone CI run of that change (commit f10d67d) passed, in 35.4 minutes on 8 cores with 206 CPU minutes of spec benches, still over both limits. Eight ss_cold calibration decks of the run of commit 2679f62, run again side by side on the same machine, took 2,096 s in all against 1,691 s in that run, so part of the excess was the machine's own speed, which does not hold from one run to the next. The noise and stability benches had spent most of their time in three transients of 6.1 us per corner, one for each gain, each simulating the same start from zero supply. One transient of 10.1 us now holds a 1.1 us amplify phase at gains 1, 2 and 4 in turn, with two track phases at the next gain between them, and keeps the node voltages at the end of each. Those transients and the input-current bench also take a 10 ns step limit in place of 2 ns. At tt the noise moved from 73.8526 to 73.8616 uV at gain 2 and from 65.7182 to 65.7301 uV at gain 4, and the margins from 80.1601 to 80.1223 degrees at gain 2 and from 92.8246 to 92.76 degrees at gain 4, with gain 1 unchanged to the last digit; the pin current moved by 0.3 nA at tt and ss_cold. The settling bench keeps its 2 ns limit: at 10 ns its rows moved by up to 1.9 uV and its line figures by up to 15 uV at ss_cold. The clean-clone CI run of commit 5c46a51 then passed in 24.4 minutes on 8 cores, with 161.3 CPU minutes of benches, faults and core benches, and the noise and stability benches took 5.1 and 3.2 CPU minutes against 17.4 and 10.2 in the run of commit f10d67d.
+
+## Gain-1 and gain-2 steps at fast transistors, 1.14 V and 125 C
+
+At fast transistors, 1.14 V and 125 C with bcs passives, a crossing of the specification's ranges outside the sign-off corners, the gain-1 step reads 136.0 uV and the gain-2 step 146.4 uV at 200 ns against 122 uV (`signoff sim bench/records/filsa.toml settling --corner ff_hot --at vdd=1.14 --at temp=125`, commit cc4e478). Against a line fitted from 400 to 700 ns they read 142.5 and 109.3 uV; the gain-2 figure takes in the held output's droop of 0.21 mV/us there, the gain-1 figure does not.
+
+A copy of that deck that also wrote the output common mode showed the cause at gain 1. The output common mode is 48.8 mV below vcmo 100 ns into the phase and recovers with a time constant of about 76 ns (27.2 mV at 150 ns, 13.1 mV at 200 ns), and the differential error follows it at about 1.1 percent of the common-mode error from 150 ns on (428 uV at 150 ns, 142 uV at 200 ns). It is the common-mode tail of "Compensation that follows the gain", turned into a differential error at the low supply, now with bcs passives.
+
+One attempt, on copies with the CMFB's capacitors changed in its extracted netlist, the storage capacitors kept at 1.5 times the sense capacitors (settling bench):
+
+| CMFB sense capacitors | Gain 1 at the crossing | Gain 2 at the crossing | Gain 1 at ff_hot | Gain 4 at ss_cold |
+|---|---|---|---|---|
+| 500 fF, as built | 136.0 uV | 146.4 uV | 41.1 uV | 33.1 uV |
+| 750 fF | 133.1 uV | 159.6 uV | 45.2 uV | 35.7 uV |
+| 1 pF | 137.9 uV | 170.2 uV | 50.3 uV | 37.7 uV |
+
+Larger sense capacitors also load the outputs differentially, so gain 2 and the sign-off corners lost more than gain 1 gained, and the CMFB was left as built. A faster common-mode loop that does not load the outputs, or a second stage whose two halves sit at the same distance from triode at 1.14 V, are what remain to try. The two steps stay in the list of open items with the droop.
